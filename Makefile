@@ -1,0 +1,39 @@
+# alsring build and test targets
+PYTHON ?= python3
+CORNER ?= tt
+N ?= 32
+BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test pytest signoff loop fit cycles blocks model ring-gds flow datasheet clean $(BLOCKS)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+loop:
+	$(PYTHON) -m alsring.loop --corner $(CORNER) --n $(N)
+
+fit:
+	$(PYTHON) -m alsring.fit --corner $(CORNER)
+
+cycles:
+	$(PYTHON) -m alsring.cycles --corner $(CORNER)
+
+blocks: $(BLOCKS)
+
+$(BLOCKS):
+	$(PYTHON) -m alsring.spice benches/$@.sp --corner $(CORNER) --dir build/runs/$@/$(CORNER)
+
+model ring-gds flow datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""alsring clock generator: benches, measurements and loop model."""

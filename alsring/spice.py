@@ -1,0 +1,172 @@
+"""Run ngspice decks at a corner, through signoff's header when it gives one."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+
+# corners of the specification: process, supply, temperature, resistor and capacitor corner
+CORNERS = {
+    "tt": ("tt", 1.80, 25, "nom", "nom"),
+    "ss": ("ss", 1.71, 105, "high", "high"),
+    "ff": ("ff", 1.89, -20, "low", "low"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner_header(corner, vdd=None, temp=None, seed=None):
+    """Model header for a corner, written the way signoff writes its own."""
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown corner {corner!r}")
+    process, vdd0, temp0, res, cap = CORNERS[corner]
+    rescap = {"nom": "typical"}
+    lines = [
+        f"* {corner}",
+        f".param MC_MM_SWITCH={1 if seed else 0}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    cont = KIT / "continuous"
+    for name in (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+                 "models_global", "models_fet", "models_bjt", "models_diodes",
+                 "models_resistors", "models_capacitors"):
+        lines.append(f".include {cont / (name + '.spice')}")
+    lines.append(f".include {KIT / 'corners' / (process + '.spice')}")
+    lines.append(f".include {KIT / 'corners' / process / 'specialized_cells.spice'}")
+    rc = f"res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}"
+    lines.append(f".include {KIT / 'rescap' / (rc + '.spice')}")
+    lines.append(f".include {KIT / 'rescap' / (rc + '__lin.spice')}")
+    lines.append(f".option seed={seed or 1}")
+    lines.append(f".temp {temp0 if temp is None else temp}")
+    lines.append(f".param vdd={vdd0 if vdd is None else vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def environment_corner():
+    """The corner that signoff set for this command, or None outside signoff."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    return name or None
+
+
+def header_path(workdir, corner):
+    """signoff's header when it gave one for this corner, else our own copy."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and os.environ.get("SIGNOFF_CORNER") == corner:
+        return Path(given)
+    path = Path(workdir) / f"header_{corner}.spice"
+    path.write_text(corner_header(corner))
+    return path
+
+
+def cell_includes(cells):
+    """Include lines for our own blocks: signoff's netlist, or the files in spice/."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        lines = [f".include {given}"]
+        # levels above the leaves are ours, and signoff never lists them
+        lines += [f".include {ROOT / 'spice' / (c + '.spice')}" for c in cells if c == "alsring"]
+        return "\n".join(lines) + "\n"
+    return "".join(f".include {ROOT / 'spice' / (c + '.spice')}\n" for c in cells)
+
+
+OWN_INCLUDE = re.compile(r"^\.include\s+spice/(\w+)\.spice\s*$", re.I | re.M)
+
+
+def build_deck(body, corner, cells, workdir, params=None, vdd=None, temp=None):
+    """Title line, header, our cells, parameters, then the bench body.
+
+    A bench names the blocks it needs as '.include spice/NAME.spice'; those lines are
+    replaced by signoff's netlist inside signoff and by the files of spice/ outside it.
+    """
+    title, _, rest = body.partition("\n")
+    if not title.startswith("*"):
+        raise SpiceError("a deck starts with its title line")
+    cells = list(cells) + [c for c in OWN_INCLUDE.findall(rest) if c not in cells]
+    rest = OWN_INCLUDE.sub("", rest)
+    out = [title, f".include {header_path(workdir, corner)}", cell_includes(cells).rstrip("\n")]
+    # overrides follow the bench's own values, since ngspice keeps the last definition
+    overrides = []
+    if vdd is not None:
+        overrides.append(f".param vdd={vdd}")
+    if temp is not None:
+        overrides.append(f".temp {temp}")
+    for key, value in (params or {}).items():
+        overrides.append(f".param {key}={value}")
+    lines = rest.rstrip("\n").split("\n")
+    if lines and lines[-1].strip().lower() == ".end":
+        lines = lines[:-1] + overrides + [".end"]
+    else:
+        lines += overrides
+    out.extend(lines)
+    return "\n".join(out) + "\n"
+
+
+def parse_figures(text):
+    """Every 'name = number' line of an ngspice log."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def run(body, corner, cells, workdir, params=None, name="deck", timeout=3600, vdd=None, temp=None):
+    """Write and run one deck in batch mode; return its figures and log.
+
+    A run that ngspice reports as failed raises, so no figure is taken from it.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(build_deck(body, corner, cells, workdir, params, vdd, temp))
+    log = workdir / f"{name}.log"
+    # one thread a run: the run folder's own init file is read before the deck
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{deck}: no result after {timeout} s") from exc
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    bad = [l for l in text.splitlines()
+           if re.search(r"\berror\b|could not find|no such|singular|timestep too small|aborted", l, re.I)
+           and "warning" not in l.lower()]
+    if proc.returncode != 0 or bad:
+        raise SpiceError(f"{deck} failed (exit {proc.returncode}): {'; '.join(bad[:3]) or text[-400:]}")
+    return parse_figures(text), text
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="run one bench deck at a corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--dir", default=None, help="run folder (default runs/work/DECK-CORNER)")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    args = parser.parse_args(argv)
+    deck = Path(args.deck)
+    workdir = Path(args.dir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}")
+    params = dict(p.split("=", 1) for p in args.param)
+    figures, _ = run(deck.read_text(), args.corner, [], workdir, params, deck.stem,
+                     vdd=args.vdd, temp=args.temp)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

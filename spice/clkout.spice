@@ -1,0 +1,86 @@
+* alsring output buffer with one-edge duty trim
+.subckt clkout in duty4 duty3 duty2 duty1 duty0 clk_out vdda vssa
+* Each edge of clk_out is timed by a PMOS ramp into MOS loads. The fall ramp carries the
+* trim array and the rise ramp a copy of it wired to code 16, so the two edges track.
+
+* input inverters
+XMIp inb in vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delay matches the fall path's restoring inverter
+XMIn inb in vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ delay matches the fall path's restoring inverter
+XMAp arm in vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ must beat the fastest ramp, code 0
+XMAn arm in vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ must beat the fastest ramp, code 0
+
+* rise ramp, loaded like code 16
+XMRRp ramp_rise inb vdda vdda sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ ramp slope sets the 6 ps step
+XMRRn ramp_rise inb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears ramp and loads in half a period
+XMSRp pull_up ramp_rise vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold inside the loads' linear range
+XMSRn pull_up ramp_rise vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold inside the loads' linear range
+XMWR4 ramp_rise vdda load_rise4 vssa sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ copy of trim switch 4
+XMCR4 vdda load_rise4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10.79 l=0.4 ad=3.1291 as=3.1291 pd=22.16 ps=22.16 $ copy of trim load 4
+XMWR3 ramp_rise vssa load_rise3 vssa sky130_fd_pr__nfet_01v8 w=2.99 l=0.15 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ copy of trim switch 3
+XMCR3 vdda load_rise3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.54 l=0.4 ad=1.6066 as=1.6066 pd=11.66 ps=11.66 $ copy of trim load 3
+XMWR2 ramp_rise vssa load_rise2 vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ copy of trim switch 2
+XMCR2 vdda load_rise2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.72 l=0.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ copy of trim load 2
+XMWR1 ramp_rise vssa load_rise1 vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.15 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ copy of trim switch 1
+XMCR1 vdda load_rise1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ copy of trim load 1
+XMWR0 ramp_rise vssa load_rise0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of trim switch 0
+XMCR0 vdda load_rise0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of trim load 0
+
+* fall ramp and trim array
+* The loads are lvt PMOS in inversion, flat to about 1 V. Their widths are not binary
+* because they absorb the 1 fF wiring of each load node, and the switches keep one RC
+* lag for every bit, so the steps stay even over the corners.
+XMRFp ramp_fall in vdda vdda sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ ramp slope sets the 6 ps step
+XMRFn ramp_fall in vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears ramp and loads in half a period
+XMSFp fall_b ramp_fall vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold inside the loads' linear range
+XMSFn fall_b ramp_fall vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold inside the loads' linear range
+XMBp pull_down fall_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores polarity, matched to the input inverter
+XMBn pull_down fall_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores polarity, matched to the input inverter
+XMWF4 ramp_fall duty4 load_fall4 vssa sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ same RC lag as the other bits
+XMCF4 vdda load_fall4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10.79 l=0.4 ad=3.1291 as=3.1291 pd=22.16 ps=22.16 $ 16 steps including its node wiring
+XMWF3 ramp_fall duty3 load_fall3 vssa sky130_fd_pr__nfet_01v8 w=2.99 l=0.15 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ same RC lag as the other bits
+XMCF3 vdda load_fall3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.54 l=0.4 ad=1.6066 as=1.6066 pd=11.66 ps=11.66 $ 8 steps including its node wiring
+XMWF2 ramp_fall duty2 load_fall2 vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ same RC lag as the other bits
+XMCF2 vdda load_fall2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.72 l=0.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ 4 steps including its node wiring
+XMWF1 ramp_fall duty1 load_fall1 vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.15 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ same RC lag as the other bits
+XMCF1 vdda load_fall1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 2 steps including its node wiring
+XMWF0 ramp_fall duty0 load_fall0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same RC lag as the other bits
+XMCF0 vdda load_fall0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 step including its node wiring
+
+* split-gate stage
+* Each side is armed by the input phase, so a slow ramp reset never fights the other side.
+* mid floats for the ramp time after each input edge.
+XMYpa mid_up arm vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair, twice the single width
+XMYp mid pull_up mid_up vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair, twice the single width
+XMYna mid_down arm vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, twice the single width
+XMYn mid pull_down mid_down vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, twice the single width
+
+* output buffer
+XMDp pre mid vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout of three into the driver
+XMDn pre mid vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout of three into the driver
+XMOp clk_out pre vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 55 ps edges into 120 fF
+XMOn clk_out pre vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 55 ps edges into 120 fF
+
+* wiring
+Cwinb inb vssa 1f
+Cwarm arm vssa 2f
+Cwramp_rise ramp_rise vssa 2f
+Cwpull_up pull_up vssa 1f
+Cwramp_fall ramp_fall vssa 2f
+Cwfall_b fall_b vssa 1f
+Cwpull_down pull_down vssa 1f
+Cwmid mid vssa 1f
+Cwmid_up mid_up vssa 1f
+Cwmid_down mid_down vssa 1f
+Cwpre pre vssa 1f
+Cwclk_out clk_out vssa 3f
+Cwload_rise4 load_rise4 vssa 1f
+Cwload_rise3 load_rise3 vssa 1f
+Cwload_rise2 load_rise2 vssa 1f
+Cwload_rise1 load_rise1 vssa 1f
+Cwload_rise0 load_rise0 vssa 1f
+Cwload_fall4 load_fall4 vssa 1f
+Cwload_fall3 load_fall3 vssa 1f
+Cwload_fall2 load_fall2 vssa 1f
+Cwload_fall1 load_fall1 vssa 1f
+Cwload_fall0 load_fall0 vssa 1f
+.ends clkout
