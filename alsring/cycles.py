@@ -39,18 +39,19 @@ def main(argv=None):
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
 
-    probe_stop = 300e-9
+    # the pump's bias needs about 0.5 us after pump_en, so it is enabled from the start
+    # and the ten cycles begin once it has come up
+    probe_stop, settled = 420e-9, 300e-9
     t, waves = pll.run_closed(band, nsel, vtune, 0.0, probe_stop, probe_stop, args.corner,
                               workdir / "align", "align")
     errors, power, edges = {}, None, None
     for name, lead in (("neutral", 0.0), ("lead", OFFSET), ("lag", -OFFSET)):
-        delay, first_fb = pll.align_reference(t, waves, vdd, lead)
-        enable_at = first_fb - lead - 10e-9
+        delay, first_fb = pll.align_reference(t, waves, vdd, lead, after=settled)
         stop = first_fb + CYCLES / pll.FREF - 5e-9
-        tr, run = pll.run_closed(band, nsel, vtune, delay, enable_at, stop, args.corner,
+        tr, run = pll.run_closed(band, nsel, vtune, delay, 0.0, stop, args.corner,
                                  workdir / name, name)
         ref = pll.edges_of(tr, run["refclk"], vdd)
-        ref = ref[ref > enable_at][:CYCLES]
+        ref = ref[ref > first_fb - 5e-9][:CYCLES]
         fb = pll.edges_of(tr, run["fb"], vdd)
         if ref.size != CYCLES:
             raise measure.MeasureError(f"{name}: {ref.size} reference edges, not {CYCLES}")

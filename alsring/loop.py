@@ -39,11 +39,13 @@ def main(argv=None):
     print(f"kvco_per_v = {gain:.4f}")
 
     # the same start with the pump off shows where fb's edges fall
-    probe_stop = 400e-9
+    probe_stop = 160e-9
     t, waves = pll.run_closed(band, nsel, vtune, 0.0, probe_stop, probe_stop, args.corner,
                               workdir / "align", "align")
     delay, first_fb = pll.align_reference(t, waves, vdd, STEP)
-    enable_at = first_fb - STEP - 10e-9
+
+    # the pump's bias needs about 0.5 us after pump_en, so it is enabled from the start
+    enable_at = 0.0
 
     t, waves = pll.run_closed(band, nsel, vtune, delay, enable_at, length, args.corner,
                               workdir / "closed", "closed")
@@ -55,8 +57,9 @@ def main(argv=None):
     duty = measure.duty_cycle(t, waves["clk_out"], vdd / 2, start=length - 100e-9)
     power = -np.mean(waves["idd"][t > start]) * vdd * 1e3
 
+    compared = ref[ref > first_fb - 5e-9]
     np.savetxt(workdir / "phase_error.txt",
-               np.column_stack([ref[ref > enable_at], measure.phase_errors(ref[ref > enable_at], fb)]),
+               np.column_stack([compared, measure.phase_errors(compared, fb)]),
                header="refclk edge (s), fb minus refclk (s)")
     keep = slice(None, None, max(1, t.size // 4000))
     np.savetxt(workdir / "vtune.txt", np.column_stack([t[keep], waves["vtune"][keep]]),

@@ -118,18 +118,22 @@ def sweep(points, corner, workdir, name="sweep"):
     return np.array(freqs)
 
 
-def closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, save_step="20p"):
+def closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, max_step="25p"):
     """Closed loop from a preset control voltage, pump enabled at enable_at."""
     lines = ["* alsring closed loop on transistors", ".option method=trap"]
     lines += reference_source(ref_delay)
     lines.append("vdd vdda 0 {vdd}")
     lines.append("vpreset preset 0 0")
-    lines.append(f"vpumpen pump_en 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 100e-12:.4e} {{vdd}})")
+    if enable_at > 0:
+        lines.append(f"vpumpen pump_en 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 100e-12:.4e} {{vdd}})")
+    else:
+        lines.append("vpumpen pump_en 0 {vdd}")
     lines.append("vresetb resetb 0 pwl(0 0 10n 0 10.1n {vdd})")
     lines += top_instance(band, nsel)
     lines.append(ring_start())
     lines.append(f".ic v(vctrl)={vtune:.5f} v(xpll.vc1)={vtune:.5f} v(xpll.vtune)={vtune:.5f}")
-    lines.append(f".tran 5p {stop:.4e} 0 {save_step}")
+    # 50 steps a cycle at 800 MHz
+    lines.append(f".tran 5p {stop:.4e} 0 {max_step}")
     lines.append(".save v(refclk) v(fb) v(clk_out) v(xpll.vtune) i(vdd)")
     lines.append(".control")
     lines.append("run")
@@ -168,7 +172,7 @@ def choose_preset(corner, target_mhz, workdir):
     return band, vtune, coarse, fine, gain
 
 
-def align_reference(t, waves, vdd, lead, after=150e-9):
+def align_reference(t, waves, vdd, lead, after=60e-9):
     """Reference delay that puts a refclk edge `lead` ahead of an fb edge (fb late by lead)."""
     fb = edges_of(t, waves["fb"], vdd)
     fb = fb[fb > after]

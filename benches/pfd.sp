@@ -68,8 +68,8 @@ Cinphase inphase 0 5f
 .meas tran inphase param='inphase_v > vdd/2 ? 1 : 0'
 
 * the two 2 ns delays
-.meas tran refdelay_s trig v(xpfd.refclk_side) val={vdd/2} rise=1 td={tpre} targ v(xpfd.refclk_late) val={vdd/2} rise=1 td={tpre}
-.meas tran dndelay_s trig v(xpfd.dn_tap) val={vdd/2} rise=1 td={tref-6n} targ v(xpfd.dn_late) val={vdd/2} rise=1 td={tref-6n}
+.meas tran refdelay_s trig v(refclk) val={vdd/2} rise=1 td={tpre} targ v(xpfd.ref_late) val={vdd/2} rise=1 td={tpre}
+.meas tran dndelay_s trig v(dn) val={vdd/2} rise=1 td={tref-6n} targ v(xpfd.dn_late) val={vdd/2} rise=1 td={tref-6n}
 .meas tran refdelay_ns param='1e9*refdelay_s'
 .meas tran dndelay_ns param='1e9*dndelay_s'
 
