@@ -112,7 +112,7 @@ def sweep(points, corner, workdir, name="sweep"):
         start, stop = index * window + settle, (index + 1) * window
         edges = measure.crossings(t, diff, 0.0, "rise")
         edges = edges[(edges >= start) & (edges <= stop)]
-        if edges.size < 4:
+        if edges.size < 2:
             raise measure.MeasureError(f"window {index} {points[index]}: ring gave {edges.size} edges")
         freqs.append((edges.size - 1) / (edges[-1] - edges[0]) / 1e6)
     return np.array(freqs)

@@ -4,11 +4,11 @@
 .param fin=800e6 din=0.5 d4=1 d3=0 d2=0 d1=0 d0=0
 .param per={1/fin} tedge=60p
 
-* supplies: the block alone on vblk, so power_mw is the block's own
+* supplies: the block alone on vblk, so power_mw is its own and the load's
 vblk vdda 0 {vdd}
 vaux vaux 0 {vdd}
 
-* clock source: pulse through two kit inverters
+* clock source: pulse through two kit inverters, about 60 ps edges at in
 vsrc src 0 pulse(0 {vdd} {per/4} {tedge} {tedge} {din*per-tedge} {per})
 Xs1p s1 src vaux vaux sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs1n s1 src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,27 +47,32 @@ Cwt1 t1 0 1f
 Cwclk clk 0 2f
 Xcmp clk_out clk cmp vaux 0 dutycmp
 
-.tran 0.5p {9*per} 0 1p
+* a 1 ps step limit fails at the last point in some runs, so the limit is 1.5 ps
+.tran 0.5p {9.2*per} 0 1.5p
 
 * figures from the sixth cycle on, after the ramps have settled
-.meas tran tin_r when v(in)={vdd/2} rise=6
-.meas tran tin_f when v(in)={vdd/2} fall=6
-.meas tran tin_n when v(in)={vdd/2} rise=7
-.meas tran tout_r when v(clk_out)={vdd/2} rise=6
-.meas tran tout_f when v(clk_out)={vdd/2} fall=6
-.meas tran tout_n when v(clk_out)={vdd/2} rise=7
-.meas tran duty_pct param='100*(tout_f-tout_r)/(tout_n-tout_r)'
-.meas tran in_duty_pct param='100*(tin_f-tin_r)/(tin_n-tin_r)'
-.meas tran rise_delay_ps param='1e12*(tout_r-tin_r)'
-.meas tran fall_delay_ps param='1e12*(tout_f-tin_f)'
-.meas tran tr2080 trig v(clk_out) val={0.2*vdd} rise=6 targ v(clk_out) val={0.8*vdd} rise=6
-.meas tran tf8020 trig v(clk_out) val={0.8*vdd} fall=6 targ v(clk_out) val={0.2*vdd} fall=6
-.meas tran edge_rise_ps param='1e12*tr2080'
-.meas tran edge_fall_ps param='1e12*tf8020'
+.meas tran in_up_s when v(in)={vdd/2} rise=6
+.meas tran in_down_s when v(in)={vdd/2} fall=6
+.meas tran in_next_s when v(in)={vdd/2} rise=7
+.meas tran out_up_s when v(clk_out)={vdd/2} rise=6
+.meas tran out_down_s when v(clk_out)={vdd/2} fall=6
+.meas tran out_next_s when v(clk_out)={vdd/2} rise=7
+.meas tran duty_pct param='100*(out_down_s-out_up_s)/(out_next_s-out_up_s)'
+.meas tran in_duty_pct param='100*(in_down_s-in_up_s)/(in_next_s-in_up_s)'
+.meas tran rise_delay_ps param='1e12*(out_up_s-in_up_s)'
+.meas tran fall_delay_ps param='1e12*(out_down_s-in_down_s)'
+
+* edges, 20-80 % at clk_out and 10-90 % at in
+.meas tran out_rise_s trig v(clk_out) val={0.2*vdd} rise=6 targ v(clk_out) val={0.8*vdd} rise=6
+.meas tran out_fall_s trig v(clk_out) val={0.8*vdd} fall=6 targ v(clk_out) val={0.2*vdd} fall=6
+.meas tran edge_rise_ps param='1e12*out_rise_s'
+.meas tran edge_fall_ps param='1e12*out_fall_s'
 .meas tran edge_ps param='max(edge_rise_ps,edge_fall_ps)'
-.meas tran tin1090 trig v(in) val={0.1*vdd} rise=6 targ v(in) val={0.9*vdd} rise=6
-.meas tran tin9010 trig v(in) val={0.9*vdd} fall=6 targ v(in) val={0.1*vdd} fall=6
-.meas tran in_edge_ps param='1e12*max(tin1090,tin9010)'
-.meas tran iblk avg i(vblk) from={5*per} to={9*per}
-.meas tran power_mw param='-1e3*iblk*vdd'
+.meas tran in_rise_s trig v(in) val={0.1*vdd} rise=6 targ v(in) val={0.9*vdd} rise=6
+.meas tran in_fall_s trig v(in) val={0.9*vdd} fall=6 targ v(in) val={0.1*vdd} fall=6
+.meas tran in_edge_ps param='1e12*max(in_rise_s,in_fall_s)'
+
+* power over four whole periods
+.meas tran supply_a avg i(vblk) from={5*per} to={9*per}
+.meas tran power_mw param='-1e3*supply_a*vdd'
 .end

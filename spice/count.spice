@@ -1,11 +1,7 @@
 * alsring feedback divider, clk / (nsel + 4)
 .subckt count clk nsel2 nsel1 nsel0 fb resetb vdda vssa
 
-* Two flops (lead, fb) form a Johnson ring that steps only while advance is high, so every
-* ring state lasts one or two clk cycles. advance drops for one cycle after the states picked
-* by nsel, which stretches the four-state ring to nsel + 4 cycles.
-
-* clock phases, held with the masters open in reset
+* clock phases, masters open and slaves shut in reset
 XMclockn_p0 clockn clk vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives six pass gates
 XMclockn_p1 clockn resetb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives six pass gates
 XMclockn_n0 clockn clk clockn_n vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high stack
@@ -13,7 +9,11 @@ XMclockn_n1 clockn_n resetb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 XMclock_p clock clockn vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives six pass gates
 XMclock_n clock clockn vssa vssa sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ drives six pass gates
 
-* advance = not (advance and (nsel2 or nsel1.lead or nsel0.leadb.fb))
+* ring hold
+* Flops lead and fb form a two-bit Johnson ring that steps only while advance is high.
+* advance = not (advance and (nsel2 or nsel1.lead or nsel0.leadb.fb)) drops for one clk after
+* nsel of the four ring states, so one ring period, and one fb period, is nsel + 4 clk cycles
+* (eight for codes 5 to 7).
 XMadvance_d_n0 advance_d advance advance_d_n vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-high stack
 XMadvance_d_n1 advance_d_n nsel2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-high stack
 XMadvance_d_n2 advance_d_n nsel1 advance_d_n2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-high stack
@@ -30,6 +30,8 @@ XMadvance_d_p5 advance_d leadb advance_d_p2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0
 XMadvance_d_p6 advance_d fb advance_d_p2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
 
 * flop advance, set in reset
+* The keepers are plain inverters, so every write overdrives one. Cold ss sets the pass gate
+* widths and keeper lengths below.
 XMadvance_in_n advance_master clockn advance_d vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
 XMadvance_in_p advance_master clock advance_d vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
 XMadvance_masterb_p advance_masterb advance_master vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ writes the slave through its keeper
@@ -45,9 +47,9 @@ XMadvance_q_n1 advance_q_n resetb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 XMadvance_hold_p advance_slave advance vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, long channel
 XMadvance_hold_n advance_slave advance vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, long channel
 
-* The lead flop stores its complement, so that reset (slave node high) starts the ring in
-* state lead = 1, fb = 0 and fb rises on the first clk after release.
 * flop lead, holds while advance is low
+* It stores leadb, so that reset (slave node pulled high) starts the ring at lead = 1, fb = 0
+* and fb rises on the first clk after release.
 XMlead_enable_n lead_d advance fb vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
 XMlead_enable_p lead_d advance_slave fb vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
 XMlead_in_n lead_master clockn lead_d vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper

@@ -8,5 +8,5 @@ at ss and 800 MHz put the fall edge 17 ps later than the rise edge at code 16, s
 The ramp PMOS turns on during the input edge, so the fall path speeds up with a sharper input more
 than the rise path does, whose inverter restores the edge first. We resized the restoring inverter
 on the fall path (3 um over 1.5 um) and the input inverter (3 um over 1.5 um) for 60 ps edges. Code
-16 is now within 0.6 % of in's duty at tt, ss and ff. A d2s with much slower edges will shift code
-16 by up to about 1 %, which the trim absorbs.
+16 is now within 0.6 % of in's duty at tt, ss and ff. With 140 ps edges at in it moves to within
+1.1 % (ss is the worst), which the trim absorbs.

@@ -2,7 +2,7 @@
 
 With the trim loads and switches scaled exactly by 2 for each bit, benches/clkout.sp at tt and
 800 MHz gave a step of 3.2 ps from code 15 to 16 against 7.5 ps elsewhere. After the widths were
-corrected at tt alone, the same step was 8.7 ps at ss and 4.4 ps at ff.
+corrected from tt and ff, the same step was 8.7 ps at ss and 4.4 ps at ff.
 
 Each load node carries its own 1 fF of wiring, which is a large part of bit 0 and a small part of
 bit 4, so the low bits weighed more than their widths say. The corner spread came from the switch

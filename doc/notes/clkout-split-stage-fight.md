@@ -2,8 +2,8 @@
 
 In the version without arming devices, mid was pulled up by a PMOS on pull_up and down by an NMOS on
 pull_down, nothing else. benches/clkout.sp at tt and 800 MHz showed two faults. At code 31 the rise
-delay grew by 54 ps, and near code 0 the fall edge hardly moved (3.5 ps a step against 7.5 ps in the
-middle of the range).
+delay grew by 54 ps. With a stronger reset that was gone, but near code 0 the fall edge moved only
+3.6 ps a step against 6 to 9 ps higher up.
 
 At code 31 the 31-step load on ramp_fall took so long to discharge through its 1 um reset device
 that pull_down was still high when pull_up fell, and the two sides fought. Near code 0 the fall ramp
