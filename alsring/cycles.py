@@ -45,11 +45,12 @@ def main(argv=None):
     t, waves = pll.run_closed(band, nsel, vtune, 0.0, probe_stop, probe_stop, args.corner,
                               workdir / "align", "align")
     errors, power, edges = {}, None, None
+    delay, first_fb = pll.align_reference(t, waves, vdd, 0.0, after=settled)
+    stop = first_fb + CYCLES / pll.FREF - 5e-9
     for name, lead in (("neutral", 0.0), ("lead", OFFSET), ("lag", -OFFSET)):
-        delay, first_fb = pll.align_reference(t, waves, vdd, lead, after=settled)
-        stop = first_fb + CYCLES / pll.FREF - 5e-9
+        # the reference moves by the offset at the first of the ten cycles
         tr, run = pll.run_closed(band, nsel, vtune, delay, 0.0, stop, args.corner,
-                                 workdir / name, name)
+                                 workdir / name, name, step_at=first_fb - 20e-9, step=-lead)
         ref = pll.edges_of(tr, run["refclk"], vdd)
         ref = ref[ref > first_fb - 5e-9][:CYCLES]
         fb = pll.edges_of(tr, run["fb"], vdd)

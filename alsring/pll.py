@@ -44,13 +44,28 @@ def top_instance(band, nsel):
     return lines
 
 
-def reference_source(delay):
-    """25 MHz reference through 50 ohm and its pad, with 500 ps edges."""
-    return [
-        f"vref refsrc 0 pulse(0 {{vdd}} {delay:.6e} 500p 500p 19.5n 40n)",
-        "Rref refsrc ref 50",
-        "Cpad ref 0 1p",
-    ]
+def reference_source(delay, stop=None, step_at=None, step=0.0):
+    """25 MHz reference through 50 ohm and its pad, with 500 ps edges.
+
+    With step_at, every edge from that time on moves by step (negative: earlier).
+    """
+    lines = []
+    if step_at is None:
+        lines.append(f"vref refsrc 0 pulse(0 {{vdd}} {delay:.6e} 500p 500p 19.5n 40n)")
+    else:
+        points = ["0 0"]
+        period, edge = 1 / FREF, 500e-12
+        if delay < 1e-12:
+            delay += period
+        for k in range(int(stop * FREF) + 2):
+            start = delay + k * period
+            if start >= step_at:
+                start += step
+            points.append(f"{start:.6e} 0 {start + edge:.6e} {{vdd}}")
+            points.append(f"{start + period / 2:.6e} {{vdd}} {start + period / 2 + edge:.6e} 0")
+        lines.append(f"vref refsrc 0 pwl({' '.join(points)})")
+    lines += ["Rref refsrc ref 50", "Cpad ref 0 1p"]
+    return lines
 
 
 def ring_start():
@@ -118,10 +133,11 @@ def sweep(points, corner, workdir, name="sweep"):
     return np.array(freqs)
 
 
-def closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, max_step="25p"):
+def closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, max_step="25p", step_at=None,
+                step=0.0):
     """Closed loop from a preset control voltage, pump enabled at enable_at."""
     lines = ["* alsring closed loop on transistors", ".option method=trap"]
-    lines += reference_source(ref_delay)
+    lines += reference_source(ref_delay, stop, step_at, step)
     lines.append("vdd vdda 0 {vdd}")
     lines.append("vpreset preset 0 0")
     if enable_at > 0:
@@ -147,8 +163,9 @@ def edges_of(t, v, vdd):
     return measure.crossings(t, v, vdd / 2, "rise")
 
 
-def run_closed(band, nsel, vtune, ref_delay, enable_at, stop, corner, workdir, name):
-    deck = closed_deck(band, nsel, vtune, ref_delay, enable_at, stop)
+def run_closed(band, nsel, vtune, ref_delay, enable_at, stop, corner, workdir, name, step_at=None,
+               step=0.0):
+    deck = closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, step_at=step_at, step=step)
     spice.run(deck, corner, CELLS, workdir, name=name, timeout=3 * 3600)
     t, columns = read_columns(Path(workdir) / "loop.txt", 5)
     return t, dict(zip(["refclk", "fb", "clk_out", "vtune", "idd"], columns))
