@@ -5,7 +5,7 @@ N ?= 32
 BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff loop fit cycles blocks model ring-gds flow datasheet clean $(BLOCKS)
+.PHONY: test pytest signoff loop fit cycles blocks plots model ring-gds flow datasheet clean $(BLOCKS)
 
 test: pytest signoff
 
@@ -28,6 +28,11 @@ cycles:
 	$(PYTHON) -m alsring.cycles --corner $(CORNER)
 
 blocks: $(BLOCKS)
+
+# needs matplotlib, and the fit and loop runs at their default folders
+plots:
+	$(PYTHON) -m alsring.plots --bands build/runs/fit-tt/vco/bands.txt build/runs/fit-ss/vco/bands.txt \
+		build/runs/fit-ff/vco/bands.txt --loop build/runs/loop-tt-n32
 
 $(BLOCKS):
 	$(PYTHON) -m alsring.spice benches/$@.sp --corner $(CORNER) --dir build/runs/$@/$(CORNER)
