@@ -156,7 +156,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--dir", default=None, help="run folder (default runs/work/DECK-CORNER)")
+    parser.add_argument("--dir", default=None, help="run folder (default build/runs/DECK-CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     args = parser.parse_args(argv)
     deck = Path(args.deck)

@@ -24,27 +24,36 @@ its log is in `runs/`. Nothing is drawn or extracted yet.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lock from a 1 ns step, N = 32 | LOOP_LOCKED | | | locked | `loop` (runs/loop-tt-n32.log) |
-| static phase error at the pfd | LOOP_SPE | | | ±80 ps | `loop` |
-| clk_out duty cycle before trim (code 16) | LOOP_DUTY | | | 48 to 52% after trim | `loop` |
-| loop bench run time, one thread | LOOP_TIME | | | 25 min budget | `loop` |
+| lock from a 1 ns step, N = 32 | locked, 5.4 ps deviation | not run | not run | locked | `loop` (runs/loop-tt-n32.log) |
+| static phase error at the pfd | −102.7 ps (missed) | not run | not run | ±80 ps | `loop` |
+| clk_out duty cycle before trim (code 16) | 53.6% | not run | not run | 48 to 52% after trim | `loop` |
+| loop bench run time, one thread | 42.7 min (missed) | | | 25 min budget | `loop` |
 | slowest band at 0.45 V | 228 MHz | 159 MHz | 336 MHz | 400 MHz or less | `fit` (runs/fit-CORNER.log) |
 | fastest band at 1.20 V | 1168 MHz | 884 MHz | 1520 MHz | 800 MHz or more | `fit` |
 | least overlap of adjacent bands | 43.7% | 37.5% | 46.3% | 10% or more | `fit` |
 | Kvco/f over the bands | 0.33 to 0.39 /V | 0.32 to 0.39 /V | 0.31 to 0.36 /V | 0.30 to 0.45 /V | `fit` |
 | pump up/down mismatch, 0.45 to 1.20 V | 1.5% | 1.5% | 2.1% | 5% | `fit` |
 | pump leakage at vctrl | 0.002 nA | 0.037 nA | 0.002 nA | 5 nA | `fit` |
-| fb edges in ten reference cycles | CYC_EDGES | | 10 | `cycles` (runs/cycles-CORNER.log) |
-| correction of a 300 ps lead / lag | CYC_PULL | | 1 ps or more | `cycles` |
-| power at 800 MHz, corrector included | CYC_POWER | | 28 mW at tt | `cycles` |
+| fb edges in ten reference cycles | CYC_EDGES | 10 | `cycles` (runs/cycles-CORNER.log) |
+| correction of a 300 ps lead / lag | CYC_PULL | 1 ps or more | `cycles` |
+| power at 800 MHz, corrector included | CYC_POWER | 28 mW at tt | `cycles` |
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending` with their
 reasons, and CI prints that list. The loop model, the logic, the corrector, settle, spur and jitter
 benches, the drawn ring and the flow are not built yet.
 
+The loop locks from the 1 ns step in about 0.5 µs and then creeps on the filter's zero for the rest of
+the run. It settles with fb 103 ps early, which misses the static phase limit. The detector and pump
+alone, with vctrl free, balance at about −36 ps (`benches/pfd_offset.sp`, runs/pfd-offset-tt.log), and
+the rest of the offset is not traced yet. The run took 42.7 minutes beside seven other simulations,
+against the 25 minute budget. Only N = 32 has been run on the whole deck so far.
+
+![phase error and vtune in the loop run](doc/img/lock.png)
+
 ![oscillator bands at tt, ss and ff](doc/img/tuning.png)
 
-The plot is written by `python3 -m alsring.plots` (`make plots`) from the `fit` runs above.
+Both plots are written by `python3 -m alsring.plots` (`make plots`, which needs matplotlib) from the
+`loop` and `fit` runs above.
 
 ## Using it
 
