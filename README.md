@@ -27,16 +27,16 @@ its log is in `runs/`. Nothing is drawn or extracted yet.
 | lock from a 1 ns step, N = 32 | locked, 5.4 ps deviation | not run | not run | locked | `loop` (runs/loop-tt-n32.log) |
 | static phase error at the pfd | −102.7 ps (missed) | not run | not run | ±80 ps | `loop` |
 | clk_out duty cycle before trim (code 16) | 53.6% | not run | not run | 48 to 52% after trim | `loop` |
-| loop bench run time, one thread | 42.7 min (missed) | | | 25 min budget | `loop` |
+| loop bench run time, one thread | 42.7 min (missed) | not run | not run | 25 min budget | `loop` |
 | slowest band at 0.45 V | 228 MHz | 159 MHz | 336 MHz | 400 MHz or less | `fit` (runs/fit-CORNER.log) |
 | fastest band at 1.20 V | 1168 MHz | 884 MHz | 1520 MHz | 800 MHz or more | `fit` |
 | least overlap of adjacent bands | 43.7% | 37.5% | 46.3% | 10% or more | `fit` |
 | Kvco/f over the bands | 0.33 to 0.39 /V | 0.32 to 0.39 /V | 0.31 to 0.36 /V | 0.30 to 0.45 /V | `fit` |
 | pump up/down mismatch, 0.45 to 1.20 V | 1.5% | 1.5% | 2.1% | 5% | `fit` |
 | pump leakage at vctrl | 0.002 nA | 0.037 nA | 0.002 nA | 5 nA | `fit` |
-| fb edges in ten reference cycles | CYC_EDGES | 10 | `cycles` (runs/cycles-CORNER.log) |
-| correction of a 300 ps lead / lag | CYC_PULL | 1 ps or more | `cycles` |
-| power at 800 MHz, corrector included | CYC_POWER | 28 mW at tt | `cycles` |
+| fb edges in ten reference cycles | 10 | 10 | 10 | 10 | `cycles` (runs/cycles-CORNER.log) |
+| correction of a 300 ps lead / lag over ten cycles | 267 / 268 ps | 274 / 273 ps | 258 / 262 ps | 1 ps or more | `cycles` |
+| power at 800 MHz, corrector included | 5.13 mW | 3.93 mW | 6.21 mW | 28 mW at tt | `cycles` |
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending` with their
 reasons, and CI prints that list. The loop model, the logic, the corrector, settle, spur and jitter
