@@ -27,7 +27,7 @@ its log is in `runs/`. Nothing is drawn or extracted yet.
 | lock from a 1 ns step, N = 32 | locked, 5.4 ps deviation | not run | not run | locked | `loop` (runs/loop-tt-n32.log) |
 | static phase error at the pfd | −102.7 ps (missed) | not run | not run | ±80 ps | `loop` |
 | clk_out duty cycle before trim (code 16) | 53.6% | not run | not run | 48 to 52% after trim | `loop` |
-| loop bench run time, one thread | 42.7 min (missed) | not run | not run | 25 min budget | `loop` |
+| loop bench run time, one thread | 38.0 min (missed) | not run | not run | 25 min budget | `loop` |
 | slowest band at 0.45 V | 228 MHz | 159 MHz | 336 MHz | 400 MHz or less | `fit` (runs/fit-CORNER.log) |
 | fastest band at 1.20 V | 1168 MHz | 884 MHz | 1520 MHz | 800 MHz or more | `fit` |
 | least overlap of adjacent bands | 43.7% | 37.5% | 46.3% | 10% or more | `fit` |
@@ -42,11 +42,13 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 reasons, and CI prints that list. The loop model, the logic, the corrector, settle, spur and jitter
 benches, the drawn ring and the flow are not built yet.
 
-The loop locks from the 1 ns step in about 0.5 µs and then creeps on the filter's zero for the rest of
-the run. It settles with fb 103 ps early, which misses the static phase limit. The detector and pump
-alone, with vctrl free, balance at about −36 ps (`benches/pfd_offset.sp`, runs/pfd-offset-tt.log), and
-the rest of the offset is not traced yet. The run took 42.7 minutes beside seven other simulations,
-against the 25 minute budget. Only N = 32 has been run on the whole deck so far.
+The reference is placed 1 ns ahead of fb, and the error at the first compared edge is 725 ps because the
+pump, enabled at the start, moves vctrl before it. The loop locks from there in about 0.5 µs and then
+creeps on the filter's zero for the rest of the run. It settles with fb 103 ps early, which misses the
+static phase limit. The detector and pump alone, with vctrl free, balance at about −36 ps
+(`benches/pfd_offset.sp`, runs/pfd-offset-tt.log), and the rest of the offset is not traced yet. The run
+took 38.0 minutes beside six other simulations, against the 25 minute budget. Only N = 32 has been run
+on the whole deck so far.
 
 ![phase error and vtune in the loop run](doc/img/lock.png)
 
