@@ -54,8 +54,10 @@ on the whole deck so far.
 
 ![oscillator bands at tt, ss and ff](doc/img/tuning.png)
 
-Both plots are written by `python3 -m alsring.plots` (`make plots`, which needs matplotlib) from the
-`loop` and `fit` runs above.
+Both plots are written by `python3 -m alsring.plots` (`make plots`, which needs matplotlib). The bands
+come from the `fit` runs above. The lock plot comes from a `make loop CORNER=tt N=32` run made just
+before the logged `loop` run, on the same netlist but for the counter's final transistor sizes, and it
+printed the same lock, static phase error, duty cycle and power.
 
 ## Using it
 
