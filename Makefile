@@ -5,7 +5,7 @@ N ?= 32
 BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff loop fit cycles blocks plots model ring-gds flow datasheet clean $(BLOCKS)
+.PHONY: test pytest signoff loop fit cycles settle trim dividers model model-sweep blocks plots ring-gds flow datasheet clean $(BLOCKS)
 
 test: pytest signoff
 
@@ -27,17 +27,33 @@ fit:
 cycles:
 	$(PYTHON) -m alsring.cycles --corner $(CORNER)
 
+settle:
+	$(PYTHON) -m alsring.settle --corner $(CORNER)
+
+trim:
+	$(PYTHON) -m alsring.trim --corner $(CORNER)
+
+dividers:
+	$(PYTHON) -m alsring.dividers --corner $(CORNER)
+
+model:
+	$(PYTHON) -m alsring.model --n $(N)
+
+model-sweep:
+	$(PYTHON) -m alsring.model --sweep
+
 blocks: $(BLOCKS)
 
 # needs matplotlib, and the fit and loop runs at their default folders
 plots:
 	$(PYTHON) -m alsring.plots --bands build/runs/fit-tt/vco/bands.txt build/runs/fit-ss/vco/bands.txt \
-		build/runs/fit-ff/vco/bands.txt --loop build/runs/loop-tt-n32
+		build/runs/fit-ff/vco/bands.txt --loop build/runs/loop-tt-n32 \
+		--loop-params tests/cases/loop_nominal.toml tests/cases/loop_ss.toml tests/cases/loop_ff.toml
 
 $(BLOCKS):
 	$(PYTHON) -m alsring.spice benches/$@.sp --corner $(CORNER) --dir build/runs/$@/$(CORNER)
 
-model ring-gds flow datasheet:
+ring-gds flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,15 +1,21 @@
-"""Block measurements at one corner: oscillator bands and the pump's window and leakage."""
+"""Block measurements at one corner, the loop model fitted from them, and the reference spur."""
 
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from alsring import pll, spice
+from alsring import pll, record, spice
 
 LEVELS = (pll.WINDOW[0], pll.MIDDLE, pll.WINDOW[1])
+GRADES = (16, 20, 24, 28, 32)
+
+
+class FitError(RuntimeError):
+    pass
 
 
 def band_figures(freqs):
@@ -21,6 +27,8 @@ def band_figures(freqs):
     freqs = np.asarray(freqs, dtype=float)
     if freqs.ndim != 2 or freqs.shape[1] != 3 or freqs.shape[0] < 2:
         raise ValueError("band table must hold bottom, middle and top for two bands or more")
+    if not np.all(np.isfinite(freqs)):
+        raise ValueError("band table holds a non-finite value")
     low, high = freqs[:, 0], freqs[:, 2]
     if np.any(high <= low):
         raise ValueError("a band's frequency must rise across the window")
@@ -40,10 +48,26 @@ def oscillator(corner, workdir):
     return freqs
 
 
-def pump(corner, workdir):
-    figures, _ = spice.run((spice.ROOT / "benches" / "pump.sp").read_text(), corner, [],
-                           workdir, name="pump")
+def deck_figures(bench, corner, workdir, wanted):
+    figures, _ = spice.run((spice.ROOT / "benches" / f"{bench}.sp").read_text(), corner, [],
+                           workdir, name=bench)
+    missing = [key for key in wanted if key not in figures]
+    if missing:
+        raise FitError(f"{bench} bench gave no {', '.join(missing)}")
     return figures
+
+
+def base_params(model, figures, bands, fref=pll.FREF):
+    """Model parameters from the block figures, before a grade and band are chosen."""
+    iup = figures["pump_iup_ua"] * 1e-6
+    idn = figures["pump_idn_ua"] * 1e-6
+    return model.Params(
+        fref=fref, icp=iup, mismatch=(idn - iup) / iup,
+        leak=figures["pump_leak_na"] * 1e-9,
+        r2=figures["r2_ohm"], c1=figures["c1_f"], c2=figures["c2_f"],
+        r3=figures["r3_ohm"], c3=figures["c3_f"],
+        overlap=figures["pfd_overlap_ps"] * 1e-12,
+        bands=[[float(f) for f in row] for row in bands])
 
 
 def main(argv=None):
@@ -51,12 +75,23 @@ def main(argv=None):
     parser.add_argument("--corner", default=spice.environment_corner() or "tt",
                         choices=sorted(spice.CORNERS))
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--log", default=None, help="record the run in this new log")
     args = parser.parse_args(argv)
     workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or
                    spice.ROOT / "build" / "runs" / f"fit-{args.corner}")
     workdir.mkdir(parents=True, exist_ok=True)
+    with record.log(args.log, args.corner, "schematic blocks, model from their figures"):
+        return fit(args.corner, workdir)
 
-    freqs = oscillator(args.corner, workdir / "vco")
+
+def fit(corner, workdir):
+    from alsring import dividers, model, settle
+
+    began = time.monotonic()
+    figures = {}
+
+    # oscillator bands
+    freqs = oscillator(corner, workdir / "vco")
     for band, (low, mid, high) in enumerate(freqs):
         print(f"band{band:02d}: {low:.1f} {mid:.1f} {high:.1f} MHz")
     fmin, fmax, overlap = band_figures(freqs)
@@ -67,12 +102,50 @@ def main(argv=None):
     print(f"kvco_min_per_v = {gain.min():.3f}")
     print(f"kvco_max_per_v = {gain.max():.3f}")
 
-    figures = pump(args.corner, workdir / "pump")
+    # pump, filter and detector
+    pump = deck_figures("pump", corner, workdir / "pump",
+                        ("mismatch_pct", "leak_na", "window_low_v", "window_high_v", "iup_ua", "idn_ua"))
     for key in ("mismatch_pct", "leak_na", "window_low_v", "window_high_v", "iup_ua", "idn_ua"):
-        if key not in figures:
-            print(f"pump bench gave no {key}", file=sys.stderr)
-            return 1
-        print(f"pump_{key} = {figures[key]:.4g}")
+        figures[f"pump_{key}"] = pump[key]
+        print(f"pump_{key} = {pump[key]:.4g}")
+    rc = deck_figures("filter", corner, workdir / "filter", ("r2_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"))
+    for key in ("r2_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"):
+        figures[key] = rc[key]
+        print(f"{key} = {rc[key]:.4g}")
+    print(f"third_pole_mhz = {1e-6 / (2 * np.pi * rc['r3_ohm'] * rc['c3_f']):.2f}")
+    detector = deck_figures("pfd", corner, workdir / "pfd", ("overlap_ps",))
+    figures["pfd_overlap_ps"] = detector["overlap_ps"]
+    print(f"pfd_overlap_ps = {detector['overlap_ps']:.1f}")
+
+    # dividers at every code
+    divided = dividers.check(corner, workdir / "dividers")
+    for key in sorted(divided):
+        print(f"{key} = {divided[key]:g}")
+    if "div_codes_ok" not in divided:
+        raise FitError("divider check gave no div_codes_ok")
+    dividers_ok = {n: divided.get(f"div_n{n}") == n for n in GRADES}
+
+    # model at every grade, in the band the search picks
+    base = base_params(model, figures, freqs)
+    params = {}
+    for n in GRADES:
+        params[n], band = model.locked_params(base, n)
+        print(f"search_band_n{n} = {band}")
+        print(f"lock_vtune_n{n}_v = {params[n].vtune0:.3f}")
+        print(f"kvco_n{n}_per_v = {params[n].kvco / params[n].f0:.3f}")
+        params[n].save(workdir / f"params-n{n}.toml")
+    for n in (16, 32):
+        crossover, margin = model.margins(params[n])
+        print(f"bw{n}_mhz = {crossover / 1e6:.3f}")
+        print(f"pm{n}_deg = {margin:.2f}")
+    print(f"n_reachable = {model.n_reachable(freqs, dividers_ok)}")
+
+    # reference spur at 800 MHz
+    spur = settle.spur(corner, workdir / "spur")
+    if "spur_dbc" not in spur:
+        raise FitError("spur run gave no spur_dbc")
+    print(f"spur_dbc = {spur['spur_dbc']:.2f}")
+    print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
     return 0
 
 

@@ -44,10 +44,43 @@ def lock(run_dir, out):
     fig.savefig(out)
 
 
+def loop_gain(param_files, out):
+    """Sampled open-loop gain and phase at N = 16 and 32, one curve per parameter file."""
+    from alsring import model
+
+    freq = np.geomspace(1e4, 12.4e6, 300)
+    fig, axes = plt.subplots(2, 2, figsize=(7, 5), dpi=80, sharex=True)
+    for path in param_files:
+        params = model.Params.load(path)
+        label = Path(path).stem.replace("loop_", "").replace("nominal", "tt")
+        for column, n in enumerate((16, 32)):
+            locked, band = model.locked_params(params, n)
+            gain = model.open_loop(locked, freq)
+            phase = np.degrees(np.unwrap(np.angle(gain)))
+            phase -= 360 * np.round((phase[0] + 180) / 360)
+            unity, margin = model.margins(locked)
+            line, = axes[0, column].semilogx(freq, 20 * np.log10(np.abs(gain)),
+                                             label=f"{label}, band {band}")
+            axes[1, column].semilogx(freq, phase, color=line.get_color())
+            axes[1, column].plot(unity, margin - 180, "o", color=line.get_color())
+    for column, n in enumerate((16, 32)):
+        axes[0, column].axhline(0, color="0.6", linewidth=0.8)
+        axes[1, column].axhline(-180, color="0.6", linewidth=0.8)
+        axes[0, column].set_title(f"N = {n}, sampled model")
+        axes[1, column].set_xlabel("frequency (Hz)")
+        axes[0, column].legend(fontsize=8)
+    axes[0, 0].set_ylabel("gain (dB)")
+    axes[1, 0].set_ylabel("phase (deg)")
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="README plots from recorded runs")
     parser.add_argument("--bands", nargs="*", default=[])
     parser.add_argument("--loop", default=None)
+    parser.add_argument("--loop-params", nargs="*", default=[])
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -56,6 +89,8 @@ def main(argv=None):
         tuning(args.bands, out / "tuning.png")
     if args.loop:
         lock(args.loop, out / "lock.png")
+    if args.loop_params:
+        loop_gain(args.loop_params, out / "loop_gain.png")
 
 
 if __name__ == "__main__":

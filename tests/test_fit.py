@@ -29,3 +29,8 @@ def test_gap_between_bands_is_negative_overlap():
 def test_garbled_band_table_fails(table):
     with pytest.raises(ValueError):
         band_figures(table)
+
+
+def test_band_table_with_nan_fails():
+    with pytest.raises(ValueError):
+        band_figures([[900, float("nan"), 1100], [800, 900, 1000]])
