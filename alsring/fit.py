@@ -118,7 +118,7 @@ def fit(corner, workdir):
     print(f"pfd_overlap_ps = {detector['overlap_ps']:.1f}")
 
     # dividers at every code
-    divided = dividers.check(corner, workdir / "dividers")
+    divided = dividers.check(corner, workdir / "dividers", top_mhz=fmax)
     for key in sorted(divided):
         print(f"{key} = {divided[key]:g}")
     if "div_codes_ok" not in divided:

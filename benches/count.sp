@@ -1,6 +1,8 @@
-* count testbench: clk / (nsel + 4) into the detector's fb load
+* count testbench: clk / (nsel + 4) into the detector, beside refin's refclk
 .include spice/count.spice
 .include spice/pfd.spice
+.include spice/refin.spice
+.include spice/dutycmp.spice
 
 .param fclk=200e6 s2=1 s1=0 s0=0
 .param tclk={1/fclk} nsel={4*s2+2*s1+s0} ratio_set={4+min(nsel,4)}
@@ -48,14 +50,26 @@ XDsl nsel0 sel0n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 Xcount clk nsel2 nsel1 nsel0 fb resetb vdda vssa count
 
-* fb load: the detector with refclk held low, and the logic's counter input on 10 fF of routing
-XRa refclk vdrive vdrive vdrive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRb refclk vdrive vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* refclk as in the top level: the 50 ohm reference and its pad into refin, at the fb frequency
+Vref refsrc vssa pulse(0 {vdd} {trelease+tclk*ratio_set/4} 500p 500p {tclk*ratio_set/2-500p} {tclk*ratio_set})
+Rref refsrc ref 50
+Cpad ref vssa 1p
+Xrefin ref refclk vdrive vssa refin
+
+* both detector inputs carry their top-level loads
 Xpfd refclk fb up upb dn dnb inphase vdrive vssa pfd
 Cup up vssa 3f
 Cupb upb vssa 3f
 Cdn dn vssa 3f
 Cdnb dnb vssa 3f
+Xdutycmp vssa refclk cmp vdrive vssa dutycmp
+Ccmp cmp vssa 2f
+
+* the logic's clock and counter inputs, each on 10 fF of routing
+XKa refclklogic refclk vdrive vdrive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKb refclklogic refclk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Crefclklogic refclklogic vssa 1f
+Crefclk refclk vssa 10f
 XLa fblogic fb vdrive vdrive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLb fblogic fb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cfblogic fblogic vssa 1f
@@ -113,6 +127,19 @@ end
 let delay_ps = delay_sum/5*1e12
 let delay_spread_ps = (delay_max - delay_min)*1e12
 
+* 20 to 80% edges at the detector inputs, on the third fb edge and the refclk edge after it
+let low = 0.2*v(vdda)[0]
+let high = 0.8*v(vdda)[0]
+meas tran fb_rise_time trig v(fb) val=$&low rise=3 targ v(fb) val=$&high rise=3 > meas.log
+meas tran fb_fall_time trig v(fb) val=$&high fall=3 targ v(fb) val=$&low fall=3 > meas.log
+meas tran refclk_rise_time trig v(refclk) val=$&low rise=1 td=$&fb_rise3 targ v(refclk) val=$&high rise=1 td=$&fb_rise3 > meas.log
+meas tran refclk_fall_time trig v(refclk) val=$&high fall=1 td=$&fb_rise3 targ v(refclk) val=$&low fall=1 td=$&fb_rise3 > meas.log
+let fb_rise_ps = fb_rise_time*1e12
+let fb_fall_ps = fb_fall_time*1e12
+let refclk_rise_ps = refclk_rise_time*1e12
+let refclk_fall_ps = refclk_fall_time*1e12
+let edge_mismatch_ps = max(abs(fb_rise_ps - refclk_rise_ps), abs(fb_fall_ps - refclk_fall_ps))
+
 * supply power over whole fb periods
 meas tran supply_avg avg i(Vdda) from=$&fb_rise2 to=$&fb_rise6 > meas.log
 let power_mw = -supply_avg*v(vdda)[0]*1e3
@@ -125,6 +152,11 @@ echo "fb_low_ns = $&fb_low_ns"
 echo "delay_ps = $&delay_ps"
 echo "delay_spread_ps = $&delay_spread_ps"
 echo "power_mw = $&power_mw"
+echo "fb_rise_ps = $&fb_rise_ps"
+echo "fb_fall_ps = $&fb_fall_ps"
+echo "refclk_rise_ps = $&refclk_rise_ps"
+echo "refclk_fall_ps = $&refclk_fall_ps"
+echo "edge_mismatch_ps = $&edge_mismatch_ps"
 echo "fb_reset_max_v = $&fb_reset_max_v"
 echo "first_edge_ns = $&first_edge_ns"
 echo "first_edge_cycles = $&first_edge_cycles"

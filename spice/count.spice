@@ -20,14 +20,14 @@ XMadvance_d_n2 advance_d_n nsel1 advance_d_n2 vssa sky130_fd_pr__nfet_01v8 w=0.8
 XMadvance_d_n3 advance_d_n2 lead vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-high stack
 XMadvance_d_n4 advance_d_n nsel0 advance_d_n4 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-high stack
 XMadvance_d_n5 advance_d_n4 leadb advance_d_n5 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-high stack
-XMadvance_d_n6 advance_d_n5 fb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-high stack
+XMadvance_d_n6 advance_d_n5 fb_q vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four-high stack
 XMadvance_d_p0 advance_d advance vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one pass gate
 XMadvance_d_p1 advance_d_p1 nsel2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
 XMadvance_d_p2 advance_d_p2 nsel1 advance_d_p1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
 XMadvance_d_p3 advance_d_p2 lead advance_d_p1 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
 XMadvance_d_p4 advance_d nsel0 advance_d_p2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
 XMadvance_d_p5 advance_d leadb advance_d_p2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
-XMadvance_d_p6 advance_d fb advance_d_p2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
+XMadvance_d_p6 advance_d fb_q advance_d_p2 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack
 
 * flop advance, set in reset
 * The keepers are plain inverters, so every write overdrives one. Cold ss sets the pass gate
@@ -50,8 +50,8 @@ XMadvance_hold_n advance_slave advance vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 
 * flop lead, holds while advance is low
 * It stores leadb, so that reset (slave node pulled high) starts the ring at lead = 1, fb = 0
 * and fb rises on the first clk after release.
-XMlead_enable_n lead_d advance fb vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
-XMlead_enable_p lead_d advance_slave fb vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
+XMlead_enable_n lead_d advance fb_q vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
+XMlead_enable_p lead_d advance_slave fb_q vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
 XMlead_in_n lead_master clockn lead_d vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
 XMlead_in_p lead_master clock lead_d vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
 XMlead_masterb_p lead_masterb lead_master vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ writes the slave through its keeper
@@ -79,11 +79,19 @@ XMfb_keep_p fb_master fb_masterb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad
 XMfb_keep_n fb_master fb_masterb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, long channel
 XMfb_out_n fb_slave clock fb_masterb vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
 XMfb_out_p fb_slave clockn fb_masterb vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ outdrives the keeper
-XMfb_q_p fb fb_slave vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives detector, logic and routing
-XMfb_q_n fb fb_slave vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ drives detector, logic and routing
-XMfb_hold_p fb_slave fb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, long channel
-XMfb_hold_n fb_slave fb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, long channel
+XMfb_q_p fb_q fb_slave vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the ring logic and the buffer
+XMfb_q_n fb_q fb_slave vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ drives the ring logic and the buffer
+XMfb_hold_p fb_slave fb_q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, long channel
+XMfb_hold_n fb_slave fb_q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, long channel
 XMfb_reset fb_slave resetb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overrides the weak keeper only
+
+* fb output buffer, a copy of refin's two stages
+* The detector compares fb and refclk at its own thresholds, so the two edges must have the same
+* slope there, or the reading moves with the threshold.
+XMfb_pre_p fb_b fb_q vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as refin's first stage
+XMfb_pre_n fb_b fb_q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as refin's first stage
+XMfb_drive_p fb fb_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as refin's driver, same edge into the detector
+XMfb_drive_n fb fb_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as refin's driver, same edge into the detector
 
 * wiring
 Cwclockn clockn vssa 3f
@@ -97,7 +105,9 @@ Cwlead lead vssa 2f
 Cwadvance_d_n4 advance_d_n4 vssa 1f
 Cwleadb leadb vssa 2f
 Cwadvance_d_n5 advance_d_n5 vssa 1f
-Cwfb fb vssa 3f
+Cwfb_q fb_q vssa 3f
+Cwfb_b fb_b vssa 1f
+Cwfb fb vssa 10f
 Cwadvance_d_p1 advance_d_p1 vssa 1f
 Cwadvance_d_p2 advance_d_p2 vssa 1f
 Cwadvance_master advance_master vssa 1f
