@@ -38,77 +38,113 @@ Xdiode3n outn3 outn3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as
 Xcross3p outp3 outn3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 of the diode, sharp edges without hysteresis
 Xcross3n outn3 outp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 of the diode, sharp edges without hysteresis
 
+* While a bit is off, a small PMOS across each capacitor ties its plate to the tap, so the plate
+* has a DC level. Left floating, the plate sat near ground, the tap swing pulled it below vssa
+* through the off switch, and it charged up over microseconds, so the ring sped up at fixed vtune.
+
 * band bit 0, one unit on each tap
 Xcap0p0 outp0 plate0p0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.45 $ one 15 fF unit
 Xswitch0p0 plate0p0 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um a unit, RC near 20 ps
+Xhold0p0 plate0p0 band0 outp0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap0n0 outn0 plate0n0 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.45 $ one 15 fF unit
 Xswitch0n0 plate0n0 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um a unit, RC near 20 ps
+Xhold0n0 plate0n0 band0 outn0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap0p1 outp1 plate0p1 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.45 $ one 15 fF unit
 Xswitch0p1 plate0p1 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um a unit, RC near 20 ps
+Xhold0p1 plate0p1 band0 outp1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap0n1 outn1 plate0n1 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.45 $ one 15 fF unit
 Xswitch0n1 plate0n1 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um a unit, RC near 20 ps
+Xhold0n1 plate0n1 band0 outn1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap0p2 outp2 plate0p2 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.45 $ one 15 fF unit
 Xswitch0p2 plate0p2 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um a unit, RC near 20 ps
+Xhold0p2 plate0p2 band0 outp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap0n2 outn2 plate0n2 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.45 $ one 15 fF unit
 Xswitch0n2 plate0n2 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um a unit, RC near 20 ps
+Xhold0n2 plate0n2 band0 outn2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap0p3 outp3 plate0p3 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.45 $ one 15 fF unit
 Xswitch0p3 plate0p3 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um a unit, RC near 20 ps
+Xhold0p3 plate0p3 band0 outp3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap0n3 outn3 plate0n3 sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.45 $ one 15 fF unit
 Xswitch0n3 plate0n3 band0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 0.75 um a unit, RC near 20 ps
+Xhold0n3 plate0n3 band0 outn3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 
 * band bit 1, two units on each tap
 Xcap1p0 outp0 plate1p0 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=2.45 $ two 15 fF units
 Xswitch1p0 plate1p0 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um a unit, RC near 20 ps
+Xhold1p0 plate1p0 band1 outp0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap1n0 outn0 plate1n0 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=2.45 $ two 15 fF units
 Xswitch1n0 plate1n0 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um a unit, RC near 20 ps
+Xhold1n0 plate1n0 band1 outn0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap1p1 outp1 plate1p1 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=2.45 $ two 15 fF units
 Xswitch1p1 plate1p1 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um a unit, RC near 20 ps
+Xhold1p1 plate1p1 band1 outp1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap1n1 outn1 plate1n1 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=2.45 $ two 15 fF units
 Xswitch1n1 plate1n1 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um a unit, RC near 20 ps
+Xhold1n1 plate1n1 band1 outn1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap1p2 outp2 plate1p2 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=2.45 $ two 15 fF units
 Xswitch1p2 plate1p2 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um a unit, RC near 20 ps
+Xhold1p2 plate1p2 band1 outp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap1n2 outn2 plate1n2 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=2.45 $ two 15 fF units
 Xswitch1n2 plate1n2 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um a unit, RC near 20 ps
+Xhold1n2 plate1n2 band1 outn2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap1p3 outp3 plate1p3 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=2.45 $ two 15 fF units
 Xswitch1p3 plate1p3 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um a unit, RC near 20 ps
+Xhold1p3 plate1p3 band1 outp3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap1n3 outn3 plate1n3 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=2.45 $ two 15 fF units
 Xswitch1n3 plate1n3 band1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um a unit, RC near 20 ps
+Xhold1n3 plate1n3 band1 outn3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 
 * band bit 2, four units on each tap
 Xcap2p0 outp0 plate2p0 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.05 $ four 15 fF units
 Xswitch2p0 plate2p0 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um a unit, RC near 20 ps
+Xhold2p0 plate2p0 band2 outp0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap2n0 outn0 plate2n0 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.05 $ four 15 fF units
 Xswitch2n0 plate2n0 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um a unit, RC near 20 ps
+Xhold2n0 plate2n0 band2 outn0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap2p1 outp1 plate2p1 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.05 $ four 15 fF units
 Xswitch2p1 plate2p1 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um a unit, RC near 20 ps
+Xhold2p1 plate2p1 band2 outp1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap2n1 outn1 plate2n1 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.05 $ four 15 fF units
 Xswitch2n1 plate2n1 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um a unit, RC near 20 ps
+Xhold2n1 plate2n1 band2 outn1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap2p2 outp2 plate2p2 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.05 $ four 15 fF units
 Xswitch2p2 plate2p2 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um a unit, RC near 20 ps
+Xhold2p2 plate2p2 band2 outp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap2n2 outn2 plate2n2 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.05 $ four 15 fF units
 Xswitch2n2 plate2n2 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um a unit, RC near 20 ps
+Xhold2n2 plate2n2 band2 outn2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap2p3 outp3 plate2p3 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.05 $ four 15 fF units
 Xswitch2p3 plate2p3 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um a unit, RC near 20 ps
+Xhold2p3 plate2p3 band2 outp3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap2n3 outn3 plate2n3 sky130_fd_pr__cap_mim_m3_1 w=5.63 l=5.05 $ four 15 fF units
 Xswitch2n3 plate2n3 band2 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.75 um a unit, RC near 20 ps
+Xhold2n3 plate2n3 band2 outn3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 
 * band bit 3, eight units on each tap
 Xcap3p0 outp0 plate3p0 sky130_fd_pr__cap_mim_m3_1 w=11.41 l=5.05 $ eight 15 fF units
 Xswitch3p0 plate3p0 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 um a unit, RC near 20 ps
+Xhold3p0 plate3p0 band3 outp0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap3n0 outn0 plate3n0 sky130_fd_pr__cap_mim_m3_1 w=11.41 l=5.05 $ eight 15 fF units
 Xswitch3n0 plate3n0 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 um a unit, RC near 20 ps
+Xhold3n0 plate3n0 band3 outn0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap3p1 outp1 plate3p1 sky130_fd_pr__cap_mim_m3_1 w=11.41 l=5.05 $ eight 15 fF units
 Xswitch3p1 plate3p1 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 um a unit, RC near 20 ps
+Xhold3p1 plate3p1 band3 outp1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap3n1 outn1 plate3n1 sky130_fd_pr__cap_mim_m3_1 w=11.41 l=5.05 $ eight 15 fF units
 Xswitch3n1 plate3n1 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 um a unit, RC near 20 ps
+Xhold3n1 plate3n1 band3 outn1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap3p2 outp2 plate3p2 sky130_fd_pr__cap_mim_m3_1 w=11.41 l=5.05 $ eight 15 fF units
 Xswitch3p2 plate3p2 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 um a unit, RC near 20 ps
+Xhold3p2 plate3p2 band3 outp2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap3n2 outn2 plate3n2 sky130_fd_pr__cap_mim_m3_1 w=11.41 l=5.05 $ eight 15 fF units
 Xswitch3n2 plate3n2 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 um a unit, RC near 20 ps
+Xhold3n2 plate3n2 band3 outn2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap3p3 outp3 plate3p3 sky130_fd_pr__cap_mim_m3_1 w=11.41 l=5.05 $ eight 15 fF units
 Xswitch3p3 plate3p3 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 um a unit, RC near 20 ps
+Xhold3p3 plate3p3 band3 outp3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 Xcap3n3 outn3 plate3n3 sky130_fd_pr__cap_mim_m3_1 w=11.41 l=5.05 $ eight 15 fF units
 Xswitch3n3 plate3n3 band3 vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 um a unit, RC near 20 ps
+Xhold3n3 plate3n3 band3 outn3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little gate charge on the tap
 
 * tuning current into a copy of one load
 Xcopy copy copy vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ an eighth of a ring diode
