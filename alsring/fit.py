@@ -141,7 +141,7 @@ def fit(corner, workdir):
     print(f"n_reachable = {model.n_reachable(freqs, dividers_ok)}")
 
     # reference spur at 800 MHz
-    spur = settle.spur(corner, workdir / "spur")
+    spur = settle.spur(corner, workdir / "spur", bands=freqs)
     if "spur_dbc" not in spur:
         raise FitError("spur run gave no spur_dbc")
     print(f"spur_dbc = {spur['spur_dbc']:.2f}")
