@@ -2,25 +2,55 @@
 
 import argparse
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from alsring import measure, pll, spice
+from alsring import measure, pll, record, spice
 
 CYCLES = 10
 OFFSET = 300e-12
+NEUTRAL = 1
+BIAS = ("v(xpll.xpump.nbias)", "v(xpll.xpump.pbias)")
 
 
 def pull(errors, neutral):
-    """Reduction of a phase error over the run, against the run started without one."""
+    """Reduction of a phase error over the run, against the neutral error (a value, or one a cycle)."""
     errors = np.asarray(errors, dtype=float)
     neutral = np.asarray(neutral, dtype=float)
-    if errors.size < 2 or errors.shape != neutral.shape:
+    if neutral.ndim == 0:
+        neutral = np.full(errors.shape, float(neutral))
+    if errors.ndim != 1 or errors.size < 2 or errors.shape != neutral.shape:
         raise measure.MeasureError("pull needs two equal edge-error lists of two or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(neutral))):
+        raise measure.MeasureError("pull input holds a non-finite value")
     offset = errors - neutral
     return float(abs(offset[0]) - abs(offset[-1]))
+
+
+def edge_count(ref, fb, period=1 / pll.FREF):
+    """fb edges in the reference cycles of ref, each cycle centred on its reference edge."""
+    ref = measure.edge_list(ref, "reference edges")
+    fb = measure.edge_list(fb, "feedback edges")
+    if ref.size < 2:
+        raise measure.MeasureError("edge count needs two reference edges")
+    return int(np.count_nonzero((fb >= ref[0] - period / 2) & (fb < ref[-1] + period / 2)))
+
+
+def count_figure(counts, n):
+    """The count farthest from n, so the figure is n only when every period holds n."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise measure.MeasureError("count figure needs one count or more")
+    return int(counts[np.argmax(np.abs(counts - n))])
+
+
+def power_mw(t, idd, vdd, start, stop):
+    """Supply power over [start, stop] in mW; idd is the current into the supply source."""
+    return -measure.average(t, idd, start, stop) * vdd * 1e3
 
 
 def main(argv=None):
@@ -28,46 +58,75 @@ def main(argv=None):
     parser.add_argument("--corner", default=spice.environment_corner() or "tt",
                         choices=sorted(spice.CORNERS))
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--log", default=None, help="record the run in this new log")
     args = parser.parse_args(argv)
     workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or
                    spice.ROOT / "build" / "runs" / f"cycles-{args.corner}")
     workdir.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner][1])
-    nsel, target = 4, 800.0
+    with record.log(args.log, args.corner, "schematic"):
+        return cycles(args.corner, workdir)
 
-    band, vtune, _, _, gain = pll.choose_preset(args.corner, target, workdir / "sweep")
+
+def cycles(corner, workdir):
+    began = time.monotonic()
+    vdd = pll.spice_vdd(corner)
+    nsel, target = 4, 800.0
+    period = 1 / pll.FREF
+
+    band, vtune, _, _, gain = pll.choose_preset(corner, target, workdir / "sweep")
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
 
-    # the pump's bias needs about 0.5 us after pump_en, so it is enabled from the start
-    # and the ten cycles begin once it has come up
-    probe_stop, settled = 420e-9, 300e-9
-    t, waves = pll.run_closed(band, nsel, vtune, 0.0, probe_stop, probe_stop, args.corner,
-                              workdir / "align", "align")
-    errors, power, edges = {}, None, None
-    delay, first_fb = pll.align_reference(t, waves, vdd, 0.0, after=settled)
-    stop = first_fb + CYCLES / pll.FREF - 5e-9
-    for name, lead in (("neutral", 0.0), ("lead", OFFSET), ("lag", -OFFSET)):
-        # the reference moves by the offset at the first of the ten cycles
-        tr, run = pll.run_closed(band, nsel, vtune, delay, 0.0, stop, args.corner,
-                                 workdir / name, name, step_at=first_fb - 20e-9, step=-lead)
-        ref = pll.edges_of(tr, run["refclk"], vdd)
-        ref = ref[ref > first_fb - 5e-9][:CYCLES]
-        fb = pll.edges_of(tr, run["fb"], vdd)
-        if ref.size != CYCLES:
-            raise measure.MeasureError(f"{name}: {ref.size} reference edges, not {CYCLES}")
-        errors[name] = measure.phase_errors(ref, fb)
-        if name == "neutral":
-            span = (tr > ref[0]) & (tr <= ref[0] + CYCLES / pll.FREF)
-            edges = np.count_nonzero((fb > ref[0] - 0.5 / pll.FREF) & (fb <= ref[-1] + 0.5 / pll.FREF))
-            power = -np.mean(run["idd"][span]) * vdd * 1e3
+    # open runs put the clock on target and give fb's first edges there
+    vtune, start = pll.start_in_lock(band, nsel, vtune, gain, corner, workdir / "start")
+    print(f"lock_vtune_v = {vtune:.4f}")
+    print(f"open_clock_mhz = {start['freq'] / 1e6:.3f}")
 
-    print(f"error_start_lead_ps = {(errors['lead'][0] - errors['neutral'][0]) * 1e12:.1f}")
-    print(f"error_start_lag_ps = {(errors['lag'][0] - errors['neutral'][0]) * 1e12:.1f}")
-    print(f"edges = {edges}")
-    print(f"pull_lead_ps = {pull(errors['lead'], errors['neutral']) * 1e12:.2f}")
-    print(f"pull_lag_ps = {pull(errors['lag'], errors['neutral']) * 1e12:.2f}")
-    print(f"power_mw = {power:.3f}")
+    # one run: a neutral cycle, the lead step for ten cycles, then the lag step for ten
+    dummies = start["fb"].size - 1
+    lead_at, lag_at = dummies + NEUTRAL, dummies + NEUTRAL + CYCLES
+    compared = NEUTRAL + 2 * CYCLES
+    starts = pll.locked_reference(start["fb"], start["ref_delay"], compared - 1,
+                                  steps={lead_at: -OFFSET, lag_at: OFFSET})
+    stop = starts[-1] + start["ref_delay"] + 3e-9
+
+    # The pump is enabled in the operating point, so its bias is up from time zero; the
+    # bias drift over the run is printed to show it holds.
+    t, run = pll.run_closed(band, nsel, vtune, 0.0, 0.0, stop, corner, workdir / "lock", "lock",
+                            reference=pll.reference_pwl(starts), probes=BIAS)
+    ref = pll.edges_of(t, run["refclk"], vdd)
+    fb = pll.edges_of(t, run["fb"], vdd)
+    clock = pll.edges_of(t, run["clk_out"], vdd)
+    if ref.size != starts.size:
+        raise measure.MeasureError(f"{ref.size} reference edges, not {starts.size}")
+    ref = ref[dummies:]
+    errors = measure.phase_errors(ref, fb)
+    if np.any(np.abs(errors) > period / 4):
+        raise measure.MeasureError(f"fb strayed from the reference: {np.abs(errors).max() * 1e9:.2f} ns")
+    np.savetxt(workdir / "phase_error.txt", np.column_stack([ref, errors]),
+               header="refclk edge (s), fb minus refclk (s); lead step at cycle "
+                      f"{NEUTRAL}, lag step at cycle {NEUTRAL + CYCLES}")
+
+    lead = errors[NEUTRAL:NEUTRAL + CYCLES]
+    lag = errors[NEUTRAL + CYCLES:]
+    # neutral error of each step from the cycle just before it
+    lead_neutral, lag_neutral = errors[NEUTRAL - 1], errors[NEUTRAL + CYCLES - 1]
+    counts = measure.edges_per_period(fb, clock, ref[0] - period / 2, ref[-1] + period / 2)
+    bias = max(float(np.max(np.abs(run[name] - run[name][0]))) for name in BIAS)
+
+    print(f"enable_wait_ns = {ref[0] * 1e9:.1f}")
+    print(f"pump_bias_drift_mv = {bias * 1e3:.2f}")
+    print(f"error_first_ps = {errors[0] * 1e12:.1f}")
+    print(f"error_start_lead_ps = {(lead[0] - lead_neutral) * 1e12:.1f}")
+    print(f"error_start_lag_ps = {(lag[0] - lag_neutral) * 1e12:.1f}")
+    print(f"edges = {edge_count(ref[:CYCLES], fb, period)}")
+    print(f"clk_edges_per_fb = {count_figure(counts, 4 * (nsel + 4))}")
+    print(f"pull_lead_ps = {pull(lead, lead_neutral) * 1e12:.2f}")
+    print(f"pull_lag_ps = {pull(lag, lag_neutral) * 1e12:.2f}")
+    print(f"power_mw = {power_mw(t, run['idd'], vdd, ref[0], ref[0] + CYCLES * period):.3f}")
+    print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
     return 0
 
 

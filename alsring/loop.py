@@ -2,17 +2,49 @@
 
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from alsring import measure, pll, spice
+from alsring import measure, pll, record, spice
 
 STEP = 1e-9
 LENGTH = 5e-6
 WINDOW = 1.5e-6
+SETTLED_MV_PER_US = 0.05
+FREQUENCY_TOLERANCE = 1e-3
+
+
+def static_error_figure(spe, slope_mv_per_us):
+    """The static phase error's figure name and value (ps), given vtune's slope (mV/us).
+
+    An unsettled run prints its error under another name, so the spe_ps row fails as
+    missing rather than passing on a figure that is still moving.
+    """
+    if not (np.isfinite(spe) and np.isfinite(slope_mv_per_us)):
+        raise measure.MeasureError("static error and slope must be finite")
+    if abs(slope_mv_per_us) <= SETTLED_MV_PER_US:
+        return "spe_ps", spe * 1e12
+    return "spe_unsettled_ps", spe * 1e12
+
+
+def model_response(params_path, n, kvco, f0, vtune0, error0, cycles):
+    """The model's phase errors after the same step, or None with a reason when it can't run."""
+    try:
+        from alsring import model
+    except ImportError as exc:
+        return None, f"no loop model: {exc}"
+    if params_path:
+        params = model.Params.load(params_path)
+        if params.n != n:
+            return None, f"{params_path} is for N = {params.n}, not {n}"
+    else:
+        # nominal blocks, with the oscillator gain and lock point that this run measured
+        params = model.Params(n=n, kvco=kvco, f0=f0, vtune0=vtune0)
+    return model.step_response(params, error0, cycles), None
 
 
 def main(argv=None):
@@ -22,56 +54,84 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=32, choices=[16, 20, 24, 28, 32])
     parser.add_argument("--length-us", type=float, default=LENGTH * 1e6,
                         help="run length; lock is judged over its last 1.5 us")
+    parser.add_argument("--params", default=None,
+                        help="model parameters (TOML) to compare with; default nominal blocks")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--log", default=None, help="record the run in this new log")
     args = parser.parse_args(argv)
-    length = args.length_us * 1e-6
     workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or
                    spice.ROOT / "build" / "runs" / f"loop-{args.corner}-n{args.n}")
     workdir.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[args.corner][1])
-    nsel = args.n // 4 - 4
-    target = args.n * pll.FREF / 1e6
-    began = time.monotonic()
+    with record.log(args.log, args.corner, "schematic"):
+        return loop(args.corner, args.n, args.length_us * 1e-6, workdir, args.params)
 
-    band, vtune, coarse, fine, gain = pll.choose_preset(args.corner, target, workdir / "sweep")
+
+def loop(corner, n, length, workdir, params_path=None):
+    began = time.monotonic()
+    vdd = pll.spice_vdd(corner)
+    nsel = n // 4 - 4
+    target = n * pll.FREF
+
+    band, vtune, _, _, gain = pll.choose_preset(corner, target / 1e6, workdir / "sweep")
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"kvco_per_v = {gain:.4f}")
 
-    # the same start with the pump off shows where fb's edges fall
-    probe_stop = 160e-9
-    t, waves = pll.run_closed(band, nsel, vtune, 0.0, probe_stop, probe_stop, args.corner,
-                              workdir / "align", "align")
-    delay, first_fb = pll.align_reference(t, waves, vdd, STEP)
+    # open runs put the clock on target, so the run starts in lock but for the step
+    vtune, start = pll.start_in_lock(band, nsel, vtune, gain, corner, workdir / "start")
+    print(f"lock_vtune_v = {vtune:.4f}")
+    print(f"open_clock_mhz = {start['freq'] / 1e6:.3f}")
+    dummies = start["fb"].size - 1
+    cycles = int((length - start["fb"][-1] - 10e-9) * pll.FREF)
+    starts = pll.locked_reference(start["fb"], start["ref_delay"], cycles, first_error=STEP)
 
-    # the pump's bias needs about 0.5 us after pump_en, so it is enabled from the start
-    enable_at = 0.0
-
-    t, waves = pll.run_closed(band, nsel, vtune, delay, enable_at, length, args.corner,
-                              workdir / "closed", "closed")
-    ref = pll.edges_of(t, waves["refclk"], vdd)
+    # the pump is enabled in the operating point, so its bias is up from time zero
+    t, waves = pll.run_closed(band, nsel, vtune, 0.0, 0.0, length, corner, workdir / "closed", "closed",
+                              reference=pll.reference_pwl(starts))
+    ref = pll.edges_of(t, waves["refclk"], vdd)[dummies:]
     fb = pll.edges_of(t, waves["fb"], vdd)
-    start = length - min(WINDOW, length / 2)
-    locked, spe, deviation, cycles = measure.lock_decision(ref, fb, start, length - 20e-9)
-    first = measure.phase_errors(ref[ref > first_fb - 5e-9][:1], fb)[0]
-    duty = measure.duty_cycle(t, waves["clk_out"], vdd / 2, start=length - 100e-9)
-    power = -np.mean(waves["idd"][t > start]) * vdd * 1e3
-
-    compared = ref[ref > first_fb - 5e-9]
-    np.savetxt(workdir / "phase_error.txt",
-               np.column_stack([compared, measure.phase_errors(compared, fb)]),
+    clock = pll.edges_of(t, waves["clk_out"], vdd)
+    errors = measure.phase_errors(ref, fb)
+    np.savetxt(workdir / "phase_error.txt", np.column_stack([ref, errors]),
                header="refclk edge (s), fb minus refclk (s)")
     keep = slice(None, None, max(1, t.size // 4000))
     np.savetxt(workdir / "vtune.txt", np.column_stack([t[keep], waves["vtune"][keep]]),
                header="time (s), vtune (V)")
-    print(f"step_ps = {first * 1e12:.1f}")
+
+    # lock over the last 1.5 us: steady phase, one fb edge a cycle, clk_out on frequency
+    start_window = length - min(WINDOW, length / 2)
+    stop_window = length - 20e-9
+    locked, spe, deviation, lock_cycles, clock_freq, clock_error = measure.loop_lock(
+        ref, fb, clock, start_window, stop_window, target, frequency_tolerance=FREQUENCY_TOLERANCE)
+    slope = measure.slope(t, waves["vtune"], start_window, stop_window) * 1e-3
+    duty = measure.duty_cycle(t, waves["clk_out"], vdd / 2, start=length - 100e-9)
+    power = -measure.average(t, waves["idd"], start_window, stop_window) * vdd * 1e3
+
+    print(f"step_ps = {errors[0] * 1e12:.1f}")
     print(f"locked = {int(locked)}")
-    print(f"spe_ps = {spe * 1e12:.2f}")
+    print(f"vtune_slope_mv_per_us = {slope:.4f}")
+    name, value = static_error_figure(spe, slope)
+    print(f"{name} = {value:.2f}")
     print(f"deviation_ps = {deviation * 1e12:.2f}")
-    print(f"lock_cycles = {cycles}")
+    print(f"lock_cycles = {lock_cycles}")
+    print(f"clk_mhz = {clock_freq / 1e6:.3f}")
+    print(f"clk_error_ppm = {clock_error * 1e6:.0f}")
     print(f"duty_pct = {duty * 100:.2f}")
     print(f"power_mw = {power:.3f}")
+
+    compared = errors[ref < start_window]
+    response, reason = model_response(params_path, n, gain * target, target, vtune, errors[0],
+                                      compared.size)
+    if response is None:
+        print(f"agree_pct not measured: {reason}", file=sys.stderr)
+    else:
+        np.savetxt(workdir / "agreement.txt", np.column_stack([compared, response]),
+                   header="phase error at each reference edge (s): transistors, model")
+        print(f"agree_pct = {measure.agreement(response, compared):.2f}")
+
     print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
     return 0
 
 

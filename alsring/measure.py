@@ -46,26 +46,42 @@ def duty_cycle(t, v, level, start=None, stop=None):
         rises, falls = rises[rises >= start], falls[falls >= start]
     if stop is not None:
         rises, falls = rises[rises <= stop], falls[falls <= stop]
+    return duty_from_edges(rises, falls)
+
+
+def duty_from_edges(rises, falls):
+    """High time over period from rising and falling edge lists, one fall in every period."""
+    rises = edge_list(rises, "rising edges")
+    falls = edge_list(falls, "falling edges")
     if rises.size < 2:
         raise MeasureError("duty cycle needs at least two rising edges")
-    first, last = rises[0], rises[-1]
     high = 0.0
-    for rise, nxt in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > rise) & (falls < nxt)]
+    for rise, following in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > rise) & (falls < following)]
         if fall.size != 1:
             raise MeasureError(f"period starting at {rise:.4g} s has {fall.size} falling edges")
         high += fall[0] - rise
-    return high / (last - first)
+    return high / (rises[-1] - rises[0])
+
+
+def edge_list(edges, name="edges"):
+    """Edge times as a finite, strictly rising one-dimensional array."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} hold a non-finite value")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} are not in time order")
+    return edges
 
 
 def phase_errors(ref_edges, fb_edges):
     """For each reference edge, the nearest feedback edge's time minus its own (fb late > 0)."""
-    ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
+    ref = edge_list(ref_edges, "reference edges")
+    fb = edge_list(fb_edges, "feedback edges")
     if ref.size == 0 or fb.size == 0:
         raise MeasureError("phase error needs reference and feedback edges")
-    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
-        raise MeasureError("edge list holds a non-finite value")
     pos = np.searchsorted(fb, ref)
     before = fb[np.clip(pos - 1, 0, fb.size - 1)]
     after = fb[np.clip(pos, 0, fb.size - 1)]
@@ -76,8 +92,8 @@ def phase_errors(ref_edges, fb_edges):
 def lock_decision(ref_edges, fb_edges, start, stop, tolerance=50e-12):
     """Lock over [start, stop]: one fb edge per reference cycle and phase error within
     tolerance of its mean. Returns (locked, mean error, worst deviation, cycles)."""
-    ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
+    ref = edge_list(ref_edges, "reference edges")
+    fb = edge_list(fb_edges, "feedback edges")
     if stop <= start:
         raise MeasureError("lock window is empty")
     ref = ref[(ref >= start) & (ref <= stop)]
@@ -99,3 +115,87 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("worst needs finite values")
     return float(values[np.argmax(np.abs(values))])
+
+
+def frequency(edges, start, stop):
+    """Mean frequency of the rising edges that fall between start and stop."""
+    edges = edge_list(edges)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError("frequency needs two edges in its window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def frequency_check(edges, start, stop, target, tolerance=1e-3):
+    """Whether the mean frequency over the window is within tolerance of target.
+
+    Returns (within, frequency, relative error).
+    """
+    if not target > 0:
+        raise MeasureError("target frequency must be positive")
+    measured = frequency(edges, start, stop)
+    error = measured / target - 1
+    return abs(error) <= tolerance, measured, error
+
+
+def edges_per_period(fb_edges, clock_edges, start=None, stop=None):
+    """Clock edges in each fb period [fb[k], fb[k+1]) that lies wholly inside the window."""
+    fb = edge_list(fb_edges, "feedback edges")
+    clock = edge_list(clock_edges, "clock edges")
+    if start is not None:
+        fb = fb[fb >= start]
+    if stop is not None:
+        fb = fb[fb <= stop]
+    if fb.size < 2:
+        raise MeasureError("edge count needs two fb edges in its window")
+    return np.diff(np.searchsorted(clock, fb, side="left"))
+
+
+def slope(t, v, start, stop):
+    """Least-squares slope of v over [start, stop], in units of v per second."""
+    t, v = _waveform(t, v)
+    inside = (t >= start) & (t <= stop)
+    if stop <= start or np.count_nonzero(inside) < 3:
+        raise MeasureError("slope needs three points in a non-empty window")
+    # time-weighted fit, because the simulator crowds its points around the edges
+    tw, vw = t[inside], v[inside]
+    weight = np.gradient(tw)
+    if not np.all(weight > 0):
+        raise MeasureError("slope window holds repeated time points")
+    return float(np.polyfit(tw, vw, 1, w=np.sqrt(weight))[0])
+
+
+def average(t, v, start, stop):
+    """Time average of v over [start, stop], trapezoidal."""
+    t, v = _waveform(t, v)
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError("average window must be non-empty and inside the waveform")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate([[start], t[inside], [stop]])
+    vw = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2 / (stop - start))
+
+
+def agreement(model, transistors):
+    """Peak difference of two phase-error sequences as a percentage of the first compared error."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape or model.size < 2:
+        raise MeasureError("agreement needs two equal sequences of two or more errors")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasureError("agreement input holds a non-finite value")
+    if transistors[0] == 0:
+        raise MeasureError("agreement needs a non-zero first error")
+    return float(np.max(np.abs(model - transistors)) / abs(transistors[0]) * 100)
+
+
+def loop_lock(ref_edges, fb_edges, clock_edges, start, stop, target, tolerance=50e-12,
+              frequency_tolerance=1e-3):
+    """Lock over [start, stop]: the phase test of lock_decision, and the clock at target.
+
+    Returns (locked, mean error, worst deviation, cycles, clock frequency, its relative error).
+    """
+    steady, mean, deviation, cycles = lock_decision(ref_edges, fb_edges, start, stop, tolerance)
+    on_frequency, measured, error = frequency_check(clock_edges, start, stop, target,
+                                                    frequency_tolerance)
+    return steady and on_frequency, mean, deviation, cycles, measured, error

@@ -407,6 +407,17 @@ def search(bands, n, phases=None, fref=25e6):
     return search_steps(bands, n, 0.0 if phases is None else phases, fref)[1]
 
 
+def search_middle(middles, n, phases=0.0, fref=25e6):
+    """The search from each band's frequency (MHz) at the window's middle alone, which is all
+    that it reads, since the preset holds vtune there."""
+    middles = np.asarray(middles, dtype=float)
+    if middles.shape != (BANDS,) or not np.all(np.isfinite(middles)) or np.any(middles <= 0):
+        raise ModelError(f"the search needs {BANDS} positive frequencies, not {middles}")
+    phases = np.broadcast_to(np.asarray(phases, dtype=float), (7,))
+    return _walk(middles * 1e6, n, fref, lambda slot, freq, cycles: count(freq, n, cycles,
+                                                                          phases[slot], fref))
+
+
 def search_steps(bands, n, phases=0.0, fref=25e6):
     """The search's counts in order, as (band, cycles, count), and the band it returns."""
     middles = check_bands(bands)[:, 1] * 1e6

@@ -15,6 +15,7 @@ ICP_CODE = 12
 DUTY_CODE = 16
 WINDOW = (0.45, 1.20)
 MIDDLE = 0.825
+PRESET_LEVELS = (0.55, 0.70, 0.825, 0.95, 1.10)
 
 
 def bits(value, width):
@@ -117,27 +118,36 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
 
 
-def sweep(points, corner, workdir, name="sweep"):
+def sweep(points, corner, workdir, name="sweep", settle=15e-9, measure_time=15e-9):
     """Frequency (MHz) at each (band, vtune) point, measured after each window's settling."""
-    deck, window, settle = sweep_deck(points)
+    deck, window, settle = sweep_deck(points, settle, measure_time)
     spice.run(deck, corner, ["vco", "d2s"], workdir, name=name)
     t, (diff, vtune, supply) = read_columns(Path(workdir) / "sweep.txt", 3)
     freqs = []
     for index in range(len(points)):
         start, stop = index * window + settle, (index + 1) * window
-        edges = measure.crossings(t, diff, 0.0, "rise")
-        edges = edges[(edges >= start) & (edges <= stop)]
-        if edges.size < 2:
-            raise measure.MeasureError(f"window {index} {points[index]}: ring gave {edges.size} edges")
-        freqs.append((edges.size - 1) / (edges[-1] - edges[0]) / 1e6)
+        try:
+            freqs.append(window_frequency(t, diff, start, stop) / 1e6)
+        except measure.MeasureError as exc:
+            raise measure.MeasureError(f"window {index} {points[index]}: {exc}") from exc
     return np.array(freqs)
 
 
+def window_frequency(t, diff, start, stop):
+    """Frequency (Hz) of a differential output from its rising zero crossings in [start, stop]."""
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    return measure.frequency(edges, start, stop)
+
+
 def closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, max_step="25p", step_at=None,
-                step=0.0):
-    """Closed loop from a preset control voltage, pump enabled at enable_at."""
+                step=0.0, reference=None, probes=()):
+    """Closed loop from a preset control voltage, pump enabled at enable_at.
+
+    reference, when given, replaces the periodic reference source; probes are more
+    vectors to save after the usual five.
+    """
     lines = ["* alsring closed loop on transistors", ".option method=trap"]
-    lines += reference_source(ref_delay, stop, step_at, step)
+    lines += reference if reference is not None else reference_source(ref_delay, stop, step_at, step)
     lines.append("vdd vdda 0 {vdd}")
     lines.append("vpreset preset 0 0")
     if enable_at > 0:
@@ -150,10 +160,11 @@ def closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, max_step="25p", s
     lines.append(f".ic v(vctrl)={vtune:.5f} v(xpll.vc1)={vtune:.5f} v(xpll.vtune)={vtune:.5f}")
     # 50 steps a cycle at 800 MHz
     lines.append(f".tran 5p {stop:.4e} 0 {max_step}")
-    lines.append(".save v(refclk) v(fb) v(clk_out) v(xpll.vtune) i(vdd)")
+    vectors = " ".join(["v(refclk) v(fb) v(clk_out) v(xpll.vtune) i(vdd)"] + list(probes))
+    lines.append(f".save {vectors}")
     lines.append(".control")
     lines.append("run")
-    lines.append("wrdata loop.txt v(refclk) v(fb) v(clk_out) v(xpll.vtune) i(vdd)")
+    lines.append(f"wrdata loop.txt {vectors}")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -164,19 +175,46 @@ def edges_of(t, v, vdd):
 
 
 def run_closed(band, nsel, vtune, ref_delay, enable_at, stop, corner, workdir, name, step_at=None,
-               step=0.0):
-    deck = closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, step_at=step_at, step=step)
+               step=0.0, reference=None, probes=()):
+    deck = closed_deck(band, nsel, vtune, ref_delay, enable_at, stop, step_at=step_at, step=step,
+                       reference=reference, probes=probes)
     spice.run(deck, corner, CELLS, workdir, name=name, timeout=3 * 3600)
-    t, columns = read_columns(Path(workdir) / "loop.txt", 5)
-    return t, dict(zip(["refclk", "fb", "clk_out", "vtune", "idd"], columns))
+    t, columns = read_columns(Path(workdir) / "loop.txt", 5 + len(probes))
+    return t, dict(zip(["refclk", "fb", "clk_out", "vtune", "idd"] + list(probes), columns))
 
 
 def choose_preset(corner, target_mhz, workdir):
-    """The band whose middle sits nearest the target, and the control voltage for it."""
-    coarse = sweep([(b, MIDDLE) for b in range(16)], corner, Path(workdir) / "coarse", "coarse")
-    band = int(np.argmin(np.abs(coarse - target_mhz)))
-    levels = [0.55, 0.70, 0.825, 0.95, 1.10]
-    fine = sweep([(band, v) for v in levels], corner, Path(workdir) / "fine", "fine")
+    """The band the model's search picks for the target, and the control voltage for it."""
+    # Short windows are enough here, because the open runs that follow correct the preset.
+    coarse = sweep([(b, MIDDLE) for b in range(16)], corner, Path(workdir) / "coarse", "coarse",
+                   settle=10e-9, measure_time=10e-9)
+    band = preset_band(coarse, target_mhz)
+    fine = sweep([(band, v) for v in PRESET_LEVELS], corner, Path(workdir) / "fine", "fine",
+                 settle=10e-9, measure_time=10e-9)
+    vtune, gain = preset_vtune(PRESET_LEVELS, fine, target_mhz, band)
+    return band, vtune, coarse, fine, gain
+
+
+
+def preset_band(coarse, target_mhz):
+    """Band the model's search returns, from the coarse sweep at the window's middle."""
+    from alsring import model
+    coarse = np.asarray(coarse, dtype=float)
+    if coarse.shape != (16,) or not np.all(np.isfinite(coarse)):
+        raise measure.MeasureError(f"coarse sweep must hold 16 finite frequencies: {coarse}")
+    return int(model.search_middle(coarse, round(target_mhz * 1e6 / FREF)))
+
+
+def preset_vtune(levels, fine, target_mhz, band=None):
+    """Control voltage for the target from one band's sweep, and Kvco/f there (per volt).
+
+    A quadratic through the sweep is solved for the target, and the root nearest the
+    window's middle is kept.
+    """
+    levels = np.asarray(levels, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    if fine.shape != levels.shape or fine.size < 3 or not np.all(np.isfinite(fine)):
+        raise measure.MeasureError(f"band {band} sweep must hold one finite frequency a level: {fine}")
     if not np.all(np.diff(fine) > 0):
         raise measure.MeasureError(f"band {band} is not monotonic in vtune: {fine}")
     fit = np.polyfit(levels, fine, 2)
@@ -186,16 +224,121 @@ def choose_preset(corner, target_mhz, workdir):
         raise measure.MeasureError(f"band {band} does not reach {target_mhz} MHz: {fine}")
     vtune = min(roots, key=lambda r: abs(r - MIDDLE))
     gain = np.polyval(np.polyder(fit), vtune) / target_mhz
-    return band, vtune, coarse, fine, gain
+    return float(vtune), float(gain)
 
 
-def align_reference(t, waves, vdd, lead, after=60e-9):
-    """Reference delay that puts a refclk edge `lead` ahead of an fb edge (fb late by lead)."""
-    fb = edges_of(t, waves["fb"], vdd)
-    fb = fb[fb > after]
-    ref = edges_of(t, waves["refclk"], vdd)
-    if fb.size < 2 or ref.size < 2:
-        raise measure.MeasureError("alignment run gave too few edges")
-    target = fb[0] - lead
-    shift = (target - ref[0]) % (1 / FREF)
-    return shift, fb[0]
+# Reference for runs that start in lock: the reference stays low until its first edge,
+# which is placed on fb's first edge, so that the detector never sees fb alone.
+
+EDGE = 500e-12
+RESET_AT = 10e-9
+
+
+def reference_edges(starts, steps=None):
+    """Rising-edge start times: the given starts, with every edge from index k on moved by
+    steps[k] (seconds, negative is earlier) and the moves adding up."""
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size < 1 or not np.all(np.isfinite(starts)):
+        raise measure.MeasureError("reference edges must be a finite list")
+    moved = starts.copy()
+    for index, shift in sorted((steps or {}).items()):
+        if not 0 <= index < starts.size:
+            raise measure.MeasureError(f"step at edge {index} is outside the {starts.size} edges")
+        moved[index:] += shift
+    if np.any(np.diff(moved) <= 4 * EDGE):
+        raise measure.MeasureError("reference edges overlap")
+    return moved
+
+
+def reference_pwl(starts, period=1 / FREF):
+    """Reference through 50 ohm and its pad, a rising edge at each start and a fall half-way
+    to the next (half a period after the last)."""
+    starts = measure.edge_list(starts, "reference edges")
+    if starts[0] <= EDGE:
+        raise measure.MeasureError("the first reference edge must come after time zero")
+    ends = np.append(starts[1:], starts[-1] + period)
+    points = ["0 0"]
+    for rise, following in zip(starts, ends):
+        fall = (rise + following) / 2
+        points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {{vdd}}")
+        points.append(f"{fall:.6e} {{vdd}} {fall + EDGE:.6e} 0")
+    return [f"vref refsrc 0 pwl({' '.join(points)})", "Rref refsrc ref 50", "Cpad ref 0 1p"]
+
+
+def open_start(band, nsel, vtune, corner, workdir, name, edges=True, probe_at=2e-9):
+    """Pump off and a single reference pulse before the counter's reset ends.
+
+    Gives the clock frequency before the loop acts and, with edges, fb's rising edges and
+    the delay from the reference source's edge to refclk.
+    """
+    stop = RESET_AT + 1.5 / FREF
+    reference = reference_pwl([probe_at], period=2 * (RESET_AT - probe_at))
+    t, waves = run_closed(band, nsel, vtune, 0.0, stop, stop, corner, workdir, name, reference=reference)
+    vdd = spice_vdd(corner)
+    clock = edges_of(t, waves["clk_out"], vdd)
+    # The ring still speeds up for a while after its start kick, so every pass takes the
+    # clock over the same last 30 ns, nearest the first compared cycle.
+    found = {"freq": measure.frequency(clock, max(RESET_AT + 5e-9, t[-1] - 30e-9), t[-1])}
+    if edges:
+        refclk = edges_of(t, waves["refclk"], vdd)
+        if refclk.size != 1:
+            raise measure.MeasureError(f"{name}: the reference pulse gave {refclk.size} refclk edges")
+        found["fb"] = first_edges(edges_of(t, waves["fb"], vdd))
+        found["ref_delay"] = refclk[0] - probe_at
+    return found
+
+
+def first_edges(fb):
+    """fb's edges after the reset, up to the first that comes half a period after it.
+
+    That one starts the first full count, so it is the first edge we compare. The counter
+    may also rise as the reset ends.
+    """
+    fb = measure.edge_list(fb, "feedback edges")
+    fb = fb[fb > RESET_AT]
+    full = np.nonzero(fb > RESET_AT + 0.5 / FREF)[0]
+    if full.size == 0:
+        raise measure.MeasureError("fb made no edge half a period after the reset")
+    return fb[:full[0] + 1]
+
+
+def spice_vdd(corner):
+    """Supply of the run: signoff's, or the corner's own."""
+    return float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner][1])
+
+
+def start_in_lock(band, nsel, vtune, gain, corner, workdir, passes=2):
+    """Control voltage that puts the clock at N x FREF, and fb's first edges at it.
+
+    Each pass runs the loop open from the preset, measures the clock and moves vtune by
+    the frequency error over Kvco. The last pass gives the edges at the voltage kept.
+    """
+    target = 4 * (nsel + 4) * FREF
+    for index in range(passes - 1):
+        start = open_start(band, nsel, vtune, corner, Path(workdir) / f"start{index}", f"start{index}",
+                           edges=False)
+        vtune = vtune_for_frequency(vtune, start["freq"], target, gain)
+    last = passes - 1
+    return vtune, open_start(band, nsel, vtune, corner, Path(workdir) / f"start{last}", f"start{last}")
+
+
+def vtune_for_frequency(vtune, freq, target, gain):
+    """One Newton step on vtune; gain is Kvco/f in 1/V at the target."""
+    if not (gain > 0 and freq > 0 and target > 0):
+        raise measure.MeasureError("frequency correction needs a positive gain and frequencies")
+    moved = vtune + (target - freq) / (gain * target)
+    if abs(moved - vtune) > 0.2:
+        raise measure.MeasureError(f"preset vtune {vtune:.3f} V is {freq / target - 1:+.2%} off target")
+    return float(moved)
+
+
+def locked_reference(fb, ref_delay, cycles, steps=None, first_error=0.0):
+    """Source edge times for a reference that meets fb's edges with no phase error.
+
+    fb holds the open run's edges: the last is the first compared cycle, which gets
+    first_error (fb late is positive), and the ones before it get a reference edge of
+    their own so that the detector starts idle. Then `cycles` more edges one period apart.
+    """
+    fb = measure.edge_list(fb, "feedback edges")
+    meet = np.concatenate([fb[:-1], fb[-1] - first_error + np.arange(cycles + 1) / FREF])
+    return reference_edges(meet - ref_delay, steps)

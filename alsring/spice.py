@@ -30,7 +30,7 @@ def corner_header(corner, vdd=None, temp=None, seed=None):
     rescap = {"nom": "typical"}
     lines = [
         f"* {corner}",
-        f".param MC_MM_SWITCH={1 if seed else 0}",
+        f".param MC_MM_SWITCH={0 if seed is None else 1}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -46,7 +46,7 @@ def corner_header(corner, vdd=None, temp=None, seed=None):
     rc = f"res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}"
     lines.append(f".include {KIT / 'rescap' / (rc + '.spice')}")
     lines.append(f".include {KIT / 'rescap' / (rc + '__lin.spice')}")
-    lines.append(f".option seed={seed or 1}")
+    lines.append(f".option seed={1 if seed is None else seed}")
     lines.append(f".temp {temp0 if temp is None else temp}")
     lines.append(f".param vdd={vdd0 if vdd is None else vdd}")
     return "\n".join(lines) + "\n"
@@ -58,13 +58,32 @@ def environment_corner():
     return name or None
 
 
-def header_path(workdir, corner):
-    """signoff's header when it gave one for this corner, else our own copy."""
+def seed_from(value):
+    """A mismatch seed (1 or more) from the command line or SIGNOFF_SEED; None means no mismatch."""
+    if value is None or str(value).strip() == "":
+        return None
+    try:
+        seed = int(str(value).strip())
+    except ValueError as exc:
+        raise SpiceError(f"seed must be a whole number, not {value!r}") from exc
+    if seed < 1:
+        raise SpiceError(f"seed must be 1 or more, not {seed}")
+    return seed
+
+
+def header_path(workdir, corner, seed=None):
+    """signoff's header when it gave one for this corner, else our own copy.
+
+    signoff's header already carries its sample's seed. Our own takes the given seed, or
+    SIGNOFF_SEED when none is given.
+    """
     given = os.environ.get("SIGNOFF_HEADER")
     if given and os.environ.get("SIGNOFF_CORNER") == corner:
         return Path(given)
+    if seed is None:
+        seed = seed_from(os.environ.get("SIGNOFF_SEED"))
     path = Path(workdir) / f"header_{corner}.spice"
-    path.write_text(corner_header(corner))
+    path.write_text(corner_header(corner, seed=seed))
     return path
 
 
@@ -82,7 +101,7 @@ def cell_includes(cells):
 OWN_INCLUDE = re.compile(r"^\.include\s+spice/(\w+)\.spice\s*$", re.I | re.M)
 
 
-def build_deck(body, corner, cells, workdir, params=None, vdd=None, temp=None):
+def build_deck(body, corner, cells, workdir, params=None, vdd=None, temp=None, seed=None):
     """Title line, header, our cells, parameters, then the bench body.
 
     A bench names the blocks it needs as '.include spice/NAME.spice'; those lines are
@@ -93,7 +112,7 @@ def build_deck(body, corner, cells, workdir, params=None, vdd=None, temp=None):
         raise SpiceError("a deck starts with its title line")
     cells = list(cells) + [c for c in OWN_INCLUDE.findall(rest) if c not in cells]
     rest = OWN_INCLUDE.sub("", rest)
-    out = [title, f".include {header_path(workdir, corner)}", cell_includes(cells).rstrip("\n")]
+    out = [title, f".include {header_path(workdir, corner, seed)}", cell_includes(cells).rstrip("\n")]
     # overrides follow the bench's own values, since ngspice keeps the last definition
     overrides = []
     if vdd is not None:
@@ -121,7 +140,8 @@ def parse_figures(text):
     return figures
 
 
-def run(body, corner, cells, workdir, params=None, name="deck", timeout=3600, vdd=None, temp=None):
+def run(body, corner, cells, workdir, params=None, name="deck", timeout=3600, vdd=None, temp=None,
+        seed=None):
     """Write and run one deck in batch mode; return its figures and log.
 
     A run that ngspice reports as failed raises, so no figure is taken from it.
@@ -129,7 +149,7 @@ def run(body, corner, cells, workdir, params=None, name="deck", timeout=3600, vd
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
-    deck.write_text(build_deck(body, corner, cells, workdir, params, vdd, temp))
+    deck.write_text(build_deck(body, corner, cells, workdir, params, vdd, temp, seed))
     log = workdir / f"{name}.log"
     # one thread a run: the run folder's own init file is read before the deck
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
@@ -151,6 +171,7 @@ def run(body, corner, cells, workdir, params=None, name="deck", timeout=3600, vd
 
 def main(argv=None):
     import argparse
+    from alsring import record
     parser = argparse.ArgumentParser(description="run one bench deck at a corner")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
@@ -158,14 +179,20 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--dir", default=None, help="run folder (default build/runs/DECK-CORNER)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--seed", default=None, help="mismatch sample (1 or more); default SIGNOFF_SEED")
+    parser.add_argument("--log", default=None, help="record the run in this new log")
     args = parser.parse_args(argv)
     deck = Path(args.deck)
     workdir = Path(args.dir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}")
     params = dict(p.split("=", 1) for p in args.param)
-    figures, _ = run(deck.read_text(), args.corner, [], workdir, params, deck.stem,
-                     vdd=args.vdd, temp=args.temp)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    seed = seed_from(args.seed)
+    if args.log and Path(args.log).resolve() == (workdir / f"{deck.stem}.log").resolve():
+        parser.error("--log must not be the simulator's own log in the run folder")
+    with record.log(args.log, args.corner, "schematic"):
+        figures, _ = run(deck.read_text(), args.corner, [], workdir, params, deck.stem,
+                         vdd=args.vdd, temp=args.temp, seed=seed)
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":

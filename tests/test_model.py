@@ -8,7 +8,7 @@ from alsring import model
 from alsring.model import Loop, ModelError, Params
 
 CASES = Path(__file__).parent / "cases"
-RUNS = Path(__file__).parent.parent / "runs"
+CASES = Path(__file__).parent / "cases"
 
 
 def ladder(top_middle, ratio=1.085, span=0.17):
@@ -177,7 +177,7 @@ def test_unreachable_target_ends_in_the_fastest_band():
 
 
 def test_grades_reached_on_the_tt_fit_bands():
-    bands = model.read_bands(RUNS / "fit-tt.log")
+    bands = model.read_bands(CASES / "bands-tt.log")
     assert model.n_reachable(bands, True) == 5
     assert model.n_reachable(bands, False) == 0
     flags = {16: True, 20: True, 24: False, 28: True, 32: True}
@@ -209,11 +209,11 @@ def test_start_phase_out_of_range_fails():
 
 
 def test_band_table_read_from_a_fit_log(tmp_path):
-    bands = model.read_bands(RUNS / "fit-ss.log")
+    bands = model.read_bands(CASES / "bands-ss.log")
     assert bands[0].tolist() == [693.0, 798.7, 883.8]
     assert bands[15].tolist() == [158.8, 188.0, 213.5]
     garbled = tmp_path / "fit.log"
-    text = (RUNS / "fit-ss.log").read_text().replace("band07: 275.8", "band07: 27x.8")
+    text = (CASES / "bands-ss.log").read_text().replace("band07: 275.8", "band07: 27x.8")
     garbled.write_text(text)
     with pytest.raises(ModelError):
         model.read_bands(garbled)
@@ -344,3 +344,16 @@ def test_sweep_prints_the_gain_spread(capsys, tmp_path):
     bw_max = float(text.split("bw_max_mhz = ")[1].split()[0])
     assert 0.6 < bw_min < bw_max < 1.8
     assert float(text.split("pm_min_deg = ")[1].split()[0]) > 55
+
+
+@pytest.mark.parametrize("n", [16, 20, 24, 28, 32])
+def test_search_from_the_middles_alone_matches_the_table(n):
+    bands = model.read_bands(CASES / "bands-tt.log")
+    assert model.search_middle(bands[:, 1], n) == model.search(bands, n)
+    assert model.search_middle(bands[:, 1], n, phases=0.9) == model.search(bands, n, phases=0.9)
+
+
+@pytest.mark.parametrize("middles", [[800.0] * 15, [800.0] * 15 + [float("nan")], [800.0] * 15 + [-1.0]])
+def test_search_from_garbled_middles_fails(middles):
+    with pytest.raises(ModelError):
+        model.search_middle(middles, 32)
