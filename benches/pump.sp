@@ -61,20 +61,23 @@ Vr2_copy r2_copy 0 1
 .options reltol=1e-4 abstol=1e-14
 
 .control
-* code 12: up, down and both off over the sweep
+* code 12: up, down and both off, from 0.1 V to 0.1 V under the supply
+op
+let sweep_top = v(vdda) - 0.1
+set top = "$&sweep_top"
 alterparam upon=1
 reset
-dc Vhold 0.3 1.5 0.005
+dc Vhold 0.1 $top 0.005
 let iup = i(vhold)
 let vsweep = v(hold)
 alterparam upon=0
 alterparam dnon=1
 reset
-dc Vhold 0.3 1.5 0.005
+dc Vhold 0.1 $top 0.005
 let idn = -i(vhold)
 alterparam dnon=0
 reset
-dc Vhold 0.3 1.5 0.005
+dc Vhold 0.1 $top 0.005
 let ileak = i(vhold)
 let idle_error = v(xpump.idle) - v(hold)
 
@@ -138,8 +141,15 @@ while high lt length(vs) - 1
   end
   let high = high + 1
 end
+* window edges interpolated between the last point inside and the first outside
 let window_low_v = vs[low]
+if low gt 0
+  let window_low_v = vs[low] - (vs[low] - vs[low - 1]) * (5 - mismatch[low]) / (mismatch[low - 1] - mismatch[low])
+end
 let window_high_v = vs[high]
+if high lt length(vs) - 1
+  let window_high_v = vs[high] + (vs[high + 1] - vs[high]) * (5 - mismatch[high]) / (mismatch[high + 1] - mismatch[high])
+end
 let leak_na = leak * 1e9
 let idle_error_mv = idle_worst * 1e3
 echo "mismatch_pct = $&worst"

@@ -10,12 +10,19 @@ XPup_arm_hold up_arm up_state_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 
 XNup_set_arm up_state_b up_arm up_clocked vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ short clock to output delay
 XNup_set_clock up_clocked refclk vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ short clock to output delay
 XPup_set_reset up_state_b up_arm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears the state within the reset pulse
-XPup_state_hold up_state_b up vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the set stack
-* up and upb
-XPup_drive up up_state_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow edge, so the crossing sits mid-rail
-XNup_drive up up_state_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slow edge, so the crossing sits mid-rail
-XPupb_drive upb up vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast, follows the true output closely
-XNupb_drive upb up vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast, follows the true output closely
+XPup_state_hold up_state_b up_early vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the set stack
+* up and upb from one node, an inverter against an always-on pass gate
+* The complement drivers are skewed so that each pump switch pair is briefly both on
+* at a handover. upb falls a little before up rises and rises a little after up
+* falls, and dnb does the opposite against dn. With all four crossing at mid-rail both
+* switches of a pair were off for a moment, and the down steering node, recharged
+* from vctrl afterwards, added about 33 ps of down charge a pulse at tt.
+XPup_first up_early up_state_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives both branches and the reset gate
+XNup_first up_early up_state_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives both branches and the reset gate
+XPupb_drive upb up_early vdda vdda sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ weak pull-up, upb rises after up falls
+XNupb_drive upb up_early vssa vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ strong pull-down, upb falls before up rises
+XNup_pass up vdda up_early vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, one inverter delay
+XPup_pass up vssa up_early vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, one inverter delay
 
 * dn flop, armed while fb is low
 XPdn_arm_clock dn_arm_p fb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rearms within a half cycle
@@ -26,18 +33,20 @@ XPdn_arm_hold dn_arm dn_state_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 
 XNdn_set_arm dn_state_b dn_arm dn_clocked vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ short clock to output delay
 XNdn_set_clock dn_clocked fb vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ short clock to output delay
 XPdn_set_reset dn_state_b dn_arm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears the state within the reset pulse
-XPdn_state_hold dn_state_b dn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the set stack
-* dn and dnb
-XPdn_drive dn dn_state_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow edge, so the crossing sits mid-rail
-XNdn_drive dn dn_state_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slow edge, so the crossing sits mid-rail
-XPdnb_drive dnb dn vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast, follows the true output closely
-XNdnb_drive dnb dn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast, follows the true output closely
+XPdn_state_hold dn_state_b dn_early vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, loses to the set stack
+* dn and dnb from one node, an inverter against an always-on pass gate
+XPdn_first dn_early dn_state_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives both branches and the reset gate
+XNdn_first dn_early dn_state_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives both branches and the reset gate
+XPdnb_drive dnb dn_early vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ strong pull-up, dnb rises before dn falls
+XNdnb_drive dnb dn_early vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ weak pull-down, dnb falls after dn rises
+XNdn_pass dn vdda dn_early vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, one inverter delay
+XPdn_pass dn vssa dn_early vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, one inverter delay
 
 * reset when both are set, delayed against the dead zone
-XPboth_up both_b up vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pair, releases the reset
-XPboth_dn both_b dn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pair, releases the reset
-XNboth_up both_b up both_mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair into the delay resistor
-XNboth_dn both_mid dn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair into the delay resistor
+XPboth_up both_b up_early vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pair, releases the reset
+XPboth_dn both_b dn_early vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pair, releases the reset
+XNboth_up both_b up_early both_mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair into the delay resistor
+XNboth_dn both_mid dn_early vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair into the delay resistor
 XRreset both_b both_slow vssa sky130_fd_pr__res_high_po w=0.35 l=2.7 $ with Creset sets the overlap
 XCreset both_slow vssa sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ with Rreset sets the overlap
 XPrst rst both_slow vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four flop gates
@@ -94,12 +103,14 @@ Cwup_arm up_arm vssa 1f
 Cwrst rst vssa 2f
 Cwup_state_b up_state_b vssa 1f
 Cwup_clocked up_clocked vssa 1f
+Cwup_early up_early vssa 1f
 Cwup up vssa 2f
 Cwupb upb vssa 2f
 Cwdn_arm_p dn_arm_p vssa 1f
 Cwdn_arm dn_arm vssa 1f
 Cwdn_state_b dn_state_b vssa 1f
 Cwdn_clocked dn_clocked vssa 1f
+Cwdn_early dn_early vssa 1f
 Cwdn dn vssa 2f
 Cwdnb dnb vssa 2f
 Cwboth_b both_b vssa 1f

@@ -50,10 +50,14 @@ XPup up_steer pbias vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=3 nf=4 ad=11.6 as=1
 XNdn dn_steer nbias vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=3 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ W/L 11 for low saturation voltage
 
 * current steering
+* Pup_dummy has its source and drain on vctrl and its gate on up. It takes back the
+* charge that Pup_on's gate edge puts into vctrl at the end of a pulse, which would
+* otherwise keep the up current flowing after the down current has stopped.
 XPup_on vctrl upb up_steer vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for low charge injection
 XPup_idle idle up up_steer vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as Pup_on
-XNdn_on vctrl dn dn_steer vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ width balances up and down charge
+XNdn_on vctrl dn dn_steer vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow for low charge injection
 XNdn_idle idle dnb dn_steer vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as Ndn_on
+XPup_dummy vctrl up vctrl vdda sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ trimmed so that up and down currents stop together
 
 * idle follower, two five-transistor amplifiers with complementary inputs
 XNidle_tail ntail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=3 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ three quarters of Icp
