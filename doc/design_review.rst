@@ -24,8 +24,9 @@ run that covers it. Where that test belongs to a part that is not built yet, the
      - Icp 20 µA nominal, leakage 5 nA or less at 105 °C, mismatch 5% or less over the window,
        overlap 350 ps or less, skew 10 ps. The budget totals 40 ps.
      - The pump bench inside ``fit`` prints the worst mismatch and leakage inside the window at
-       every corner (rows ``pump_mismatch`` and ``pump_leakage``). The ``settle`` run at ss started
-       one band off is not built yet (pending).
+       every corner (rows ``pump_mismatch``, ``pump_leakage``, ``pump_window_low`` and
+       ``pump_window_high``). The ``settle`` run at ss also locks in a band next to the search's,
+       nearest a window end, and its static error has the row ``static_phase_edge``.
    * - R2
      - A band's middle one count above the target (810 MHz for 800 MHz at N = 32). The 32-cycle
        count reads 32 in most starts and keeps a band that cannot reach 800 MHz.
@@ -33,8 +34,8 @@ run that covers it. Where that test belongs to a part that is not built yet, the
      - Count the chosen band and its neighbour over 64 cycles and keep the nearer. Kvco/f at least
        0.30 per volt. ``n_reachable`` goes through the model's search, and the transistor runs start
        from the band that search picks.
-     - Model and ``rtl`` cases with a band middle one count above and below the target at N = 16
-       and 32 (pending, logic and model not built).
+     - ``tests/test_model.py`` runs the model's search with a band middle one count above and
+       below the target at N = 16 and 32. The ``rtl`` cases are pending (``logic``).
    * - R3
      - The loop rails at 808 MHz for an 800 MHz target. Each 32-cycle count reads 32 or 33, so a
        count-only detector declares lock while the pfd slips a cycle every 4 µs.
@@ -64,8 +65,8 @@ run that covers it. Where that test belongs to a part that is not built yet, the
      - medium
      - Nominal crossover 1.05 MHz, one Kvco/f range of 0.30 to 0.45 per volt, window mismatch in
        the gain spread, R3·C3 at 20 MHz or more at ss.
-     - The ``fit`` bench's bandwidth and margin rows at every corner, and a recorded model sweep
-       over the corners of the gain spread (pending, model not built).
+     - The ``fit`` bench's bandwidth and margin rows at every corner, and the model sweep over
+       the corners of the gain spread in ``runs/model-sweep.log``.
    * - R7
      - Thirty trim searches with 64-cycle decisions and a 300 ns averager need 8 to 19 minutes a
        sample.
@@ -79,7 +80,8 @@ run that covers it. Where that test belongs to a part that is not built yet, the
      - medium
      - The ``loop`` bench judges lock from the phase error and the fb edge count over 5 µs, and
        the flag is judged in the ``rtl`` bench.
-     - The ``loop`` bench prints ``runtime_min`` beside its figures.
+     - The ``loop`` bench prints ``runtime_min`` beside its figures, and CI prints the CPU time
+       of the whole sign-off run and its longest run.
    * - R9
      - No block drove ``clk_outb``, and a complement taken before the trim makes the trim settle at
        1 − D of the other path. The filter had no port for the R3·C3 node.
@@ -116,3 +118,143 @@ run that covers it. Where that test belongs to a part that is not built yet, the
      - ``cmp`` = 1 means ``clk_out`` is above 50%, and a higher duty code raises the duty cycle.
      - The clkout bench (code against duty) and the dutycmp bench (both signs). The logic's model
        is pending.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first whole-transistor loop (ten leaf blocks, locked at tt, N = 32) was reviewed by reading its
+netlists, benches, measurement code and logs, and by short block simulations at single corners. A
+later reading of the revised plan added R20 to R24. Rows whose test belongs to a part that is not
+built yet stand in ``signoff/pending`` until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - tt, N = 32. The loop settles with fb 102.7 ps early. Down stops about 37 ps before up at
+       the end of each pulse, fb reaches the detector with a 227 ps edge against refclk's 79 ps,
+       and vtune still falls 0.41 mV/µs at the end of the run.
+     - high
+     - The detector drives each steering pair from one node, with the complements skewed so
+       that each pair is briefly both on at a handover, and a dummy switch on vctrl takes back
+       the up switch's gate charge. fb leaves the counter through a copy of refin's output
+       stages. The band capacitors' plates, which floated while a bit was off, are held at the
+       tap's level. The loop judges the static error only once vtune moves less than
+       0.05 mV/µs.
+     - Rows ``static_phase_typical`` (``loop``), ``static_phase`` and ``static_phase_edge``
+       (``settle``), ``pfd_stop_skew`` (``pfd`` bench) and ``fb_edge`` (``count`` bench). The
+       offset bench driven by the real refin and counter is recorded in
+       ``runs/pfd-offset-tt.log``, and the drift at fixed vtune in ``benches/vco_drift.sp``.
+   * - R11
+     - tt process, band 2 at 0.825 V runs at 853.9 MHz cold at 1.89 V and 707.2 MHz hot at
+       1.71 V. The ring's current has terms that follow VDD and none that holds it over
+       temperature, so a band chosen cold cannot hold lock hot.
+     - high
+     - A V-to-I whose current does not follow VDD, with a temperature term that holds the band.
+     - The ``drift`` bench and its row at every corner (pending, ``drift_bench``).
+   * - R12
+     - ``.noise`` at tailbias gives 68 nV/√Hz at 1 MHz, about −79 dBc/Hz against −98 dBc/Hz,
+       because every tail is set by devices of 0.4 to 2 µm² and tailbias has no capacitor.
+     - high
+     - Bias devices sized for flicker (L of 1 µm or more) and a filtered tail bias.
+     - The jitter estimate, with the bias path as a source in its phase noise plot (pending,
+       ``jitter``).
+   * - R13
+     - ss, 105 °C, vtune 1.2 V, band 0. The tail sits at 0.22 V against a Vdsat of 0.28 V while
+       the replica tail sits at 0.49 V, so the replica no longer copies the ring.
+     - medium
+     - Room for the tail and more gain in the replica amplifier.
+     - The oscillator bench's least tail voltage at the top of the window at every corner
+       (pending, ``ring_headroom``).
+   * - R14
+     - On the ring's own tap the converter gives 54.95% against −6.5 ps on a symmetric source,
+       and with mismatch the trim needs about 87 ps in one direction.
+     - high
+     - Centre d2s on the real tap and drive the corrector bench from the ring's taps.
+     - The corrector bench at 800 and 400 MHz with ten samples at every corner (pending,
+       ``corrector_bench``).
+   * - R15
+     - A counter stuck at 28 would lock band 2 at 700 MHz and read locked, since the lock test
+       counts one fb edge a reference cycle. ``cycles.edges`` cannot tell 31 from 33.
+     - high
+     - ``loop.locked`` also needs clk_out at N × 25 MHz within 0.1% over the lock
+       window. ``cycles`` prints the clk_out edges in every fb period, and ``fit`` divides
+       every N on the transistor dividers.
+     - Rows ``cycles_output_count``, ``divider_codes`` and ``divider_top``, and
+       cases with a wrong-N clock in ``tests/test_measure.py`` and ``tests/test_cycles.py``.
+   * - R16
+     - The ten cycles start 300 ns after the pump is enabled, while its bias takes 465 ns at tt.
+     - medium
+     - ``cycles`` makes one run from a settled lock with the pump enabled in the
+       operating point, and takes each step's neutral error from the cycle just before it.
+     - ``cycles`` prints ``error_first_ps``, ``enable_wait_ns`` and the pump bias's drift
+       over the run (``pump_bias_drift_mv``).
+   * - R17
+     - Logs in ``runs/`` named a commit that could not have printed them, and one header was
+       rewritten afterwards. Block budgets in the pending list were run by hand only, and the
+       runner had no mismatch seed.
+     - high
+     - Every log is written by the run that made it, headed by the commit and command it read
+       itself, and never edited. Block budgets run as sign-off benches with rows.
+     - Logs in ``runs/`` are written through ``--log`` and head themselves with
+       ``git describe``, the command and the corner. Rows on the ``pfd``, ``count`` and ``trim``
+       benches, and the pump's window edges measured by interpolation. The runner takes
+       ``--seed`` or ``SIGNOFF_SEED``.
+   * - R18
+     - Four of ten simple mutations of the measurement code passed the tests (the missing-fall
+       check, magnitudes averaged in the lock decision, ``stop`` ignored in two windows).
+     - medium
+     - A test for each mutation, each named for it.
+     - ``tests/test_measure.py``, ``test_pll.py``, ``test_cycles.py``, ``test_loop.py`` and
+       ``test_spice.py``, one case named for each mutation.
+   * - R19
+     - No crossing run was recorded, and one made by hand found the counter holding state on
+       floating nodes at ss, 105 °C and a slow clock.
+     - medium
+     - Each block's shortest bench at each crossing, recorded in ``runs/``.
+     - Not run yet (pending, ``crossings``). The divider check and the counter bench
+       were run at ss and −20 °C, at ff, 105 °C and 1.71 V, and at ss, 105 °C with a 100 MHz
+       clock, and held every code.
+   * - R20
+     - N = 32, bands 1 to 3 at 893, 820 and 759 MHz. Band 2 reads 32 in about 20% of starts, the
+       search ends in band 1, and band 1 is kept 10.4% from the window's middle.
+     - high
+     - Count the result and both its neighbours over 64 cycles and keep the nearest.
+     - ``tests/test_model.py`` runs the model's search with a band one count above the target
+       at each of bits 3 to 1 and with band middles one count above and below at N = 16 and 32.
+       The ``rtl`` cases are pending (``logic``).
+   * - R21
+     - Two bands at 774 and 826 MHz for 800 MHz can each be kept in about 8% of starts, so a
+       drift row that sees one outcome of the search can pass a part that fails.
+     - high
+     - The drift bench takes every band the search can return over the count's start phases.
+     - ``alsring.model.search_outcomes``, which the drift bench will use (pending,
+       ``drift_bench``).
+   * - R22
+     - At 400 MHz the converter's offset and mismatch are about ±60 ps and 90 ps at 3σ against
+       a 5-bit trim that spans 78 to 109 ps.
+     - high
+     - A trim LSB of 7.5 to 9 ps (range ±115 to ±140 ps), and d2s within ±30 ps at 800 MHz and
+       ±45 ps at 400 MHz on the ring's taps.
+     - The ``trim`` bench's rows ``trim_lsb``, ``trim_range_up`` and ``trim_range_down`` at every
+       corner (listed in ``signoff/pending`` until the trim is resized), and the corrector bench
+       (pending).
+   * - R23
+     - 68 nV/√Hz at tailbias gave −79 dBc/Hz, so the 8 nV/√Hz first proposed gives about
+       −97.6 dBc/Hz, not −104.
+     - medium
+     - The budget stays −104 dBc/Hz at 1 MHz, about 3 nV/√Hz at tailbias at the highest Kvco.
+     - The jitter estimate lists the bias path as a source (pending, ``jitter``).
+   * - R24
+     - ss, 1.71 V. Band 0 reaches 810 MHz hot but only 779 MHz cold, so a cold search cannot
+       reach 800 MHz.
+     - medium
+     - The end bands reach 800 and 400 MHz at both temperatures and supplies, with the drift
+       budget to spare.
+     - The drift bench prints both end bands' reach (pending, ``drift_bench``).
