@@ -186,8 +186,9 @@ def run_closed(band, nsel, vtune, ref_delay, enable_at, stop, corner, workdir, n
 def choose_preset(corner, target_mhz, workdir):
     """The band the model's search picks for the target, and the control voltage for it."""
     # Short windows are enough here, because the open runs that follow correct the preset.
+    # The coarse window still holds three periods of the slowest band at ss (188 MHz).
     coarse = sweep([(b, MIDDLE) for b in range(16)], corner, Path(workdir) / "coarse", "coarse",
-                   settle=10e-9, measure_time=10e-9)
+                   settle=10e-9, measure_time=16e-9)
     band = preset_band(coarse, target_mhz)
     fine = sweep([(band, v) for v in PRESET_LEVELS], corner, Path(workdir) / "fine", "fine",
                  settle=10e-9, measure_time=10e-9)
