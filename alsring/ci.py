@@ -1,4 +1,4 @@
-"""Run a command and print the CPU time it and its children took, and each bench's run time."""
+"""Run a command and print the CPU time it and its children took, and its longest bench run."""
 
 import json
 import resource
@@ -10,13 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def bench_times(report):
-    """(bench, corner, minutes) for every runtime_min figure in a signoff report."""
+def bench_times(report, figure="runtime_min"):
+    """(where, figure, minutes) for every figure of that name in a signoff report."""
     found = []
 
     def walk(node, trail):
         if isinstance(node, dict):
-            names = [v for v in node.values() if isinstance(v, str) and "runtime_min" in v]
+            names = [v for v in node.values() if isinstance(v, str) and figure in v]
             value = node.get("value")
             if names and isinstance(value, (int, float)):
                 where = node.get("where") or node.get("corner") or ""
@@ -26,7 +26,7 @@ def bench_times(report):
         elif isinstance(node, list):
             for index, value in enumerate(node):
                 walk(value, trail + [str(index)])
-        elif trail and "runtime_min" in trail[-1] and isinstance(node, (int, float)):
+        elif trail and figure in trail[-1] and isinstance(node, (int, float)):
             found.append(("/".join(trail[:-1]), trail[-1], float(node)))
 
     walk(report, [])
@@ -43,12 +43,14 @@ def main(argv):
     cpu = (usage.ru_utime + usage.ru_stime) / 60
     print(f"{' '.join(argv)}: exit {code}, {cpu:.1f} CPU-minutes, {(time.monotonic() - began) / 60:.1f} minutes")
     for path in sorted((ROOT / "build" / "signoff").glob("*/report.json")):
-        times = bench_times(json.loads(path.read_text()))
-        if not times:
-            print(f"{path.relative_to(ROOT)}: no runtime_min figure found")
-            continue
-        longest = max(times, key=lambda item: item[2])
-        print(f"{path.relative_to(ROOT)}: longest run {longest[2]:.1f} min ({longest[0]})")
+        report = json.loads(path.read_text())
+        for figure in ("cpu_min", "runtime_min"):
+            times = bench_times(report, figure)
+            if not times:
+                print(f"{path.relative_to(ROOT)}: no {figure} figure found")
+                continue
+            longest = max(times, key=lambda item: item[2])
+            print(f"{path.relative_to(ROOT)}: longest {figure} {longest[2]:.1f} ({longest[0]})")
     return code
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -146,6 +147,8 @@ def fit(corner, workdir):
         raise FitError("spur run gave no spur_dbc")
     print(f"spur_dbc = {spur['spur_dbc']:.2f}")
     print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
     return 0
 
 

@@ -21,8 +21,8 @@ XC1o vc1 vssa sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
 XC1p vc1 vssa sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
 * C2 = C1/35 puts the pole at fc*6
 XC2 vctrl vssa sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
-* third pole near 26 MHz with the oscillator's input
-XR3 vctrl vtune vssa sky130_fd_pr__res_high_po w=1 l=30
+* third pole, 20 MHz or more at ss with the res and cap corners high
+XR3 vctrl vtune vssa sky130_fd_pr__res_high_po w=1 l=27
 XC3 vtune vssa sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * wiring

@@ -11,3 +11,10 @@ def test_run_times_found_in_keys_and_rows():
 
 def test_report_without_run_times_gives_none():
     assert bench_times({"figures": {"fit.fmax_mhz@tt": 900.0}}) == []
+
+
+def test_cpu_figures_kept_apart_from_wall_time():
+    report = {"items": [{"name": "loop.cpu_min", "where": "tt", "value": 21.0},
+                        {"name": "loop.runtime_min", "where": "tt", "value": 30.0}]}
+    assert [item[2] for item in bench_times(report, "cpu_min")] == [21.0]
+    assert [item[2] for item in bench_times(report, "runtime_min")] == [30.0]
