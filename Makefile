@@ -44,11 +44,12 @@ model-sweep:
 
 blocks: $(BLOCKS)
 
-# needs matplotlib, and the fit and loop runs at their default folders
+# needs matplotlib, and the fit and loop runs in their default folders
 plots:
 	$(PYTHON) -m alsring.plots --bands build/runs/fit-tt/vco/bands.txt build/runs/fit-ss/vco/bands.txt \
 		build/runs/fit-ff/vco/bands.txt --loop build/runs/loop-tt-n32 \
-		--loop-params tests/cases/loop_nominal.toml tests/cases/loop_ss.toml tests/cases/loop_ff.toml
+		--loop-params build/runs/fit-tt/params-n32.toml build/runs/fit-ss/params-n32.toml \
+		build/runs/fit-ff/params-n32.toml
 
 $(BLOCKS):
 	$(PYTHON) -m alsring.spice benches/$@.sp --corner $(CORNER) --dir build/runs/$@/$(CORNER)

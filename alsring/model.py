@@ -119,7 +119,9 @@ class Params:
             value = getattr(self, item.name)
             if item.name == "bands" or value is None:
                 continue
-            lines.append(f"{item.name} = {value!r}".ljust(28) + f"# {UNITS[item.name]}")
+            # plain Python numbers, so that numpy scalars never reach the file
+            value = int(value) if item.name == "n" else float(value)
+            lines.append(f"{item.name} = {value!r}".ljust(27) + f" # {UNITS[item.name]}")
         if self.bands is not None:
             lines.append("# MHz at vtune 0.45, 0.825 and 1.20 V, band 0 fastest")
             lines.append("bands = [")

@@ -52,7 +52,12 @@ def loop_gain(param_files, out):
     fig, axes = plt.subplots(2, 2, figsize=(7, 5), dpi=80, sharex=True)
     for path in param_files:
         params = model.Params.load(path)
-        label = Path(path).stem.replace("loop_", "").replace("nominal", "tt")
+        path = Path(path)
+        # a fit run's own parameter file is named for its run folder's corner
+        if path.stem.startswith("params"):
+            label = path.parent.name.replace("fit-", "")
+        else:
+            label = path.stem.replace("loop_", "").replace("nominal", "tt")
         for column, n in enumerate((16, 32)):
             locked, band = model.locked_params(params, n)
             gain = model.open_loop(locked, freq)

@@ -357,3 +357,13 @@ def test_search_from_the_middles_alone_matches_the_table(n):
 def test_search_from_garbled_middles_fails(middles):
     with pytest.raises(ModelError):
         model.search_middle(middles, 32)
+
+
+def test_numpy_values_survive_save_and_load(tmp_path):
+    params = Params(vtune0=np.float64(0.9538804460944562), mismatch=np.float64(0.0044094798885299024),
+                    overlap=np.float64(2.7389999999999995e-10))
+    params.save(tmp_path / "loop.toml")
+    again = Params.load(tmp_path / "loop.toml")
+    assert again.vtune0 == pytest.approx(0.9538804460944562)
+    assert again.mismatch == pytest.approx(0.0044094798885299024)
+    assert again.overlap == pytest.approx(2.739e-10)
