@@ -1,11 +1,8 @@
 """Ten reference cycles on transistors from lock: count, pull of both signs, and power."""
 
-import argparse
-import os
 import resource
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -54,15 +51,9 @@ def power_mw(t, idd, vdd, start, stop):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="ten reference cycles from lock")
-    parser.add_argument("--corner", default=spice.environment_corner() or "tt",
-                        choices=sorted(spice.CORNERS))
-    parser.add_argument("--dir", default=None)
-    parser.add_argument("--log", default=None, help="record the run in this new log")
+    parser = spice.bench_parser("ten reference cycles from lock")
     args = parser.parse_args(argv)
-    workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or
-                   spice.ROOT / "build" / "runs" / f"cycles-{args.corner}")
-    workdir.mkdir(parents=True, exist_ok=True)
+    workdir = spice.bench_folder(args.dir, f"cycles-{args.corner}")
     with record.log(args.log, args.corner, "schematic"):
         return cycles(args.corner, workdir)
 

@@ -1,7 +1,5 @@
 """Block measurements at one corner, the loop model fitted from them, and the reference spur."""
 
-import argparse
-import os
 import resource
 import sys
 import time
@@ -72,15 +70,9 @@ def base_params(model, figures, bands, fref=pll.FREF):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="block benches behind the loop model")
-    parser.add_argument("--corner", default=spice.environment_corner() or "tt",
-                        choices=sorted(spice.CORNERS))
-    parser.add_argument("--dir", default=None)
-    parser.add_argument("--log", default=None, help="record the run in this new log")
+    parser = spice.bench_parser("block benches behind the loop model")
     args = parser.parse_args(argv)
-    workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or
-                   spice.ROOT / "build" / "runs" / f"fit-{args.corner}")
-    workdir.mkdir(parents=True, exist_ok=True)
+    workdir = spice.bench_folder(args.dir, f"fit-{args.corner}")
     with record.log(args.log, args.corner, "schematic blocks, model from their figures"):
         return fit(args.corner, workdir)
 

@@ -1,11 +1,8 @@
 """Whole-transistor loop bench: preset from the oscillator sweep, 1 ns step, lock judged."""
 
-import argparse
-import os
 import resource
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -48,20 +45,14 @@ def model_response(params_path, n, kvco, f0, vtune0, error0, cycles):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed loop on transistors")
-    parser.add_argument("--corner", default=spice.environment_corner() or "tt",
-                        choices=sorted(spice.CORNERS))
+    parser = spice.bench_parser("closed loop on transistors")
     parser.add_argument("--n", type=int, default=32, choices=[16, 20, 24, 28, 32])
     parser.add_argument("--length-us", type=float, default=LENGTH * 1e6,
                         help="run length; lock is judged over its last 1.5 us")
     parser.add_argument("--params", default=None,
                         help="model parameters (TOML) to compare with; default nominal blocks")
-    parser.add_argument("--dir", default=None)
-    parser.add_argument("--log", default=None, help="record the run in this new log")
     args = parser.parse_args(argv)
-    workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or
-                   spice.ROOT / "build" / "runs" / f"loop-{args.corner}-n{args.n}")
-    workdir.mkdir(parents=True, exist_ok=True)
+    workdir = spice.bench_folder(args.dir, f"loop-{args.corner}-n{args.n}")
     with record.log(args.log, args.corner, "schematic"):
         return loop(args.corner, args.n, args.length_us * 1e-6, workdir, args.params)
 

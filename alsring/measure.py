@@ -7,7 +7,7 @@ class MeasureError(ValueError):
     pass
 
 
-def _waveform(t, v):
+def waveform(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape:
@@ -23,7 +23,7 @@ def _waveform(t, v):
 
 def crossings(t, v, level, direction="rise"):
     """Times at which v crosses level, linearly interpolated."""
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     if direction not in ("rise", "fall"):
         raise MeasureError(f"direction must be rise or fall, not {direction!r}")
     above = v >= level
@@ -39,7 +39,7 @@ def crossings(t, v, level, direction="rise"):
 
 def duty_cycle(t, v, level, start=None, stop=None):
     """High time over period, averaged over the whole periods between start and stop."""
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     rises = crossings(t, v, level, "rise")
     falls = crossings(t, v, level, "fall")
     if start is not None:
@@ -153,7 +153,7 @@ def edges_per_period(fb_edges, clock_edges, start=None, stop=None):
 
 def slope(t, v, start, stop):
     """Least-squares slope of v over [start, stop], in units of v per second."""
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     inside = (t >= start) & (t <= stop)
     if stop <= start or np.count_nonzero(inside) < 3:
         raise MeasureError("slope needs three points in a non-empty window")
@@ -167,7 +167,7 @@ def slope(t, v, start, stop):
 
 def average(t, v, start, stop):
     """Time average of v over [start, stop], trapezoidal."""
-    t, v = _waveform(t, v)
+    t, v = waveform(t, v)
     if stop <= start or start < t[0] or stop > t[-1]:
         raise MeasureError("average window must be non-empty and inside the waveform")
     inside = (t > start) & (t < stop)

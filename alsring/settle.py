@@ -1,6 +1,5 @@
 """Settling bench: refin, detector, pump and filter on transistors, oscillator and dividers fitted."""
 
-import argparse
 import dataclasses
 import os
 import resource
@@ -415,15 +414,9 @@ def report(result, prefix=""):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="settling run, oscillator and dividers fitted")
-    parser.add_argument("--corner", default=spice.environment_corner() or "tt",
-                        choices=sorted(spice.CORNERS))
-    parser.add_argument("--dir", default=None)
-    parser.add_argument("--log", default=None, help="record the run in this new log")
+    parser = spice.bench_parser("settling run, oscillator and dividers fitted")
     args = parser.parse_args(argv)
-    workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or
-                   spice.ROOT / "build" / "runs" / f"settle-{args.corner}")
-    workdir.mkdir(parents=True, exist_ok=True)
+    workdir = spice.bench_folder(args.dir, f"settle-{args.corner}")
     try:
         with record.log(args.log, args.corner, VIEW):
             bench(args.corner, workdir)

@@ -169,6 +169,23 @@ def run(body, corner, cells, workdir, params=None, name="deck", timeout=3600, vd
     return parse_figures(text), text
 
 
+
+def bench_parser(description):
+    """Arguments every bench command takes: corner, run folder and log."""
+    import argparse
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=environment_corner() or "tt", choices=sorted(CORNERS))
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--log", default=None, help="record the run in this new log")
+    return parser
+
+
+def bench_folder(given, name):
+    """The run folder: as given, else signoff's, else build/runs/NAME."""
+    workdir = Path(given or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / name)
+    workdir.mkdir(parents=True, exist_ok=True)
+    return workdir
+
 def main(argv=None):
     import argparse
     from alsring import record

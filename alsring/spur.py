@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from alsring.measure import MeasureError
+from alsring.measure import MeasureError, waveform
 
 FREF = 25e6
 HARMONICS = 8
@@ -16,7 +16,7 @@ def uniform(t, v, step):
 
     A repeated time point, as ngspice writes at a breakpoint, keeps its last value.
     """
-    t, v = _checked(t, v)
+    t, v = waveform(t, v)
     if not step > 0:
         raise MeasureError("resampling step must be positive")
     if np.any(np.diff(t) < 0):
@@ -36,7 +36,7 @@ def sidebands(t, v, kvco, fref=FREF, harmonics=HARMONICS):
     each component falls exactly on a bin, and each ripple amplitude A at fm is taken as
     narrowband FM: kvco * A / (2 * fm).
     """
-    t, v = _checked(t, v)
+    t, v = waveform(t, v)
     if not (np.isfinite(kvco) and kvco > 0):
         raise MeasureError("oscillator gain must be positive, in Hz/V")
     if not (np.isfinite(fref) and fref > 0):
@@ -75,15 +75,3 @@ def worst_spur(t, v, kvco, fref=FREF, harmonics=HARMONICS):
     levels = sidebands(t, v, kvco, fref, harmonics)
     k = int(np.argmax(levels))
     return float(levels[k]), (k + 1) * fref
-
-
-def _checked(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasureError("time and value must be one-dimensional and of equal length")
-    if t.size < 2:
-        raise MeasureError("a waveform needs at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("waveform holds a non-finite value")
-    return t, v

@@ -1,9 +1,6 @@
 """Duty trim step and range: the clkout bench at the ends and the middle of the code."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 from alsring import pll, record, spice
 
@@ -31,15 +28,9 @@ def trim_figures(high):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="duty trim step and range at one corner")
-    parser.add_argument("--corner", default=spice.environment_corner() or "tt",
-                        choices=sorted(spice.CORNERS))
-    parser.add_argument("--dir", default=None)
-    parser.add_argument("--log", default=None, help="record the run in this new log")
+    parser = spice.bench_parser("duty trim step and range at one corner")
     args = parser.parse_args(argv)
-    workdir = Path(args.dir or os.environ.get("SIGNOFF_DIR") or
-                   spice.ROOT / "build" / "runs" / f"trim-{args.corner}")
-    workdir.mkdir(parents=True, exist_ok=True)
+    workdir = spice.bench_folder(args.dir, f"trim-{args.corner}")
     body = (spice.ROOT / "benches" / "clkout.sp").read_text()
 
     with record.log(args.log, args.corner, "schematic"):
