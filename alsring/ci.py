@@ -1,6 +1,6 @@
 """Run a command and print the CPU time it and its children took, and its longest bench run."""
 
-import json
+import re
 import resource
 import subprocess
 import sys
@@ -8,28 +8,20 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^(cpu_min|runtime_min)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
-def bench_times(report, figure="runtime_min"):
-    """(where, figure, minutes) for every figure of that name in a signoff report."""
+def bench_times(folder, figure="cpu_min"):
+    """(run, minutes) for every command log under a signoff folder that printed the figure.
+
+    Deck benches print no run time of their own, so only the project's commands are seen.
+    """
     found = []
-
-    def walk(node, trail):
-        if isinstance(node, dict):
-            names = [v for v in node.values() if isinstance(v, str) and figure in v]
-            value = node.get("value")
-            if names and isinstance(value, (int, float)):
-                where = node.get("where") or node.get("corner") or ""
-                found.append((f"{names[0]} {where}".strip(), names[0], float(value)))
-            for key, value in node.items():
-                walk(value, trail + [str(key)])
-        elif isinstance(node, list):
-            for index, value in enumerate(node):
-                walk(value, trail + [str(index)])
-        elif trail and figure in trail[-1] and isinstance(node, (int, float)):
-            found.append(("/".join(trail[:-1]), trail[-1], float(node)))
-
-    walk(report, [])
+    for path in sorted(Path(folder).rglob("command.log")):
+        values = [float(value) for name, value in FIGURE.findall(path.read_text(errors="replace"))
+                  if name == figure]
+        if values:
+            found.append((str(path.parent.relative_to(folder)), values[-1]))
     return found
 
 
@@ -42,15 +34,15 @@ def main(argv):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (usage.ru_utime + usage.ru_stime) / 60
     print(f"{' '.join(argv)}: exit {code}, {cpu:.1f} CPU-minutes, {(time.monotonic() - began) / 60:.1f} minutes")
-    for path in sorted((ROOT / "build" / "signoff").glob("*/report.json")):
-        report = json.loads(path.read_text())
+    for folder in sorted(path for path in (ROOT / "build" / "signoff").glob("*") if path.is_dir()):
         for figure in ("cpu_min", "runtime_min"):
-            times = bench_times(report, figure)
+            times = bench_times(folder, figure)
             if not times:
-                print(f"{path.relative_to(ROOT)}: no {figure} figure found")
+                print(f"{folder.relative_to(ROOT)}: no command log printed {figure}")
                 continue
-            longest = max(times, key=lambda item: item[2])
-            print(f"{path.relative_to(ROOT)}: longest {figure} {longest[2]:.1f} ({longest[0]})")
+            where, longest = max(times, key=lambda item: item[1])
+            print(f"{folder.relative_to(ROOT)}: {figure} over {len(times)} command runs "
+                  f"{sum(m for _, m in times):.1f}, longest {longest:.1f} ({where})")
     return code
 
 

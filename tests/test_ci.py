@@ -1,20 +1,25 @@
 from alsring.ci import bench_times
 
 
-def test_run_times_found_in_keys_and_rows():
-    report = {"figures": {"loop.runtime_min@tt": 24.0, "fit.fmax_mhz@tt": 900.0},
-              "items": [{"name": "settle.runtime_min", "where": "ss", "value": 3.5},
-                        {"name": "settle.spe_ps", "where": "ss", "value": -20.0}]}
-    minutes = sorted(item[2] for item in bench_times(report))
-    assert minutes == [3.5, 24.0]
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
 
 
-def test_report_without_run_times_gives_none():
-    assert bench_times({"figures": {"fit.fmax_mhz@tt": 900.0}}) == []
+def test_run_times_read_from_every_command_log(tmp_path):
+    write(tmp_path / "spec" / "loop" / "tt" / "command.log", "locked = 1\ncpu_min = 21.5\nruntime_min = 24.0\n")
+    write(tmp_path / "spec" / "settle" / "ss" / "command.log", "cpu_min = 3.5\n")
+    write(tmp_path / "faults" / "x" / "run" / "spec" / "fit" / "tt" / "command.log", "cpu_min = 5.0\n")
+    found = dict(bench_times(tmp_path))
+    assert found == {"spec/loop/tt": 21.5, "spec/settle/ss": 3.5, "faults/x/run/spec/fit/tt": 5.0}
+    assert bench_times(tmp_path, "runtime_min") == [("spec/loop/tt", 24.0)]
 
 
-def test_cpu_figures_kept_apart_from_wall_time():
-    report = {"items": [{"name": "loop.cpu_min", "where": "tt", "value": 21.0},
-                        {"name": "loop.runtime_min", "where": "tt", "value": 30.0}]}
-    assert [item[2] for item in bench_times(report, "cpu_min")] == [21.0]
-    assert [item[2] for item in bench_times(report, "runtime_min")] == [30.0]
+def test_log_without_run_times_gives_none(tmp_path):
+    write(tmp_path / "spec" / "fit" / "tt" / "command.log", "fmax_mhz = 900\n")
+    assert bench_times(tmp_path) == []
+
+
+def test_similar_names_not_taken(tmp_path):
+    write(tmp_path / "spec" / "fit" / "tt" / "command.log", "edge_cpu_min_share = 3\ncpu_min = 2.0\n")
+    assert bench_times(tmp_path) == [("spec/fit/tt", 2.0)]
