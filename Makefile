@@ -5,7 +5,7 @@ N ?= 32
 BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff loop fit cycles settle trim dividers model model-sweep blocks plots ring-gds flow datasheet clean $(BLOCKS)
+.PHONY: test pytest signoff loop fit cycles settle trim dividers model model-sweep rtl blocks plots ring-gds flow datasheet clean $(BLOCKS)
 
 test: pytest signoff
 
@@ -41,6 +41,9 @@ model:
 
 model-sweep:
 	$(PYTHON) -m alsring.model --sweep
+
+rtl:
+	$(PYTHON) -m alsring.rtl
 
 blocks: $(BLOCKS)
 

@@ -1,6 +1,5 @@
 """Ten reference cycles on transistors from lock: count, pull of both signs, and power."""
 
-import resource
 import sys
 import time
 
@@ -115,9 +114,7 @@ def cycles(corner, workdir):
     print(f"pull_lead_ps = {pull(lead, lead_neutral) * 1e12:.2f}")
     print(f"pull_lag_ps = {pull(lag, lag_neutral) * 1e12:.2f}")
     print(f"power_mw = {power_mw(t, run['idd'], vdd, ref[0], ref[0] + CYCLES * period):.3f}")
-    print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
+    record.print_times(began)
     return 0
 
 

@@ -1,6 +1,5 @@
 """Block measurements at one corner, the loop model fitted from them, and the reference spur."""
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -77,6 +76,34 @@ def main(argv=None):
         return fit(args.corner, workdir)
 
 
+def closed_start(base, workdir, grades=(16, 32)):
+    """Cold start at each grade in Icarus; prints one line a run and the worst lock_us."""
+    try:
+        from alsring import cosim
+    except ImportError as error:
+        raise FitError(f"the closed cold start needs cocotb ({error})") from None
+    try:
+        simulator = cosim.Simulator(workdir)
+        results = {n: simulator.run(f"cold-n{n}", "alsring.rtl:cold_start",
+                                    params=cosim.params_dict(base.replace(n=n)), n=n)
+                   for n in grades}
+    except cosim.CosimError as error:
+        raise FitError(str(error)) from None
+    worst = []
+    for n, result in results.items():
+        figures = result["figures"]
+        lock = figures["lock_us"]
+        state = f"locked in {lock:.2f} us" if lock is not None else "not locked"
+        print(f"closed start at N {n}: {state}, band {figures['band']} "
+              f"(model's search {figures['model band']}), duty code {figures['duty']}")
+        worst.append(lock)
+    if None in worst:
+        print("lock_us is not printed: a closed start did not lock")
+        return None
+    print(f"lock_us = {max(worst):.2f}")
+    return max(worst)
+
+
 def fit(corner, workdir):
     from alsring import dividers, model, settle
 
@@ -128,19 +155,20 @@ def fit(corner, workdir):
         print(f"kvco_n{n}_per_v = {params[n].kvco / params[n].f0:.3f}")
         params[n].save(workdir / f"params-n{n}.toml")
     for n in (16, 32):
-        crossover, margin = model.margins(params[n])
+        crossover, margin = model.margins(model.table_pump(params[n], n))
         print(f"bw{n}_mhz = {crossover / 1e6:.3f}")
         print(f"pm{n}_deg = {margin:.2f}")
     print(f"n_reachable = {model.n_reachable(freqs, dividers_ok)}")
+
+    # cold start with the model closed around the logic, on these bands
+    closed_start(base, workdir / "logic")
 
     # reference spur at 800 MHz
     spur = settle.spur(corner, workdir / "spur", bands=freqs)
     if "spur_dbc" not in spur:
         raise FitError("spur run gave no spur_dbc")
     print(f"spur_dbc = {spur['spur_dbc']:.2f}")
-    print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
+    record.print_times(began)
     return 0
 
 

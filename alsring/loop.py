@@ -1,6 +1,5 @@
 """Whole-transistor loop bench: preset from the oscillator sweep, 1 ns step, lock judged."""
 
-import resource
 import sys
 import time
 
@@ -9,7 +8,7 @@ import numpy as np
 from alsring import measure, pll, record, spice
 
 STEP = 1e-9
-LENGTH = 5e-6
+LENGTH = 4e-6
 WINDOW = 1.5e-6
 SETTLED_MV_PER_US = 0.05
 FREQUENCY_TOLERANCE = 1e-3
@@ -41,7 +40,7 @@ def model_response(params_path, n, kvco, f0, vtune0, error0, cycles):
     else:
         # nominal blocks, with the oscillator gain and lock point that this run measured
         params = model.Params(n=n, kvco=kvco, f0=f0, vtune0=vtune0)
-    return model.step_response(params, error0, cycles), None
+    return model.step_response(model.table_pump(params, n), error0, cycles), None
 
 
 def main(argv=None):
@@ -120,9 +119,7 @@ def loop(corner, n, length, workdir, params_path=None):
                    header="phase error at each reference edge (s): transistors, model")
         print(f"agree_pct = {measure.agreement(response, compared):.2f}")
 
-    print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
+    record.print_times(began)
     return 0
 
 

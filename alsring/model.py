@@ -20,6 +20,7 @@ MIDDLE = 0.825
 LEVELS = (WINDOW[0], MIDDLE, WINDOW[1])
 BANDS = 16
 NOMINAL_CODE = 12
+PUMP_TABLE = {16: 12, 20: 13, 24: 13, 28: 13, 32: 14}
 INPHASE_LIMIT = 2e-9
 PRESET_TAU = 0.2e-6
 
@@ -473,6 +474,11 @@ def n_reachable(bands, dividers_ok, fref=25e6):
     return sum(1 for n in GRADES if flags[n] and reachable(table, n, fref))
 
 
+def table_pump(params, n):
+    """Params with the up current of the pump table's code for N, in place of code 12's."""
+    return params.replace(icp=params.icp * (PUMP_TABLE[n] + 1) / (NOMINAL_CODE + 1))
+
+
 def locked_params(params, n=None, band=None):
     """Params at the lock point of the band the search picks (start phase 0) for N."""
     n = params.n if n is None else n
@@ -490,7 +496,7 @@ def corner_figures(params):
     figures = {}
     for n in (16, 32):
         locked, band = locked_params(params, n)
-        unity, margin = margins(locked)
+        unity, margin = margins(table_pump(locked, n))
         figures[f"band{n}"] = band
         figures[f"kvco{n}_per_v"] = locked.kvco / locked.f0
         figures[f"bw{n}_mhz"] = unity / 1e6
@@ -506,6 +512,7 @@ class Cycle:
     inphase: bool
     cmp: bool
     phase_error: float
+    fb_times: tuple = ()
 
 
 class Loop:
@@ -622,6 +629,7 @@ class Loop:
         if self.next_fb is None:
             self.next_fb = float(n)
         fb_edges = 0
+        fb_times = []
         compared = []
         step = self.period / self.STEPS
 
@@ -653,6 +661,7 @@ class Loop:
                 self.ring_phase = self.next_fb
                 self.next_fb += n
                 fb_edges += 1
+                fb_times.append(end)
                 t = end
                 self.detector(t, "fb")
             else:
@@ -690,7 +699,8 @@ class Loop:
         inphase = bool(ref_running and compared and abs(error) < INPHASE_LIMIT)
 
         duty = p.duty0 + (duty_code - 16) * p.trim_lsb * self.frequency(band, self.vtune)
-        return Cycle(fb_edges, inphase, bool(duty - 0.5 > p.cmp_offset), float(error))
+        return Cycle(fb_edges, inphase, bool(duty - 0.5 > p.cmp_offset), float(error),
+                     tuple(fb_times))
 
 
 # start-up sequence in Python
@@ -711,7 +721,6 @@ class Sequencer:
         self.phases = []
         self.errors = []
         self.band = 0
-        self.icp_code = NOMINAL_CODE
         self.settled = None
 
     @property
@@ -722,7 +731,7 @@ class Sequencer:
         edges = 0
         states = []
         for _ in range(count):
-            state = self.loop.cycle(self.band, n, self.icp_code, 16, preset, enable)
+            state = self.loop.cycle(self.band, n, PUMP_TABLE[n], 16, preset, enable)
             self.cycles += 1
             edges += state.fb_edges
             states.append(state)
@@ -890,6 +899,10 @@ def main(argv=None):
     parser.add_argument("--sweep", action="store_true")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--log", default=None)
+    parser.add_argument("--python", action="store_true",
+                        help="start up through the Python sequencer instead of the logic")
+    parser.add_argument("--dir", default=None, help="run folder of the logic's simulation")
+    parser.add_argument("--rtl", default=None, help="folder of the logic's sources (default rtl)")
     args = parser.parse_args(argv)
     if args.n is None and not args.sweep:
         parser.error("give --n or --sweep")
@@ -901,7 +914,8 @@ def main(argv=None):
     if args.bands:
         params = params.replace(bands=read_bands(args.bands).tolist())
 
-    with record.log(args.log, args.corner, "model"):
+    view = "model closed around the logic" if args.n is not None and not args.python else "model"
+    with record.log(args.log, args.corner, view):
         print(f"parameters {args.params or default.relative_to(root)}"
               + (f", bands from {args.bands}" if args.bands else ""))
         if args.sweep:
@@ -926,9 +940,26 @@ def main(argv=None):
                 print("the start-up run needs a band table", file=sys.stderr)
                 return 1
             relock = args.relock_n or (32 if args.n != 32 else 16)
-            if start_up(params, args.n, relock) is None:
-                return 1
+            if args.python:
+                return 0 if start_up(params, args.n, relock) is not None else 1
+            folder = Path(args.dir or root / "build" / "runs" / f"model-n{args.n}")
+            return 0 if closed_start_up(params, args.n, relock, folder, args.rtl) else 1
     return 0
+
+
+def closed_start_up(params, n, relock_n, folder, rtl=None):
+    """The same start-up with the model closed around the logic in Icarus."""
+    try:
+        from alsring import cosim
+    except ImportError as error:
+        print(f"the logic's simulation needs cocotb ({error})", file=sys.stderr)
+        return None
+    try:
+        simulator = cosim.Simulator(folder, rtl)
+        return cosim.closed_start_up(params, n, relock_n, simulator)
+    except cosim.CosimError as error:
+        print(error, file=sys.stderr)
+        return None
 
 
 if __name__ == "__main__":

@@ -5,13 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from alsring import measure, spice
+from alsring import measure, model, spice
 
 LEAVES = ["refin", "pfd", "pump", "filter", "vco", "d2s", "div4", "count", "clkout", "dutycmp"]
 CELLS = LEAVES + ["alsring"]
 
 FREF = 25e6
-ICP_CODE = 12
 DUTY_CODE = 16
 WINDOW = (0.45, 1.20)
 MIDDLE = 0.825
@@ -31,11 +30,16 @@ def level_sources(name, value, width):
             for i, bit in enumerate(bits(value, width))]
 
 
+def icp_code(n):
+    """The pump code that the register block's table gives for N."""
+    return model.PUMP_TABLE[n]
+
+
 def top_instance(band, nsel):
     lines = []
     lines += level_sources("band", band, 4)
     lines += level_sources("nsel", nsel, 3)
-    lines += level_sources("icp", ICP_CODE, 4)
+    lines += level_sources("icp", icp_code(4 * (nsel + 4)), 4)
     lines += level_sources("duty", DUTY_CODE, 5)
     lines.append("xpll ref band3 band2 band1 band0 nsel2 nsel1 nsel0 icp3 icp2 icp1 icp0 "
                  "duty4 duty3 duty2 duty1 duty0 preset pump_en resetb clk_out refclk fb inphase "

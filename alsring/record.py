@@ -2,9 +2,11 @@
 
 import datetime
 import io
+import resource
 import shlex
 import subprocess
 import sys
+import time
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -77,3 +79,10 @@ def log(path, corner, view, argv=None):
             yield
         finally:
             sys.stdout = saved
+
+
+def print_times(began):
+    """A bench's wall time since began (time.monotonic()) and its CPU time, children included."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")

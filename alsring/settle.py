@@ -2,7 +2,6 @@
 
 import dataclasses
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -119,11 +118,11 @@ def edge_case(freqs, search, grades=(16, 20, 24, 28, 32)):
 
 
 # pump and filter values at the lock voltage
-def values_deck(vtune):
+def values_deck(vtune, n=N):
     lines = ["* alsring settle: pump currents and filter values at the lock voltage",
              "vdd vdda 0 {vdd}", "vpumpen pump_en 0 {vdd}", "vpreset preset 0 0",
              "vhigh high 0 {vdd}"]
-    lines += pll.level_sources("icp", pll.ICP_CODE, 4)
+    lines += pll.level_sources("icp", pll.icp_code(n), 4)
     icp = "icp3 icp2 icp1 icp0"
     # up on, down on, both off; vctrl and vc1 held at the lock voltage
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1), ("off", 0, 0)):
@@ -195,7 +194,7 @@ def settle_deck(curve, vtune, phase, stop, ref_delay, step_at=None, step=0.0, en
     lines.append("xpfd refclk fb up upb dn dnb inphase vdda 0 pfd")
     lines.append("* lock sampler input of the logic")
     lines.append("Cinphase inphase 0 5f")
-    lines += pll.level_sources("icp", pll.ICP_CODE, 4)
+    lines += pll.level_sources("icp", pll.icp_code(n), 4)
     lines.append("vpumpen pump_en 0 {vdd}" if enable else "vpumpen pump_en 0 0")
     lines.append("vpreset preset 0 0")
     lines.append("xpump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vctrl vc1 vdda 0 pump")
@@ -375,7 +374,9 @@ def pulse_overlap(up_rise, up_fall, dn_rise, dn_fall, edges):
 
 def model_params(values, result, bands, vdd):
     from alsring import model
-    fitted = dict(n=N, fref=pll.FREF, icp=values["icp"], mismatch=values["mismatch"],
+    # the values deck ran the table's code for N, and Params keeps code 12's current
+    icp = values["icp"] * (model.NOMINAL_CODE + 1) / (pll.icp_code(N) + 1)
+    fitted = dict(n=N, fref=pll.FREF, icp=icp, mismatch=values["mismatch"],
                   leak=values["leak"], r2=values["r2"], c1=values["c1"], c2=values["c2"],
                   r3=values["r3"], c3=values["c3"], kvco=result["kvco"], f0=N * pll.FREF,
                   vtune0=result["vtune0"], overlap=result["overlap"], delay=result["delay"],
@@ -392,16 +393,11 @@ def agreement(params, errors, spe):
     settles to: the transistors' lock-window mean and the model's own long-run value.
     """
     from alsring import model
+    params = model.table_pump(params, params.n)
     steady = model.step_response(params, 0.0, 400)[-1]
     transistors = errors - spe
     predicted = model.step_response(params, transistors[0] + steady, transistors.size) - steady
     return measure.agreement(predicted, transistors), predicted + spe
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def report(result, prefix=""):
@@ -474,8 +470,7 @@ def bench(corner, workdir):
         report(edge, "edge_")
 
     # the budget is CPU time on one thread, ngspice included
-    print(f"cpu_min = {cpu_minutes():.2f}")
-    print(f"runtime_min = {(time.monotonic() - began) / 60:.2f}")
+    record.print_times(began)
 
 
 def worst_ripple(result):

@@ -325,8 +325,8 @@ def test_pump_code_out_of_range_fails():
 
 # start-up in Python
 
-def test_cold_start_and_relock_within_the_limit(capsys):
-    assert model.main(["--n", "16"]) == 0
+def test_python_cold_start_and_relock_within_the_limit(capsys):
+    assert model.main(["--n", "16", "--python"]) == 0
     out = capsys.readouterr().out
     lock = float(out.split("lock_us = ")[1].split()[0])
     relock = float(out.split("relock_us = ")[1].split()[0])

@@ -105,9 +105,12 @@ def test_slope_needs_cycles():
 
 def test_agreement_of_the_model_with_itself_and_a_bump():
     params = model.Params()
+
+    # the transistors ran the pump table's code for N
+    running = model.table_pump(params, params.n)
     spe = -40e-12
-    errors = model.step_response(params, 1e-9, 120)
-    steady = model.step_response(params, 0.0, 400)[-1]
+    errors = model.step_response(running, 1e-9, 120)
+    steady = model.step_response(running, 0.0, 400)[-1]
     transistors = errors - steady + spe
     agree, _ = settle.agreement(params, transistors, spe)
     assert agree == pytest.approx(0.0, abs=0.01)
