@@ -441,9 +441,9 @@ class Simulator:
         require()
         from cocotb_tools.runner import get_runner
         logging.getLogger("cocotb").setLevel(logging.WARNING)
-        self.workdir = Path(workdir)
+        self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
-        self.rtl = Path(rtl or ROOT / "rtl")
+        self.rtl = Path(rtl or ROOT / "rtl").resolve()
         sources = sorted(self.rtl.glob("*.sv"))
         if not sources:
             raise CosimError(f"no SystemVerilog sources in {self.rtl}")

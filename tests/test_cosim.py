@@ -220,7 +220,10 @@ def test_bridge_in_icarus(tmp_path, monkeypatch):
     source.mkdir()
     (source / "alsring_logic.sv").write_text(EDGE_COUNTER)
     monkeypatch.setenv("PYTHONPATH", str(Path(__file__).parent))
-    simulator = cosim.Simulator(tmp_path / "run", rtl=source)
+
+    # relative folders, as make and signoff give them, while the simulator runs elsewhere
+    monkeypatch.chdir(tmp_path)
+    simulator = cosim.Simulator("run", rtl="rtl")
     params = model.Params.load(CASES / "loop_nominal.toml")
     result = simulator.run("edges", "test_cosim:count_edges", params=cosim.params_dict(params))
     # band 2 at N = 32 runs fb at about 24 MHz, through the stop as well
