@@ -60,6 +60,7 @@ def loop_gain(param_files, out):
             label = path.stem.replace("loop_", "").replace("nominal", "tt")
         for column, n in enumerate((16, 32)):
             locked, band = model.locked_params(params, n)
+            locked = model.table_pump(locked, n)
             gain = model.open_loop(locked, freq)
             phase = np.degrees(np.unwrap(np.angle(gain)))
             phase -= 360 * np.round((phase[0] + 180) / 360)

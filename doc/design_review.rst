@@ -35,30 +35,33 @@ run that covers it. Where that test belongs to a part that is not built yet, the
        0.30 per volt. ``n_reachable`` goes through the model's search, and the transistor runs start
        from the band that search picks.
      - ``tests/test_model.py`` runs the model's search with a band middle one count above and
-       below the target at N = 16 and 32. The ``rtl`` cases are pending (``logic``).
+       below the target at N = 16 and 32, and the ``rtl`` cases ``r2_above_n16``,
+       ``r2_below_n16``, ``r2_above_n32`` and ``r2_below_n32`` run the logic's search on the same
+       bands.
    * - R3
      - The loop rails at 808 MHz for an 800 MHz target. Each 32-cycle count reads 32 or 33, so a
        count-only detector declares lock while the pfd slips a cycle every 4 µs.
      - high
      - The pfd's ``inphase`` sampler, lock after 128 in-phase cycles in a row, loss on two
        out-of-phase samples in 16 cycles.
-     - An ``rtl`` case whose fastest band tops out 2% short must end with ``locked`` low and
-       ``cal_fail`` high (pending, logic not built).
+     - The ``rtl`` case ``fastest_band_short`` (band 0 tops out 2% short) ends with ``locked``
+       low and ``cal_fail`` high.
    * - R4
      - tt, N = 28, pump current stuck at zero. The search ends in band 2 and the sequencer waits
        forever with ``cal_fail`` low.
      - medium
      - A 30 µs time-out from the start of every search, one retry, then ``cal_fail`` and a stop
        with the preset applied.
-     - An ``rtl`` case with the model's pump current at zero (pending).
+     - The ``rtl`` case ``pump_zero`` (tt, N = 28, the model's pump current at zero) ends in
+       ``cal_fail`` after exactly one retry.
    * - R5
      - The reference stops for 10 µs while locked. The refclk logic freezes with ``locked`` high
        and vctrl falls to near 0 V.
      - medium
      - An fb-clocked watchdog clears ``locked``, sets ``lost``, drops ``pump_en`` and presets
        after four fb cycles without a refclk toggle.
-     - An ``rtl`` case that stops the reference for 10 µs, checks ``lost`` within 1 µs and relocks
-       (pending).
+     - The ``rtl`` case ``reference_stop`` stops the reference for 10 µs in lock at N = 32,
+       checks ``lost`` and ``locked`` low within 1 µs, and relocks after it returns.
    * - R6
      - ss, N = 32, every gain term at its low end. The crossover lands at 0.59 to 0.63 MHz against
        the 0.6 MHz floor.
@@ -78,7 +81,7 @@ run that covers it. Where that test belongs to a part that is not built yet, the
      - tt, N = 32. The four-window lock flag needs 5 to 6.4 µs before it can rise, which takes the
        whole-transistor run past 30 minutes.
      - medium
-     - The ``loop`` bench judges lock from the phase error and the fb edge count over 5 µs, and
+     - The ``loop`` bench judges lock from the phase error and the fb edge count over 4 µs, and
        the flag is judged in the ``rtl`` bench.
      - The ``loop`` bench prints ``runtime_min`` beside its figures, and CI prints the CPU time
        of the whole sign-off run and its longest run.
@@ -96,8 +99,9 @@ run that covers it. Where that test belongs to a part that is not built yet, the
      - high
      - The pfd also samples a 2 ns-delayed copy of dn on the undelayed refclk edge, and
        ``inphase`` is high only when both samples are low.
-     - The pfd bench sweeps both signs of phase error (1, 3 and 10 ns). The ``rtl`` case is
-       pending.
+     - The pfd bench sweeps both signs of phase error (1, 3 and 10 ns). The ``rtl`` case
+       ``band_floor_804`` (a band whose lowest frequency is 804 MHz at N = 32) ends with
+       ``locked`` low and ``cal_fail`` high.
    * - S2
      - Lock at −20 °C, then warm to 105 °C. The band chosen at start-up leaves only 4.7% of the
        window for drift, and mobility alone moves the ring by more.
@@ -116,8 +120,10 @@ run that covers it. Where that test belongs to a part that is not built yet, the
        corrector.
      - medium
      - ``cmp`` = 1 means ``clk_out`` is above 50%, and a higher duty code raises the duty cycle.
-     - The clkout bench (code against duty) and the dutycmp bench (both signs). The logic's model
-       is pending.
+     - The clkout bench (code against duty) and the dutycmp bench (both signs). The ``rtl`` cases
+       ``duty_above`` and ``duty_below`` run the logic's duty search against the model with the
+       duty before trim above and below 50%, and each ends within one trim step of 50% on the
+       correct side of code 16.
 
 Review of the first transistor loop
 -----------------------------------
@@ -228,7 +234,9 @@ built yet stand in ``signoff/pending`` until that part lands.
      - Count the result and both its neighbours over 64 cycles and keep the nearest.
      - ``tests/test_model.py`` runs the model's search with a band one count above the target
        at each of bits 3 to 1 and with band middles one count above and below at N = 16 and 32.
-       The ``rtl`` cases are pending (``logic``).
+       The ``rtl`` cases ``r20_bit3``, ``r20_bit2`` and ``r20_bit1`` run the logic on such bands
+       and must end in the nearest band, and ``search_matches_model`` checks that the logic keeps
+       the band that the model's search keeps on the same bands and count start phases.
    * - R21
      - Two bands at 774 and 826 MHz for 800 MHz can each be kept in about 8% of starts, so a
        drift row that sees one outcome of the search can pass a part that fails.
