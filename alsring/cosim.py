@@ -351,7 +351,7 @@ def clamped(curve, floor_hz, ceiling_hz):
 def search_seen(records, begin):
     """The binary search and neighbour check read from the band outputs from index begin on,
     on the logic's schedule (band set, 4 cycles' wait, then 32 or 64 counted), with the ring's
-    phase at each count's first reference edge. Returns the steps and the 7 start phases for
+    phase where each counted window opens. Returns the steps and the 7 start phases for
     model.search, or None when no search is seen."""
     bands_out = [r.outputs.get("band") for r in records]
     first = None
@@ -396,8 +396,13 @@ def nearest_change(values, at):
 
 def step_at(records, at, cycles):
     """One count: the band shown from record at (set at the edge before it), and the fb
-    edges over the count that opens four edges after that one, with the ring's phase there."""
-    opens = at - 1 + 4
+    edges over the window that the logic counts, with the ring's phase where it opens.
+
+    The logic takes its base four edges after the band is set, but the Gray crossing lags
+    the fb count by two refclk edges and its register by one, so the window it counts opens at
+    the first edge after the band is set and closes cycles edges later.
+    """
+    opens = at
     band = records[at].outputs.get("band") if at < len(records) else None
     step = {"band": band, "cycles": cycles, "set": at, "opens": opens, "edges": None,
             "phase": 0.0}

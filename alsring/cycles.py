@@ -72,7 +72,7 @@ def cycles(corner, workdir):
     print(f"lock_vtune_v = {vtune:.4f}")
     print(f"open_clock_mhz = {start['freq'] / 1e6:.3f}")
 
-    # one run: a neutral cycle, the lead step for ten cycles, then the lag step for ten
+    # one run: a neutral cycle, the reference ahead by 300 ps for ten cycles, then behind for ten
     dummies = start["fb"].size - 1
     lead_at, lag_at = dummies + NEUTRAL, dummies + NEUTRAL + CYCLES
     compared = NEUTRAL + 2 * CYCLES

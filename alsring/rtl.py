@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alsring import model, record
+from alsring import cosim, model, record, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -62,7 +62,6 @@ def nearest_band(bands, n):
 # scenarios, run inside the simulator
 
 async def reset_test(dut):
-    from alsring import cosim
     bench = cosim.Bench(dut, model.Params.load(CASES / "loop_nominal.toml").replace(
         bands=model.read_bands(CASES / "bands-tt.log").tolist()))
     for port in ("refclk", "fb", "inphase", "cmp", "reg_write", "reg_addr", "reg_wdata"):
@@ -91,7 +90,6 @@ async def reset_test(dut):
 
 async def cold_start(dut, params, n, seed=1, clamps=None, expect_band=None):
     """Cold start from reset at n; judged on lock, lock time, cal_fail and (if given) band."""
-    from alsring import cosim
     params = model.Params(**params)
     bench = cosim.Bench(dut, params, seed=seed, clamps=clamps)
     try:
@@ -136,7 +134,6 @@ def first_misread(steps, n, bands):
 
 async def no_lock(dut, params, n, seed=1, clamps=None, icp_zero=False):
     """A start that must not lock: cal_fail after one retry, locked never high."""
-    from alsring import cosim
     params = model.Params(**params)
     if icp_zero:
         # Params refuses a zero pump current, so it is set after the check
@@ -165,7 +162,6 @@ async def no_lock(dut, params, n, seed=1, clamps=None, icp_zero=False):
 
 async def reference_stop(dut, params, n, seed=1, stop_cycles=250):
     """Lock, stop the reference for stop_cycles, then let it run again and relock."""
-    from alsring import cosim
     params = model.Params(**params)
     bench = cosim.Bench(dut, params, seed=seed)
     try:
@@ -199,7 +195,6 @@ async def reference_stop(dut, params, n, seed=1, stop_cycles=250):
 
 async def duty_search(dut, params, n, seed=1):
     """Cold start, then the trim's code against the model's duty at every code."""
-    from alsring import cosim
     params = model.Params(**params)
     bench = cosim.Bench(dut, params, seed=seed)
     try:
@@ -226,7 +221,6 @@ async def duty_search(dut, params, n, seed=1):
 
 
 async def n_change(dut, params, n, relock_n, seed=1):
-    from alsring import cosim
     result = await cosim.start_up(dut, params, n, relock_n, seed=seed)
     relock = result.get("relock")
     passed = (result["cold"]["lock_us"] is not None and relock is not None
@@ -300,7 +294,6 @@ def show(value):
 
 
 def run(workdir, rtl=None, only=None):
-    from alsring import cosim
     simulator = cosim.Simulator(workdir, rtl)
     results = []
     x_outputs = None
@@ -331,7 +324,6 @@ def run(workdir, rtl=None, only=None):
 
 
 def main(argv=None):
-    from alsring import spice
     parser = argparse.ArgumentParser(description="the logic's cases, the loop model around it")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--log", default=None, help="record the run in this new log")
@@ -341,11 +333,6 @@ def main(argv=None):
     workdir = spice.bench_folder(args.dir, "rtl")
     began = time.monotonic()
     with record.log(args.log, "none", "logic in Icarus, loop model around it"):
-        try:
-            from alsring import cosim
-        except ImportError as error:
-            print(f"the logic's bench needs cocotb ({error})", file=sys.stderr)
-            return 1
         try:
             results, x_outputs = run(workdir, args.rtl, args.case)
         except cosim.CosimError as error:

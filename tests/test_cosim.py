@@ -158,8 +158,8 @@ def test_search_is_read_from_the_band_outputs():
     steps, phases = cosim.search_seen(records, 0)
     assert [(s["band"], s["cycles"]) for s in steps] == [
         (8, 32), (4, 32), (6, 32), (5, 32), (5, 64), (4, 64), (6, 64)]
-    # each count opens four edges after the one that set its band
-    assert [s["opens"] for s in steps] == [13, 49, 85, 121, 157, 225, 293]
+    # each counted window opens at the first edge after the one that set its band
+    assert [s["opens"] for s in steps] == [10, 46, 82, 118, 154, 222, 290]
     assert phases == [records[s["opens"]].ring_phase for s in steps]
 
 

@@ -10,5 +10,5 @@ settled, so a single neutral error cannot show a drift of this kind.
 
 The fix is in the ring, whose plates are now held at the tap's mean level while a band bit is off. The
 same bench at tt then gave pull_lead_ps 268.9 ps and pull_lag_ps 262.4 ps, with a neutral cycle of
-−1.9 ps, and the errors after the lead step (297, 263, 209, 150 and 100 ps) follow the model's
+−1.9 ps, and the errors after the reference moved early (297, 263, 209, 150 and 100 ps) follow the model's
 (300, 263, 209, 154 and 104 ps) within 5 ps.
