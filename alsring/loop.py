@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from alsring import measure, pll, record, spice
+from alsring import measure, model, pll, record, spice
 
 STEP = 1e-9
 LENGTH = 4e-6
@@ -29,10 +29,6 @@ def static_error_figure(spe, slope_mv_per_us):
 
 def model_response(params_path, n, kvco, f0, vtune0, error0, cycles):
     """The model's phase errors after the same step, or None with a reason when it can't run."""
-    try:
-        from alsring import model
-    except ImportError as exc:
-        return None, f"no loop model: {exc}"
     if params_path:
         params = model.Params.load(params_path)
         if params.n != n:

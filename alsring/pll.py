@@ -200,10 +200,8 @@ def choose_preset(corner, target_mhz, workdir):
     return band, vtune, coarse, fine, gain
 
 
-
 def preset_band(coarse, target_mhz):
     """Band the model's search returns, from the coarse sweep at the window's middle."""
-    from alsring import model
     coarse = np.asarray(coarse, dtype=float)
     if coarse.shape != (16,) or not np.all(np.isfinite(coarse)):
         raise measure.MeasureError(f"coarse sweep must hold 16 finite frequencies: {coarse}")

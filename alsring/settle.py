@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alsring import measure, pll, record, spice, spur as ripple
+from alsring import measure, model, pll, record, spice, spur as ripple
 
 VIEW = "schematic, oscillator and dividers behavioural"
 CELLS = ["refin", "pfd", "pump", "filter"]
@@ -373,7 +373,6 @@ def pulse_overlap(up_rise, up_fall, dn_rise, dn_fall, edges):
 
 
 def model_params(values, result, bands, vdd):
-    from alsring import model
     # the values deck ran the table's code for N, and Params keeps code 12's current
     icp = values["icp"] * (model.NOMINAL_CODE + 1) / (pll.icp_code(N) + 1)
     fitted = dict(n=N, fref=pll.FREF, icp=icp, mismatch=values["mismatch"],
@@ -392,7 +391,6 @@ def agreement(params, errors, spe):
     The static error is judged on its own, so each response is taken from the value it
     settles to: the transistors' lock-window mean and the model's own long-run value.
     """
-    from alsring import model
     params = model.table_pump(params, params.n)
     steady = model.step_response(params, 0.0, 400)[-1]
     transistors = errors - spe
@@ -423,7 +421,6 @@ def main(argv=None):
 
 
 def bench(corner, workdir):
-    from alsring import model
     began = time.monotonic()
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner][1])
     target_mhz = N * pll.FREF / 1e6
@@ -487,7 +484,6 @@ def spur(corner, workdir, bands=None):
 
     bands is the oscillator's table (MHz) when the caller has swept it already.
     """
-    from alsring import model
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner][1])
