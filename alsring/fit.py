@@ -104,6 +104,17 @@ def closed_start(base, workdir, grades=(16, 32)):
     return max(worst)
 
 
+def jitter_estimate(corner, workdir, params):
+    from alsring import jitter, measure, model
+    try:
+        locked, band = model.locked_params(params, jitter.GRADE)
+        figures = jitter.estimate(corner, workdir, locked, band, locked.vtune0)
+    except (jitter.JitterError, spice.SpiceError, measure.MeasureError, model.ModelError) as error:
+        raise FitError(f"jitter estimate failed: {error}") from None
+    jitter.report(figures, locked)
+    return figures
+
+
 def fit(corner, workdir):
     from alsring import dividers, model, settle
 
@@ -162,6 +173,10 @@ def fit(corner, workdir):
 
     # cold start with the model closed around the logic, on these bands
     closed_start(base, workdir / "logic")
+
+    # phase noise and jitter at 800 MHz, the typical corner's row
+    if corner == "tt":
+        jitter_estimate(corner, workdir / "jitter", params[32])
 
     # reference spur at 800 MHz
     spur = settle.spur(corner, workdir / "spur", bands=freqs)

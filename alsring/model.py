@@ -435,7 +435,15 @@ def search_steps(bands, n, phases=0.0, fref=25e6):
 
 def search_outcomes(bands, n, fref=25e6):
     """Every band the search can return over the counts' start phases."""
-    middles = check_bands(bands)[:, 1] * 1e6
+    return middle_outcomes(check_bands(bands)[:, 1], n, fref)
+
+
+def middle_outcomes(middles, n, fref=25e6):
+    """search_outcomes from each band's frequency (MHz) at the window's middle alone."""
+    middles = np.asarray(middles, dtype=float)
+    if middles.shape != (BANDS,) or not np.all(np.isfinite(middles)) or np.any(middles <= 0):
+        raise ModelError(f"the search needs {BANDS} positive frequencies, not {middles}")
+    middles = middles * 1e6
     outcomes = set()
     choices = [None] * 7
 

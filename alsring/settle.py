@@ -34,15 +34,25 @@ class SettleError(RuntimeError):
 
 # oscillator
 def band_table(corner, workdir, settle=SWEEP_SETTLE, span=SWEEP_SPAN):
-    """MHz of every band at the window's bottom, middle and top, from the ring on transistors.
+    """MHz of every band at the window's bottom, middle and top, from the ring on transistors."""
+    workdir = Path(workdir)
+    points = [(band, level) for band in range(16) for level in LEVELS]
+    freqs = sweep_points(corner, workdir, points, settle, span).reshape(16, 3)
+    np.savetxt(workdir / "bands.txt", freqs, fmt="%.2f",
+               header="band rows 0..15; MHz at vtune 0.45, 0.825, 1.20 V")
+    return freqs
+
+
+def sweep_points(corner, workdir, points, settle=SWEEP_SETTLE, span=SWEEP_SPAN, vdd=None, temp=None,
+                 name="bands"):
+    """MHz at each (band, vtune) point, from the ring on transistors.
 
     The windows are shorter than the fit bench's, so the frequency is taken from both
     edges of the differential output, which gives enough crossings in the slowest band.
     """
     workdir = Path(workdir)
-    points = [(band, level) for band in range(16) for level in LEVELS]
     deck, window, settle = pll.sweep_deck(points, settle, span)
-    spice.run(deck, corner, ["vco", "d2s"], workdir, name="bands")
+    spice.run(deck, corner, ["vco", "d2s"], workdir, name=name, vdd=vdd, temp=temp)
     t, (diff, _, _) = pll.read_columns(workdir / "sweep.txt", 3)
     crossings = np.sort(np.concatenate([measure.crossings(t, diff, 0.0, "rise"),
                                         measure.crossings(t, diff, 0.0, "fall")]))
@@ -53,10 +63,7 @@ def band_table(corner, workdir, settle=SWEEP_SETTLE, span=SWEEP_SPAN):
         if inside.size < 3:
             raise SettleError(f"sweep window {index} {point}: ring gave {inside.size} crossings")
         freqs.append((inside.size - 1) / (inside[-1] - inside[0]) / 2 / 1e6)
-    freqs = np.array(freqs).reshape(16, 3)
-    np.savetxt(workdir / "bands.txt", freqs, fmt="%.2f",
-               header="band rows 0..15; MHz at vtune 0.45, 0.825, 1.20 V")
-    return freqs
+    return np.array(freqs)
 
 
 def band_curve(row):
