@@ -5,9 +5,10 @@ N ?= 32
 BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff loop fit cycles settle trim dividers model model-sweep rtl blocks plots ring-gds flow datasheet clean $(BLOCKS)
+.PHONY: test pytest signoff loop fit cycles settle drift jitter trim dividers model model-sweep rtl blocks plots ring-gds extract flow datasheet clean $(BLOCKS)
 
-test: pytest signoff
+# signoff builds nothing, so the ring's GDS is drawn first
+test: ring-gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -17,6 +18,9 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# the ring is drawn, so every bench that runs it outside signoff simulates its extraction
+loop fit cycles settle drift jitter plots vco: extract
 
 loop:
 	$(PYTHON) -m alsring.loop --corner $(CORNER) --n $(N)
@@ -29,6 +33,13 @@ cycles:
 
 settle:
 	$(PYTHON) -m alsring.settle --corner $(CORNER)
+
+drift:
+	$(PYTHON) -m alsring.drift --corner $(CORNER)
+
+# needs the fit at tt in its default folder
+jitter:
+	$(PYTHON) -m alsring.jitter --corner tt --params build/runs/fit-tt/params-n32.toml --dir build/runs/jitter-tt
 
 trim:
 	$(PYTHON) -m alsring.trim --corner $(CORNER)
@@ -53,11 +64,20 @@ plots:
 		build/runs/fit-ff/vco/bands.txt --loop build/runs/loop-tt-n32 \
 		--loop-params build/runs/fit-tt/params-n32.toml build/runs/fit-ss/params-n32.toml \
 		build/runs/fit-ff/params-n32.toml
+	$(PYTHON) -m alsring.jitter --corner tt --params build/runs/fit-tt/params-n32.toml --dir build/runs/jitter-tt \
+		--plot doc/img/phase_noise.png
+	$(or $(PYTHON_EXE),python3) layout/vco.py build/gds/vco.gds --png doc/img/layout.png
 
 $(BLOCKS):
 	$(PYTHON) -m alsring.spice benches/$@.sp --corner $(CORNER) --dir build/runs/$@/$(CORNER)
 
-ring-gds flow datasheet:
+ring-gds:
+	$(or $(PYTHON_EXE),python3) layout/vco.py build/gds/vco.gds
+
+extract: ring-gds
+	signoff extract signoff/ring.toml vco
+
+flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -53,7 +53,7 @@ def main(argv=None):
     parser = spice.bench_parser("ten reference cycles from lock")
     args = parser.parse_args(argv)
     workdir = spice.bench_folder(args.dir, f"cycles-{args.corner}")
-    with record.log(args.log, args.corner, "schematic"):
+    with record.log(args.log, args.corner, spice.VIEW):
         return cycles(args.corner, workdir)
 
 

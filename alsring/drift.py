@@ -13,7 +13,7 @@ TEMPS = (-20, 105)
 GRADES = (16, 20, 24, 28, 32)
 TOP_MHZ = 800.0
 BOTTOM_MHZ = 400.0
-VIEW = "schematic, supply and temperature set by the bench"
+VIEW = "extracted ring, supply and temperature set by the bench"
 
 
 class DriftError(RuntimeError):
@@ -180,12 +180,14 @@ def measure_tables(corner, workdir, grades=GRADES):
                 kept |= model.middle_outcomes(middles[temp], n)
         for temp in TEMPS:
             folder = Path(workdir) / f"{supply_name(vdd)}-{temp}c" / "ends"
-            points = [(band, level) for band in sorted(kept) for level in pll.WINDOW]
+            # one level at a time, so that the bias settles once a level
+            bands = sorted(kept)
+            points = [(band, level) for level in pll.WINDOW for band in bands]
             ends = settle.sweep_points(corner, folder, points, vdd=vdd, temp=temp)
             table = np.full((model.BANDS, 3), np.nan)
             table[:, 1] = middles[temp]
-            for index, band in enumerate(sorted(kept)):
-                table[band, 0], table[band, 2] = ends[2 * index], ends[2 * index + 1]
+            table[bands, 0] = ends[:len(bands)]
+            table[bands, 2] = ends[len(bands):]
             tables[(vdd, temp)] = table_of(table)
     return tables
 

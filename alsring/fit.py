@@ -39,11 +39,8 @@ def band_figures(freqs):
 
 
 def oscillator(corner, workdir):
-    points = [(band, level) for band in range(16) for level in LEVELS]
-    freqs = pll.sweep(points, corner, workdir, "bands").reshape(16, 3)
-    np.savetxt(Path(workdir) / "bands.txt", freqs, fmt="%.2f",
-               header="band rows 0..15; MHz at vtune 0.45, 0.825, 1.20 V")
-    return freqs
+    from alsring import settle
+    return settle.band_table(corner, workdir)
 
 
 def deck_figures(bench, corner, workdir, wanted):
@@ -72,7 +69,7 @@ def main(argv=None):
     parser = spice.bench_parser("block benches behind the loop model")
     args = parser.parse_args(argv)
     workdir = spice.bench_folder(args.dir, f"fit-{args.corner}")
-    with record.log(args.log, args.corner, "schematic blocks, model from their figures"):
+    with record.log(args.log, args.corner, f"{spice.VIEW}, model from their figures"):
         return fit(args.corner, workdir)
 
 
@@ -132,6 +129,12 @@ def fit(corner, workdir):
     print(f"overlap_pct = {overlap:.2f}")
     print(f"kvco_min_per_v = {gain.min():.3f}")
     print(f"kvco_max_per_v = {gain.max():.3f}")
+
+    # the fastest band at the top of the window, where the tails have least room
+    top = deck_figures("vco", corner, workdir / "vco-top", ("freq_mhz", "tail_min_v", "tail_margin_v"))
+    print(f"top_freq_mhz = {top['freq_mhz']:.1f}")
+    print(f"tail_min_v = {top['tail_min_v']:.4f}")
+    print(f"tail_margin_v = {top['tail_margin_v']:.4f}")
 
     # pump, filter and detector
     pump = deck_figures("pump", corner, workdir / "pump",

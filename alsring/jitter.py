@@ -114,7 +114,7 @@ def largest(jitters):
 def subcircuit_text(name):
     """One subcircuit of ours, from signoff's netlist when it gives one, else from spice/."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    path = Path(given) if given else spice.ROOT / "spice" / f"{name}.spice"
+    path = Path(given) if given else spice.cell_path(name)
     text = re.sub(r"\n\+", " ", path.read_text())
     match = re.search(rf"^\.subckt\s+{name}\s[^\n]*\n.*?^\.ends\b[^\n]*", text, re.I | re.M | re.S)
     if not match:

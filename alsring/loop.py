@@ -48,7 +48,7 @@ def main(argv=None):
                         help="model parameters (TOML) to compare with; default nominal blocks")
     args = parser.parse_args(argv)
     workdir = spice.bench_folder(args.dir, f"loop-{args.corner}-n{args.n}")
-    with record.log(args.log, args.corner, "schematic"):
+    with record.log(args.log, args.corner, spice.VIEW):
         return loop(args.corner, args.n, args.length_us * 1e-6, workdir, args.params)
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from alsring import measure, model, pll, record, spice, spur as ripple
 
-VIEW = "schematic, oscillator and dividers behavioural"
+VIEW = "schematic, oscillator and dividers behavioural, fitted on the extracted ring"
 CELLS = ["refin", "pfd", "pump", "filter"]
 N = 32
 STEP = 1e-9
@@ -34,10 +34,14 @@ class SettleError(RuntimeError):
 
 # oscillator
 def band_table(corner, workdir, settle=SWEEP_SETTLE, span=SWEEP_SPAN):
-    """MHz of every band at the window's bottom, middle and top, from the ring on transistors."""
+    """MHz of every band at the window's bottom, middle and top, from the ring on transistors.
+
+    The sweep takes every band at one level before moving vtune, so the bias settles
+    once a level and the short windows need only follow the band switches.
+    """
     workdir = Path(workdir)
-    points = [(band, level) for band in range(16) for level in LEVELS]
-    freqs = sweep_points(corner, workdir, points, settle, span).reshape(16, 3)
+    points = [(band, level) for level in LEVELS for band in range(16)]
+    freqs = sweep_points(corner, workdir, points, settle, span).reshape(len(LEVELS), 16).T
     np.savetxt(workdir / "bands.txt", freqs, fmt="%.2f",
                header="band rows 0..15; MHz at vtune 0.45, 0.825, 1.20 V")
     return freqs
@@ -47,17 +51,19 @@ def sweep_points(corner, workdir, points, settle=SWEEP_SETTLE, span=SWEEP_SPAN, 
                  name="bands"):
     """MHz at each (band, vtune) point, from the ring on transistors.
 
-    The windows are shorter than the fit bench's, so the frequency is taken from both
-    edges of the differential output, which gives enough crossings in the slowest band.
+    The windows are short, so the frequency is taken from both edges of the differential
+    output, which gives enough crossings in the slowest band. A first window at the first
+    point lets the ring start and is not read.
     """
     workdir = Path(workdir)
+    points = [points[0]] + list(points)
     deck, window, settle = pll.sweep_deck(points, settle, span)
     spice.run(deck, corner, ["vco", "d2s"], workdir, name=name, vdd=vdd, temp=temp)
     t, (diff, _, _) = pll.read_columns(workdir / "sweep.txt", 3)
     crossings = np.sort(np.concatenate([measure.crossings(t, diff, 0.0, "rise"),
                                         measure.crossings(t, diff, 0.0, "fall")]))
     freqs = []
-    for index, point in enumerate(points):
+    for index, point in enumerate(points[1:], start=1):
         start, stop = index * window + settle, (index + 1) * window
         inside = crossings[(crossings >= start) & (crossings <= stop)]
         if inside.size < 3:

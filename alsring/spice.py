@@ -15,6 +15,12 @@ CORNERS = {
     "ff": ("ff", 1.89, -20, "low", "low"),
 }
 
+# blocks that are drawn: outside signoff their benches simulate the extraction that
+# 'signoff extract' leaves, as signoff itself does
+DRAWN = ("vco",)
+EXTRACTED = ROOT / "build" / "extracted"
+VIEW = "schematic blocks and the extracted ring"
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b")
 
 
@@ -87,15 +93,25 @@ def header_path(workdir, corner, seed=None):
     return path
 
 
+def cell_path(cell):
+    """A block's netlist outside signoff: the extraction of a drawn block, else its schematic."""
+    if cell in DRAWN:
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.exists():
+            raise SpiceError(f"{path} is missing: the {cell} is drawn, so run 'make extract' first")
+        return path
+    return ROOT / "spice" / f"{cell}.spice"
+
+
 def cell_includes(cells):
-    """Include lines for our own blocks: signoff's netlist, or the files in spice/."""
+    """Include lines for our own blocks: signoff's netlist, or our own files."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         lines = [f".include {given}"]
         # levels above the leaves are ours, and signoff never lists them
         lines += [f".include {ROOT / 'spice' / (c + '.spice')}" for c in cells if c == "alsring"]
         return "\n".join(lines) + "\n"
-    return "".join(f".include {ROOT / 'spice' / (c + '.spice')}\n" for c in cells)
+    return "".join(f".include {cell_path(c)}\n" for c in cells)
 
 
 OWN_INCLUDE = re.compile(r"^\.include\s+spice/(\w+)\.spice\s*$", re.I | re.M)
@@ -205,8 +221,10 @@ def main(argv=None):
     seed = seed_from(args.seed)
     if args.log and Path(args.log).resolve() == (workdir / f"{deck.stem}.log").resolve():
         parser.error("--log must not be the simulator's own log in the run folder")
-    with record.log(args.log, args.corner, "schematic"):
-        figures, _ = run(deck.read_text(), args.corner, [], workdir, params, deck.stem,
+    text = deck.read_text()
+    view = VIEW if set(OWN_INCLUDE.findall(text)) & set(DRAWN) else "schematic"
+    with record.log(args.log, args.corner, view):
+        figures, _ = run(text, args.corner, [], workdir, params, deck.stem,
                          vdd=args.vdd, temp=args.temp, seed=seed)
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")

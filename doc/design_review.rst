@@ -162,22 +162,25 @@ built yet stand in ``signoff/pending`` until that part lands.
        1.71 V. The ring's current has terms that follow VDD and none that holds it over
        temperature, so a band chosen cold cannot hold lock hot.
      - high
-     - A V-to-I whose current does not follow VDD, with a temperature term that holds the band.
-     - The ``drift`` bench and its row at every corner (pending, ``drift_bench``).
+     - A reference current that does not follow VDD, from the threshold difference of an lvt and
+       a standard NMOS across a res_high_po, whose temperature term holds the band, sets the
+       floor and the tuning current.
+     - The ``drift`` bench and its row ``drift`` at every corner, run on the extracted ring.
    * - R12
      - ``.noise`` at tailbias gives 68 nV/√Hz at 1 MHz, about −79 dBc/Hz against −98 dBc/Hz,
        because every tail is set by devices of 0.4 to 2 µm² and tailbias has no capacitor.
      - high
      - Bias devices sized for flicker (L of 1 µm or more) and a filtered tail bias.
-     - The jitter estimate, with the bias path as a source in its phase noise plot (pending,
-       ``jitter``).
+     - The jitter estimate inside ``fit`` at tt (row ``jitter``), which lists the bias path as a
+       source, and ``doc/img/phase_noise.png``. ``benches/vco_noise.sp`` gives the noise at
+       tailbias with ``.noise``.
    * - R13
      - ss, 105 °C, vtune 1.2 V, band 0. The tail sits at 0.22 V against a Vdsat of 0.28 V while
        the replica tail sits at 0.49 V, so the replica no longer copies the ring.
      - medium
      - Room for the tail and more gain in the replica amplifier.
-     - The oscillator bench's least tail voltage at the top of the window at every corner
-       (pending, ``ring_headroom``).
+     - ``fit`` runs the oscillator bench at the top of the window at every corner and prints
+       the least tail voltage and its margin over Vdsat (row ``tail_margin``).
    * - R14
      - On the ring's own tap the converter gives 54.95% against −6.5 ps on a symmetric source,
        and with mismatch the trim needs about 87 ps in one direction.
@@ -242,8 +245,9 @@ built yet stand in ``signoff/pending`` until that part lands.
        drift row that sees one outcome of the search can pass a part that fails.
      - high
      - The drift bench takes every band the search can return over the count's start phases.
-     - ``alsring.model.search_outcomes``, which the drift bench will use (pending,
-       ``drift_bench``).
+     - The ``drift`` bench judges every band that ``alsring.model.middle_outcomes`` returns
+       for every grade at the start temperature, and its pytest cases include two bands that
+       can each be kept.
    * - R22
      - At 400 MHz the converter's offset and mismatch are about ±60 ps and 90 ps at 3σ against
        a 5-bit trim that spans 78 to 109 ps.
@@ -258,11 +262,13 @@ built yet stand in ``signoff/pending`` until that part lands.
        −97.6 dBc/Hz, not −104.
      - medium
      - The budget stays −104 dBc/Hz at 1 MHz, about 3 nV/√Hz at tailbias at the highest Kvco.
-     - The jitter estimate lists the bias path as a source (pending, ``jitter``).
+     - The jitter estimate converts the noise at tailbias through the fitted gain and lists the
+       bias path as a source.
    * - R24
      - ss, 1.71 V. Band 0 reaches 810 MHz hot but only 779 MHz cold, so a cold search cannot
        reach 800 MHz.
      - medium
      - The end bands reach 800 and 400 MHz at both temperatures and supplies, with the drift
        budget to spare.
-     - The drift bench prints both end bands' reach (pending, ``drift_bench``).
+     - The drift bench prints both end bands' reach at both temperatures and supplies, and the
+       ``ring`` bench of the drawn ring holds band 0 at 1.20 V to 800 MHz (row ``ring_top``).

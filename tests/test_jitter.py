@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from alsring import jitter, model
+from alsring import jitter, model, spice
 from alsring.jitter import JitterError
 
 CARRIER = 800e6
@@ -124,7 +124,9 @@ def test_sensitivity_wraps_round_the_cycle():
     assert jitter.sensitivity([1.5, 0.25], [2.0, 4.0], 0.5) == pytest.approx(2.0)
 
 
-def test_ring_nets_of_the_oscillator():
+def test_ring_nets_of_the_oscillator(monkeypatch):
+    # the schematic, so that the test needs no extraction
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(spice.ROOT / "spice" / "vco.spice"))
     cell = jitter.Cell("vco")
     taps, tails = jitter.ring_nets(cell)
     assert taps == [(f"outp{k}", f"outn{k}") for k in range(4)]

@@ -69,3 +69,18 @@ def test_deck_needs_a_title_line(tmp_path, monkeypatch):
 def test_parse_figures():
     text = "power_mw = 5.121\nnoise line\n  spe_ps =-102.74\nbad = nan\n"
     assert spice.parse_figures(text) == {"power_mw": 5.121, "spe_ps": -102.74}
+
+
+def test_a_drawn_block_is_simulated_from_its_extraction(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
+    with pytest.raises(spice.SpiceError, match="make extract"):
+        spice.cell_includes(["vco"])
+    (tmp_path / "vco.spice").write_text("* vco, extracted\n")
+    lines = spice.cell_includes(["pump", "vco"]).splitlines()
+    assert lines == [f".include {spice.ROOT / 'spice' / 'pump.spice'}", f".include {tmp_path / 'vco.spice'}"]
+
+
+def test_signoff_netlist_stands_for_every_block(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    assert spice.cell_includes(["vco", "pump"]) == ".include /run/cells.spice\n"
