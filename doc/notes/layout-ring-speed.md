@@ -29,3 +29,7 @@ current.
 
 Every figure comes from `signoff sim signoff/ring.toml ring --corner C`, and the deletions from the same
 run folder's deck with capacitors taken out of the netlist.
+
+The fix went into the schematic: the ring's current was doubled with narrower loads than a plain
+scaling would give, and the drawn ring now makes 885.6 MHz at ss (the note on the fastest band's
+reach).
