@@ -102,7 +102,8 @@ model).
 The plots are written by `python3 -m alsring.plots` (`make plots`, which needs matplotlib) from the
 run folders of the recorded runs above: the lock plot from the `loop` run, the bands from the `fit`
 runs, and the loop gain from the parameter files that the `fit` runs wrote (`params-n32.toml`), each
-at the pump table's code.
+at the pump table's code. `make plots` also draws the phase noise plot from the tt fit's parameters
+(`python3 -m alsring.jitter --plot`) and the layout plot (`layout/vco.py --png`).
 
 CPU time of each bench on one thread, from the recorded runs at commit 84302cb. They ran together
 with a whole `signoff run` on the same eight cores, at a load of about 15, so every figure is
@@ -207,8 +208,8 @@ logic searches again when refclk returns. `inphase` and `cmp` pass through two-f
 | 4 | status | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [3] band_done, [4] duty_done, [8:5] band, [13:9] duty | 0 |
 
 The pump table gives codes 12, 13, 13, 13 and 14 for N = 16, 20, 24, 28 and 32. The ring's Kvco/f
-falls from 0.39 to 0.34 per volt between the two ends at tt (runs/fit-tt.log, schematic), and the
-table holds the loop's bandwidth near 1 MHz at both. Every transistor deck drives the table's code.
+falls from 0.33 to 0.32 per volt between the two ends at tt (runs/fit-tt.log, extracted), and the
+table holds the loop's bandwidth at 0.87 and 0.95 MHz there. Every transistor deck drives the table's code.
 
 ## Using it
 
