@@ -3,9 +3,10 @@ PYTHON ?= python3
 CORNER ?= tt
 N ?= 32
 BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
+CROSSING_BLOCKS := refin pfd pump filter vco div4 count d2s clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff loop fit cycles settle drift jitter trim dividers model model-sweep rtl blocks plots ring-gds extract flow datasheet clean $(BLOCKS)
+.PHONY: test pytest signoff signoff-record loop fit cycles settle drift jitter trim dividers model model-sweep rtl blocks plots ring-gds extract flow datasheet crossings converter clean $(BLOCKS)
 
 # signoff builds nothing, so the ring's GDS is drawn first
 test: ring-gds pytest signoff
@@ -20,7 +21,7 @@ signoff:
 	done
 
 # the ring is drawn, so every bench that runs it outside signoff simulates its extraction
-loop fit cycles settle drift jitter plots vco: extract
+loop fit cycles settle drift jitter plots vco converter: extract
 
 loop:
 	$(PYTHON) -m alsring.loop --corner $(CORNER) --n $(N)
@@ -40,6 +41,10 @@ drift:
 # needs the fit at tt in its default folder
 jitter:
 	$(PYTHON) -m alsring.jitter --corner tt --params build/runs/fit-tt/params-n32.toml --dir build/runs/jitter-tt
+
+# both converters on the ring's own taps at 800 and 400 MHz
+converter:
+	$(PYTHON) -m alsring.converter --corner $(CORNER)
 
 trim:
 	$(PYTHON) -m alsring.trim --corner $(CORNER)
@@ -68,6 +73,14 @@ plots:
 		--plot doc/img/phase_noise.png
 	$(or $(PYTHON_EXE),python3) layout/vco.py build/gds/vco.gds --png doc/img/layout.png
 
+# each block's shortest bench at the corner crossings, one log a block; a miss fails the target
+# only after every block has run
+crossings: extract
+	@status=0; for block in $(CROSSING_BLOCKS); do \
+		$(PYTHON) -m alsring.crossings --block $$block --dir build/runs/crossings/$$block \
+			--log runs/crossings-$$block.log || status=1; \
+	done; exit $$status
+
 $(BLOCKS):
 	$(PYTHON) -m alsring.spice benches/$@.sp --corner $(CORNER) --dir build/runs/$@/$(CORNER)
 
@@ -77,8 +90,16 @@ ring-gds:
 extract: ring-gds
 	signoff extract signoff/ring.toml vco
 
-flow datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+flow:
+	$(PYTHON) -m alsring.flow
+
+# results of the last signoff run into runs/, for the datasheet
+signoff-record:
+	$(PYTHON) -m alsring.datasheet --record alsring
+	$(PYTHON) -m alsring.datasheet --record ring
+
+datasheet:
+	$(PYTHON) -m alsring.datasheet
 
 clean:
 	rm -rf build

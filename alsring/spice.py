@@ -28,11 +28,22 @@ class SpiceError(RuntimeError):
     pass
 
 
-def corner_header(corner, vdd=None, temp=None, seed=None):
-    """Model header for a corner, written the way signoff writes its own."""
+RESCAP = ("low", "nom", "high")
+
+
+def corner_header(corner, vdd=None, temp=None, seed=None, res=None, cap=None):
+    """Model header for a corner, written the way signoff writes its own.
+
+    res and cap replace the corner's own resistor and capacitor corner, as the crossings need.
+    """
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}")
-    process, vdd0, temp0, res, cap = CORNERS[corner]
+    process, vdd0, temp0, res0, cap0 = CORNERS[corner]
+    for name, value in (("res", res), ("cap", cap)):
+        if value is not None and value not in RESCAP:
+            raise SpiceError(f"{name} corner must be one of {', '.join(RESCAP)}, not {value!r}")
+    res = res0 if res is None else res
+    cap = cap0 if cap is None else cap
     rescap = {"nom": "typical"}
     lines = [
         f"* {corner}",
@@ -77,19 +88,20 @@ def seed_from(value):
     return seed
 
 
-def header_path(workdir, corner, seed=None):
+def header_path(workdir, corner, seed=None, res=None, cap=None):
     """signoff's header when it gave one for this corner, else our own copy.
 
     signoff's header already carries its sample's seed. Our own takes the given seed, or
-    SIGNOFF_SEED when none is given.
+    SIGNOFF_SEED when none is given. A resistor or capacitor corner of our own always
+    gets our own header, since signoff's carries the corner's.
     """
     given = os.environ.get("SIGNOFF_HEADER")
-    if given and os.environ.get("SIGNOFF_CORNER") == corner:
+    if given and os.environ.get("SIGNOFF_CORNER") == corner and res is None and cap is None:
         return Path(given)
     if seed is None:
         seed = seed_from(os.environ.get("SIGNOFF_SEED"))
     path = Path(workdir) / f"header_{corner}.spice"
-    path.write_text(corner_header(corner, seed=seed))
+    path.write_text(corner_header(corner, seed=seed, res=res, cap=cap))
     return path
 
 
@@ -117,7 +129,8 @@ def cell_includes(cells):
 OWN_INCLUDE = re.compile(r"^\.include\s+spice/(\w+)\.spice\s*$", re.I | re.M)
 
 
-def build_deck(body, corner, cells, workdir, params=None, vdd=None, temp=None, seed=None):
+def build_deck(body, corner, cells, workdir, params=None, vdd=None, temp=None, seed=None,
+               res=None, cap=None):
     """Title line, header, our cells, parameters, then the bench body.
 
     A bench names the blocks it needs as '.include spice/NAME.spice'; those lines are
@@ -128,7 +141,8 @@ def build_deck(body, corner, cells, workdir, params=None, vdd=None, temp=None, s
         raise SpiceError("a deck starts with its title line")
     cells = list(cells) + [c for c in OWN_INCLUDE.findall(rest) if c not in cells]
     rest = OWN_INCLUDE.sub("", rest)
-    out = [title, f".include {header_path(workdir, corner, seed)}", cell_includes(cells).rstrip("\n")]
+    header = header_path(workdir, corner, seed, res, cap)
+    out = [title, f".include {header}", cell_includes(cells).rstrip("\n")]
     # overrides follow the bench's own values, since ngspice keeps the last definition
     overrides = []
     if vdd is not None:
@@ -157,7 +171,7 @@ def parse_figures(text):
 
 
 def run(body, corner, cells, workdir, params=None, name="deck", timeout=3600, vdd=None, temp=None,
-        seed=None):
+        seed=None, res=None, cap=None):
     """Write and run one deck in batch mode; return its figures and log.
 
     A run that ngspice reports as failed raises, so no figure is taken from it.
@@ -165,7 +179,7 @@ def run(body, corner, cells, workdir, params=None, name="deck", timeout=3600, vd
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
-    deck.write_text(build_deck(body, corner, cells, workdir, params, vdd, temp, seed))
+    deck.write_text(build_deck(body, corner, cells, workdir, params, vdd, temp, seed, res, cap))
     log = workdir / f"{name}.log"
     # one thread a run: the run folder's own init file is read before the deck
     (workdir / ".spiceinit").write_text("set num_threads=1\n")

@@ -1,4 +1,6 @@
 * d2s converter bench
+* The pulse sources stand in for the ring's taps, for delay, edges and power. Their edges are
+* symmetric, so the duty error on the ring's own taps comes from python3 -m alsring.converter.
 .include spice/d2s.spice
 .param fin=800e6 swing=0.6
 * inp offset, top-level droop below vdd and ring edge time

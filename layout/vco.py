@@ -650,7 +650,7 @@ BIAS_FINGER = 20.0  # tallest finger in the bias rows
 # bias: (name, kind, lvt, drain, gate, source, w, l), bodies on the rails
 BIAS = [
     ("refdiode", "n", False, "refdiode", "refdiode", "vssa", 24, 4),
-    ("refwide", "n", True, "refgate", "refdiode", "refsource", 31.5, 4),
+    ("refwide", "n", True, "refgate", "refdiode", "refsource", 28, 4),
     ("startsense", "n", False, "startsense", "refdiode", "vssa", 1, 1),
     ("startkick", "n", False, "refgate", "startsense", "refdiode", 0.42, 1),
     ("floor", "n", False, "copy", "refdiode", "vssa", 108, 4),
@@ -670,7 +670,7 @@ BIAS = [
 ]
 # res_high_po: (name, one end, other end, w, l)
 RESISTORS = [
-    ("refres", "refsource", "vssa", 3, 13.5),
+    ("refres", "refsource", "vssa", 3, 11.75),
     ("slope", "sense", "vssa", 1, 6.5),
     ("copyres", "vdda", "copytop", 2, 0.55),
     ("replicares", "vdda", "replicatop", 2, 0.55),

@@ -10,41 +10,44 @@ XMAp arm in vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 XMAn arm in vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ must beat the fastest ramp, code 0
 
 * rise ramp, loaded like code 16
-XMRRp ramp_rise inb vdda vdda sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ ramp slope sets the 6 ps step
+XMRRp ramp_rise inb vdda vdda sky130_fd_pr__pfet_01v8 w=3.83 l=0.15 ad=1.111 as=1.111 pd=8.24 ps=8.24 $ ramp slope sets the 8 ps step
 XMRRn ramp_rise inb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears ramp and loads in half a period
 XMSRp pull_up ramp_rise vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold inside the loads' linear range
 XMSRn pull_up ramp_rise vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold inside the loads' linear range
-XMWR4 ramp_rise vdda load_rise4 vssa sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ copy of trim switch 4
-XMCR4 vdda load_rise4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10.79 l=0.4 ad=3.1291 as=3.1291 pd=22.16 ps=22.16 $ copy of trim load 4
-XMWR3 ramp_rise vssa load_rise3 vssa sky130_fd_pr__nfet_01v8 w=2.99 l=0.15 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ copy of trim switch 3
-XMCR3 vdda load_rise3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.54 l=0.4 ad=1.6066 as=1.6066 pd=11.66 ps=11.66 $ copy of trim load 3
-XMWR2 ramp_rise vssa load_rise2 vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ copy of trim switch 2
-XMCR2 vdda load_rise2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.72 l=0.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ copy of trim load 2
-XMWR1 ramp_rise vssa load_rise1 vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.15 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ copy of trim switch 1
-XMCR1 vdda load_rise1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ copy of trim load 1
-XMWR0 ramp_rise vssa load_rise0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of trim switch 0
-XMCR0 vdda load_rise0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of trim load 0
+XMWR4 ramp_rise vdda load_rise4 vssa sky130_fd_pr__nfet_01v8 w=5.9 l=0.75 ad=1.711 as=1.711 pd=12.38 ps=12.38 $ copy of trim switch 4
+XMCR4 vdda load_rise4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25.02 l=0.4 ad=7.256 as=7.256 pd=50.62 ps=50.62 $ copy of trim load 4
+XMWR3 ramp_rise vssa load_rise3 vssa sky130_fd_pr__nfet_01v8 w=2.99 l=0.75 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ copy of trim switch 3
+XMCR3 vdda load_rise3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.19 l=0.4 ad=3.535 as=3.535 pd=24.96 ps=24.96 $ copy of trim load 3
+XMWR2 ramp_rise vssa load_rise2 vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.75 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ copy of trim switch 2
+XMCR2 vdda load_rise2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.98 l=0.4 ad=1.734 as=1.734 pd=12.54 ps=12.54 $ copy of trim load 2
+XMWR1 ramp_rise vssa load_rise1 vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.75 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ copy of trim switch 1
+XMCR1 vdda load_rise1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ copy of trim load 1
+XMWR0 ramp_rise vssa load_rise0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of trim switch 0
+XMCR0 vdda load_rise0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ copy of trim load 0
 
 * fall ramp and trim array
 * The loads are lvt PMOS in inversion, flat to about 1 V. Their widths are not binary
 * because they absorb the 1 fF wiring of each load node, and the switches keep one RC
-* lag for every bit, so the steps stay even over the corners.
-XMRFp ramp_fall in vdda vdda sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ ramp slope sets the 6 ps step
+* lag for every bit, so the steps stay even over the codes.
+* The switches are 0.75 um long on purpose. Their lag grows at ss and shrinks at ff, which
+* hides part of each load from the slower ramp at ss and holds the step within 7.5 to 9 ps.
+* Bit 4 is 5% above its share because the low bits weigh more at ff.
+XMRFp ramp_fall in vdda vdda sky130_fd_pr__pfet_01v8 w=3.83 l=0.15 ad=1.111 as=1.111 pd=8.24 ps=8.24 $ ramp slope sets the 8 ps step
 XMRFn ramp_fall in vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears ramp and loads in half a period
 XMSFp fall_b ramp_fall vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold inside the loads' linear range
 XMSFn fall_b ramp_fall vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold inside the loads' linear range
 XMBp pull_down fall_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores polarity, matched to the input inverter
 XMBn pull_down fall_b vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores polarity, matched to the input inverter
-XMWF4 ramp_fall duty4 load_fall4 vssa sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ same RC lag as the other bits
-XMCF4 vdda load_fall4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10.79 l=0.4 ad=3.1291 as=3.1291 pd=22.16 ps=22.16 $ 16 steps including its node wiring
-XMWF3 ramp_fall duty3 load_fall3 vssa sky130_fd_pr__nfet_01v8 w=2.99 l=0.15 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ same RC lag as the other bits
-XMCF3 vdda load_fall3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.54 l=0.4 ad=1.6066 as=1.6066 pd=11.66 ps=11.66 $ 8 steps including its node wiring
-XMWF2 ramp_fall duty2 load_fall2 vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ same RC lag as the other bits
-XMCF2 vdda load_fall2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.72 l=0.4 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ 4 steps including its node wiring
-XMWF1 ramp_fall duty1 load_fall1 vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.15 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ same RC lag as the other bits
-XMCF1 vdda load_fall1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 2 steps including its node wiring
-XMWF0 ramp_fall duty0 load_fall0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same RC lag as the other bits
-XMCF0 vdda load_fall0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 step including its node wiring
+XMWF4 ramp_fall duty4 load_fall4 vssa sky130_fd_pr__nfet_01v8 w=5.9 l=0.75 ad=1.711 as=1.711 pd=12.38 ps=12.38 $ same RC lag as the other bits
+XMCF4 vdda load_fall4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25.02 l=0.4 ad=7.256 as=7.256 pd=50.62 ps=50.62 $ 16 steps including its node wiring
+XMWF3 ramp_fall duty3 load_fall3 vssa sky130_fd_pr__nfet_01v8 w=2.99 l=0.75 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ same RC lag as the other bits
+XMCF3 vdda load_fall3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.19 l=0.4 ad=3.535 as=3.535 pd=24.96 ps=24.96 $ 8 steps including its node wiring
+XMWF2 ramp_fall duty2 load_fall2 vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.75 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ same RC lag as the other bits
+XMCF2 vdda load_fall2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.98 l=0.4 ad=1.734 as=1.734 pd=12.54 ps=12.54 $ 4 steps including its node wiring
+XMWF1 ramp_fall duty1 load_fall1 vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.75 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ same RC lag as the other bits
+XMCF1 vdda load_fall1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ 2 steps including its node wiring
+XMWF0 ramp_fall duty0 load_fall0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same RC lag as the other bits
+XMCF0 vdda load_fall0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1 step including its node wiring
 
 * split-gate stage
 * Each side is armed by the input phase, so a slow ramp reset never fights the other side.

@@ -16,19 +16,21 @@ XPupp halfp drainp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0
 XPupn halfn drainn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise from a 1.1 V drive
 
 * pull-down gates
-XPgatep downp drainn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near the middle of the drain swing
-XNgatep downp drainn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, little current at the 0.7 V low level
-XPgaten downn drainp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near the middle of the drain swing
-XNgaten downn drainp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, little current at the 0.7 V low level
+* The gates trip high on the falling drain, about where the pull-up on the other side
+* turns on, so both output edges follow the ring's slow tap edges alike.
+XPgatep downp drainn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as strong as the pull-up it races
+XNgatep downp drainn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, lifts the trip point
+XPgaten downn drainp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as strong as the pull-up it races
+XNgaten downn drainp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, lifts the trip point
 
 * pull-downs
 XNdownp halfp downp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overcomes the pull-up while it turns off
 XNdownn halfn downn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overcomes the pull-up while it turns off
 
 * restoring inverters
-XPrestorep invp halfp vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sized to centre the duty error
+XPrestorep invp halfp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ centres the duty of both converters on the ring's taps
 XNrestorep invp halfp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough for 12 mV threshold spread
-XPrestoren invn halfn vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sized to centre the duty error
+XPrestoren invn halfn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ centres the duty of both converters on the ring's taps
 XNrestoren invn halfn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough for 12 mV threshold spread
 
 * edge alignment latch

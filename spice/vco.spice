@@ -149,13 +149,14 @@ Xhold3n3 plate3n3 band3 outn3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 
 * reference current
 * The wide device is lvt and the diode is not, so the resistor carries their threshold difference as
-* well as the usual PTAT term. At a 1.3 ratio and this resistor the two nearly cancel over temperature,
-* which leaves the ring with about the temperature term it needs at fixed vtune.
+* well as the usual PTAT term. At a 1.17 ratio the threshold term wins and the current falls by about
+* 6% from -20 to 105 C. That offsets part of the drawn ring's own rise with temperature at ss, for a
+* little more fall at ff, where the ring slows when hot.
 Xrefmirror refdiode refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 Xrefgate refgate refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 Xrefdiode refdiode refdiode vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Xrefwide refgate refdiode refsource vssa sky130_fd_pr__nfet_01v8_lvt w=31.5 l=4 ad=9.135 as=9.135 pd=63.58 ps=63.58
-Xrefres refsource vssa vssa sky130_fd_pr__res_high_po w=3 l=13.5 $ about 1.5 kohm, 78 uA at tt
+Xrefwide refgate refdiode refsource vssa sky130_fd_pr__nfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+Xrefres refsource vssa vssa sky130_fd_pr__res_high_po w=3 l=11.75 $ about 1.4 kohm, 78 uA at tt
 
 * start-up
 * The reference also has a state with no current. Until refdiode rises, the sense device is off and
