@@ -2,11 +2,13 @@
 PYTHON ?= python3
 CORNER ?= tt
 N ?= 32
+MHZ ?= 800
+SAMPLES ?= 1
 BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
 CROSSING_BLOCKS := refin pfd pump filter vco div4 count d2s clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff signoff-record loop fit cycles settle drift jitter trim dividers model model-sweep rtl blocks plots ring-gds extract flow datasheet crossings converter clean $(BLOCKS)
+.PHONY: test pytest signoff signoff-record loop fit cycles settle drift jitter trim dividers model model-sweep rtl blocks plots ring-gds extract flow datasheet crossings converter corrector clean $(BLOCKS)
 
 # signoff builds nothing, so the ring's GDS is drawn first
 test: ring-gds pytest signoff
@@ -21,7 +23,7 @@ signoff:
 	done
 
 # the ring is drawn, so every bench that runs it outside signoff simulates its extraction
-loop fit cycles settle drift jitter plots vco converter: extract
+loop fit cycles settle drift jitter plots vco converter corrector: extract
 
 loop:
 	$(PYTHON) -m alsring.loop --corner $(CORNER) --n $(N)
@@ -45,6 +47,10 @@ jitter:
 # both converters on the ring's own taps at 800 and 400 MHz
 converter:
 	$(PYTHON) -m alsring.converter --corner $(CORNER)
+
+# the trim search with mismatch, seeds 1 to SAMPLES, e.g. MHZ=400 SAMPLES=10 for the slower grade
+corrector:
+	$(PYTHON) -m alsring.corrector --corner $(CORNER) --mhz $(MHZ) --samples $(SAMPLES) --seed 1
 
 trim:
 	$(PYTHON) -m alsring.trim --corner $(CORNER)

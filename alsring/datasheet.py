@@ -26,7 +26,7 @@ BENCH_VIEW = {
     "loop": "extracted ring, schematic blocks",
     "settle": "schematic, oscillator and dividers fitted on the extracted ring",
     "cycles": "extracted ring, schematic blocks",
-    "corrector": "extracted ring, schematic blocks",
+    "corrector": "extracted ring's taps replayed into schematic blocks",
     "pfd": "schematic",
     "count": "schematic",
     "trim": "schematic",
@@ -61,7 +61,7 @@ PINS = (
     ("reg_rdata[15:0]", "output", "0 to VDD", "register read data, combinational"),
     ("locked", "output", "0 to VDD", "lock flag"),
     ("cal_fail", "output", "0 to VDD", "calibration could not find a band"),
-    ("vctrl", "analog", "0 to VDD", "control voltage, for test only"),
+    ("vctrl", "analog", "0 to VDD", "the loop filter's control node, brought out for measurement"),
     ("vdda", "supply", "1.71 to 1.89 V", "analog and logic supply"),
     ("vssa", "supply", "0 V", "ground"),
 )
@@ -330,7 +330,7 @@ def main(argv=None):
                            ROOT / "runs" / f"signoff-{args.record}.log")
             return 0
         signoff = {name: read_signoff(ROOT / "runs" / f"signoff-{name}.log") for name in CONFIGS}
-        runs = sorted(path for pattern in ("loop-*.log", "corrector*.log", "crossings*.log")
+        runs = sorted(path for pattern in ("loop-*.log", "converter-*.log", "corrector*.log", "crossings*.log")
                       for path in (ROOT / "runs").glob(pattern))
         text = render(signoff, load_rows(), load_pending(), runs)
     except (DatasheetError, record.RecordError, OSError, KeyError, ValueError) as exc:

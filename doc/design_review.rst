@@ -186,8 +186,13 @@ built yet stand in ``signoff/pending`` until that part lands.
        and with mismatch the trim needs about 87 ps in one direction.
      - high
      - Centre d2s on the real tap and drive the corrector bench from the ring's taps.
-     - The corrector bench at 800 and 400 MHz with ten samples at every corner (pending,
-       ``corrector_bench``).
+     - d2s was re-centred on the extracted ring's taps. ``make converter`` holds the ring at the
+       bands the search picks for 800 and 400 MHz and gives the converters' duty error on those
+       taps (runs/converter-CORNER.log). The ``corrector`` bench replays the ring's tap, recorded in
+       the same run, through its output resistance into d2s, clkout and dutycmp and runs the
+       logic's search inside one mismatch sample (row ``duty_cycle``, ten samples at tt, ss and
+       ff at 800 MHz in sign-off). The 400 MHz grade runs as ``make corrector MHZ=400
+       SAMPLES=10``, recorded in runs/corrector400-CORNER.log.
    * - R15
      - A counter stuck at 28 would lock band 2 at 700 MHz and read locked, since the lock test
        counts one fb edge a reference cycle. ``cycles.edges`` cannot tell 31 from 33.
@@ -227,9 +232,14 @@ built yet stand in ``signoff/pending`` until that part lands.
        floating nodes at ss, 105 °C and a slow clock.
      - medium
      - Each block's shortest bench at each crossing, recorded in ``runs/``.
-     - Not run yet (pending, ``crossings``). The divider check and the counter bench
-       were run at ss and −20 °C, at ff, 105 °C and 1.71 V, and at ss, 105 °C with a 100 MHz
-       clock, and held every code.
+     - ``make crossings`` (``alsring/crossings.py``) runs each block's shortest bench at ss and
+       −20 °C, at ff, 105 °C and 1.71 V, and with passives against transistors (ss with low
+       resistors and capacitors, ff with high), and the counter at ss, 105 °C with its slowest
+       clock (50 MHz), logged in ``runs/crossings-BLOCK.log``. The counter holds every code there.
+       refin, pump, filter, the ring, the counter and dutycmp hold their budgets at every
+       crossing. The detector's misses, the converter's top speed at ff, 105 °C and 1.71 V, and
+       the trim's step at the two temperature crossings stand in ``signoff/pending``
+       (``crossing_pfd``, ``crossing_converter``, ``crossing_trim``).
    * - R20
      - N = 32, bands 1 to 3 at 893, 820 and 759 MHz. Band 2 reads 32 in about 20% of starts, the
        search ends in band 1, and band 1 is kept 10.4% from the window's middle.
@@ -255,8 +265,9 @@ built yet stand in ``signoff/pending`` until that part lands.
      - A trim LSB of 7.5 to 9 ps (range ±115 to ±140 ps), and d2s within ±30 ps at 800 MHz and
        ±45 ps at 400 MHz on the ring's taps.
      - The ``trim`` bench's rows ``trim_lsb``, ``trim_range_up`` and ``trim_range_down`` at every
-       corner (listed in ``signoff/pending`` until the trim is resized), and the corrector bench
-       (pending).
+       corner (runs/trim-CORNER.log), the converter runs on the ring's taps at 800 and 400 MHz
+       (runs/converter-CORNER.log), and the ``corrector`` bench at 800 MHz in sign-off and at
+       400 MHz in runs/corrector400-CORNER.log.
    * - R23
      - 68 nV/√Hz at tailbias gave −79 dBc/Hz, so the 8 nV/√Hz first proposed gives about
        −97.6 dBc/Hz, not −104.

@@ -238,10 +238,15 @@ Other targets:
 | `make settle CORNER=ss` | detector, pump and filter on transistors with the oscillator and dividers fitted at the corner |
 | `make cycles CORNER=ss` | ten reference cycles of the whole PLL on transistors from lock |
 | `make trim CORNER=tt`, `make dividers CORNER=tt` | the duty trim's step and reach, and every divider code |
+| `make converter CORNER=ss` | both converters on the extracted ring's own taps at the bands the search picks for 800 and 400 MHz, with their duty error and the taps' edges |
+| `make crossings` | each block's shortest bench at the four crossings of the corners, one log a block in `runs/` |
+| `make flow` | the logic through the stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`), printing DRC violations after routing and the worst setup and hold slack at the slow and fast corners |
+| `make signoff-record` | copies the last `signoff run` results of both configurations into `runs/signoff-alsring.log` and `runs/signoff-ring.log` |
+| `make datasheet` | writes `doc/datasheet.md` from those two logs and the other logs in `runs/` |
 | `make pump CORNER=ss` | one block's testbench at a corner, and likewise for refin, pfd, vco, d2s, div4, count, clkout and dutycmp |
 
-`make flow` and `make datasheet` are not built yet and fail with that message. The
-`fit`, `loop`, `settle`, `cycles`, `trim`, `rtl` and `model` commands and the deck runner take
+The
+`fit`, `loop`, `settle`, `cycles`, `trim`, `converter`, `crossings`, `flow`, `rtl` and `model` commands and the deck runner take
 `--log runs/NAME.log`, which writes a new log headed by the commit, command and corner, and refuses
 to overwrite one. `python3 -m alsring.spice DECK --seed N` runs a deck with
 mismatch sample N.
@@ -261,6 +266,7 @@ The project needs these tools on the machine. `.ci/run` installs the Python pack
 | Icarus Verilog | the logic's simulation under cocotb (Debian's package when `iverilog` is missing) |
 | Python with `klayout.db` (`$PYTHON_EXE`, or `pip install klayout`) | drawing the ring |
 | Magic and netgen | the ring's DRC, extraction and LVS, run by `signoff` |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD, Yosys and KLayout | the logic's flow |
 
 ## Layout of the repository
 
@@ -268,6 +274,7 @@ The project needs these tools on the machine. `.ci/run` installs the Python pack
 |---|---|
 | `spice/` | one subcircuit a block, and `alsring.spice`, which wires them |
 | `layout/` | `vco.py`, the script that draws the ring |
+| `flow/` | the logic's flow configuration, constraints and script for OpenROAD-flow-scripts |
 | `benches/` | ngspice testbenches, one or more a block, run through `python3 -m alsring.spice` |
 | `rtl/` | the calibration logic in SystemVerilog, one module a file |
 | `alsring/` | the deck runner, the measurements, the loop model, the model's bridge to the logic under cocotb, the jitter estimate, and the `fit`, `loop`, `settle`, `cycles`, `drift`, `trim` and `rtl` benches |
