@@ -43,11 +43,12 @@ MODEL_VIEW = {
     "jitter_ps": "model estimate from the extracted ring's sensitivity and .noise",
 }
 
+# committed plots; the README's Results section names the runs behind each
 PLOTS = (
-    ("tuning.png", "Oscillator bands at tt, ss and ff, extracted ring (fit runs)"),
-    ("lock.png", "Phase error and vtune in the whole-transistor loop at tt, N = 32 (runs/loop-tt-n32.log)"),
-    ("loop_gain.png", "Sampled open loop at N = 16 and 32, each corner's fitted model (fit runs)"),
-    ("phase_noise.png", "Phase noise by source at 800 MHz, model estimate at tt (fit at tt)"),
+    ("tuning.png", "Oscillator bands at tt, ss and ff, extracted ring"),
+    ("lock.png", "Phase error and vtune in the whole-transistor loop at tt, N = 32, extracted ring"),
+    ("loop_gain.png", "Sampled open loop at N = 16 and 32, each corner's fitted model"),
+    ("phase_noise.png", "Phase noise by source at 800 MHz, model estimate at tt"),
     ("layout.png", "Layout of the drawn ring (layout/vco.py)"),
 )
 
@@ -62,8 +63,10 @@ PINS = (
     ("locked", "output", "0 to VDD", "lock flag"),
     ("cal_fail", "output", "0 to VDD", "calibration could not find a band"),
     ("vctrl", "analog", "0 to VDD", "the loop filter's control node, brought out for measurement"),
-    ("vdda", "supply", "1.71 to 1.89 V", "analog and logic supply"),
-    ("vssa", "supply", "0 V", "ground"),
+    ("vdda", "supply", "1.71 to 1.89 V", "analog blocks"),
+    ("vssa", "supply", "0 V", "analog ground"),
+    ("VDD", "supply", "1.71 to 1.89 V", "routed logic, the flow's power net"),
+    ("VSS", "supply", "0 V", "routed logic, the flow's ground net"),
 )
 
 REGISTERS = (
@@ -123,7 +126,7 @@ def read_signoff(path):
         match = VALUE.match(line)
         if match:
             row, where, value, unit, netlist = match.groups()
-            values.setdefault(row, {})[where] = (float(value), unit, netlist)
+            values.setdefault(row, {}).setdefault(where, []).append((float(value), unit, netlist))
             continue
         raise DatasheetError(f"{path}:{number}: unread line {line!r}")
     if verdict is None or "commit" not in head:
@@ -147,7 +150,8 @@ def record_signoff(name, folder, out):
         for check, body in report["checks"].items():
             print(f"check {check} {body['status']} {body.get('seconds', 0.0):.1f} s")
         for row in rows:
-            print(f"value {row['row']} {row['where']} {row['value']} {row['unit'] or '-'} {row['netlist'] or '-'}")
+            where = re.sub(r"[^A-Za-z0-9]+", "_", row["where"]).strip("_")
+            print(f"value {row['row']} {where} {row['value']} {row['unit'] or '-'} {row['netlist'] or '-'}")
 
 
 def load_rows():
@@ -206,9 +210,10 @@ def results_table(rows, signoff, pending):
         results = signoff[row["config"]]["values"].get(row["name"], {})
         cells = []
         for corner in CORNERS:
-            found = [result for where, result in results.items() if where == corner or where.startswith(corner)]
-            cells.append(", ".join(number(value) for value, _, _ in found) if found else "")
-        values = [value for value, _, _ in results.values()]
+            found = [value for where, listed in results.items() if where.split("_")[0] == corner
+                     for value, _, _ in listed]
+            cells.append(" to ".join(number(value) for value in sorted(found)))
+        values = [value for listed in results.values() for value, _, _ in listed]
         key = f"{row['config']}:spec:{row['name']}"
         if not values:
             status = "not run"
@@ -226,14 +231,33 @@ def results_table(rows, signoff, pending):
     return "\n".join(lines)
 
 
+# figures shown for each kind of recorded run
+RUN_FIGURES = {
+    "loop": ("locked", "spe_ps", "agree_pct", "duty_pct", "clk_mhz", "power_mw", "cpu_min"),
+    "converter": ("clkd_duty_err_ps_800", "clkd_duty_err_ps_400", "divin_duty_err_ps_800",
+                  "divin_duty_err_ps_400", "clkd_sigma_ps_800", "clkd_sigma_ps_400", "cpu_min"),
+    "corrector400": ("duty_mean_pct", "duty_sigma_pct", "duty_low_3sigma_pct", "duty_high_3sigma_pct",
+                     "cpu_min"),
+    "crossings": ("failures", "cpu_min"),
+}
+MISSED = re.compile(r"^# missed: (.*)$")
+
+
 def runs_table(runs):
-    """Recorded runs outside CI: whole loops, the corrector at 400 MHz and the crossings."""
+    """Recorded runs outside CI: whole loops, converters, the corrector at 400 MHz and the crossings."""
     lines = ["| run | commit | corner | figures |", "|---|---|---|---|"]
     for path in runs:
         head, figures = read_run(path)
-        shown = ", ".join(f"{name} {number(values[-1])}" for name, values in figures.items()
-                          if not name.startswith("sample"))
-        lines.append(f"| {path.relative_to(ROOT)} | {head['commit']} | {head.get('corner', '')} | {shown} |")
+        kind = path.stem.split("-")[0]
+        if kind not in RUN_FIGURES:
+            raise DatasheetError(f"{path}: no figures are chosen for runs named {kind}")
+        shown = [f"{name} {number(figures[name][-1])}" for name in RUN_FIGURES[kind] if name in figures]
+        missed = [m.group(1) for m in map(MISSED.match, path.read_text().splitlines()) if m]
+        if missed:
+            shown.append("missed: " + "; ".join(missed))
+        corner = "crossings" if kind == "crossings" else head.get("corner", "")
+        lines.append(f"| {path.relative_to(ROOT)} | {head['commit']} | {corner} | "
+                     f"{', '.join(shown)} |")
     return "\n".join(lines)
 
 
@@ -302,9 +326,15 @@ from the model, the schematic or the extracted ring.
 
 ## Recorded runs outside CI
 
+These runs are longer than CI allows, or are checks made once, and each names the commit it ran.
+A run at an older commit than the sign-off predates the changes made since; the README's Results
+section says which.
+
 {runs_table(runs) if runs else "No run outside CI is recorded."}
 
 ## Plots
+
+The plots are committed with the README, which names the run behind each.
 
 {plots}
 

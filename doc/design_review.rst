@@ -192,7 +192,7 @@ built yet stand in ``signoff/pending`` until that part lands.
        the same run, through its output resistance into d2s, clkout and dutycmp and runs the
        logic's search inside one mismatch sample (row ``duty_cycle``, ten samples at tt, ss and
        ff at 800 MHz in sign-off). The 400 MHz grade runs as ``make corrector MHZ=400
-       SAMPLES=10``, recorded in runs/corrector400-CORNER.log.
+       SAMPLES=10``, ten samples at each corner in runs/corrector400-CORNER.log.
    * - R15
      - A counter stuck at 28 would lock band 2 at 700 MHz and read locked, since the lock test
        counts one fb edge a reference cycle. ``cycles.edges`` cannot tell 31 from 33.
@@ -267,7 +267,7 @@ built yet stand in ``signoff/pending`` until that part lands.
      - The ``trim`` bench's rows ``trim_lsb``, ``trim_range_up`` and ``trim_range_down`` at every
        corner (runs/trim-CORNER.log), the converter runs on the ring's taps at 800 and 400 MHz
        (runs/converter-CORNER.log), and the ``corrector`` bench at 800 MHz in sign-off and at
-       400 MHz in runs/corrector400-CORNER.log.
+       400 MHz, ten samples at each corner, in runs/corrector400-CORNER.log.
    * - R23
      - 68 nV/√Hz at tailbias gave −79 dBc/Hz, so the 8 nV/√Hz first proposed gives about
        −97.6 dBc/Hz, not −104.

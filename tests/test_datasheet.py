@@ -27,7 +27,7 @@ def test_signoff_record_read(tmp_path):
     result = datasheet.read_signoff(write(tmp_path, GOOD))
     assert result["verdict"] == "OPEN"
     assert result["checks"]["spec"] == ("fail", 1234.5)
-    assert result["values"]["band_low"]["ss"][0] == pytest.approx(209.1)
+    assert result["values"]["band_low"]["ss"][0][0] == pytest.approx(209.1)
     assert result["head"]["commit"] == "abc1234"
 
 
@@ -67,8 +67,10 @@ def test_record_round_trip(tmp_path):
     result = datasheet.read_signoff(out)
     assert result["verdict"] == "OPEN"
     assert result["checks"]["faults"] == ("pass", 98.0)
-    assert result["values"]["divider_ratio"]["ff"][0] == pytest.approx(5.99993)
-    assert result["values"]["band_low"]["tt"][2] == "extracted"
+    assert result["values"]["divider_ratio"]["ff"][0][0] == pytest.approx(5.99993)
+    assert result["values"]["band_low"]["tt"][0][2] == "extracted"
+    low, high = result["values"]["duty_cycle"]["tt_3sigma_of_10_samples"]
+    assert (low[0], high[0]) == (pytest.approx(48.9436, abs=1e-4), pytest.approx(50.0612, abs=1e-4))
 
 
 def test_record_needs_values(tmp_path):
@@ -94,3 +96,19 @@ def test_limit_text():
     assert datasheet.limit_text({"min": 48, "max": 52, "unit": "%"}) == "48 to 52 %"
     assert datasheet.limit_text({"min": 5, "max": 5, "unit": "count"}) == "5 count"
     assert datasheet.limit_text({"max": -35, "unit": "dBc"}) == "-35 dBc or less"
+
+
+def test_runs_table_shows_chosen_figures_and_misses(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    log = write(tmp_path, "# commit abc1234\n# command make crossings\n# corner ss-cold (ss, -20 C)\n"
+                          "pfd.overlap_ps = 355.6\nfailures = 1\n# missed: pfd at ss-cold\n",
+                "crossings-pfd.log")
+    line = datasheet.runs_table([log]).splitlines()[-1]
+    assert line == "| crossings-pfd.log | abc1234 | crossings | failures 1, missed: pfd at ss-cold |"
+
+
+def test_runs_table_refuses_unknown_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    log = write(tmp_path, "# commit abc1234\n# command x\nvalue = 1\n", "mystery-tt.log")
+    with pytest.raises(datasheet.DatasheetError, match="no figures are chosen"):
+        datasheet.runs_table([log])

@@ -24,49 +24,33 @@ the other blocks are hand-written SPICE with junction areas and estimated wire l
 ngspice 45 on the PDK's models. Figures marked "schematic" come from benches without the ring.
 Figures marked "model" come from the sampled z-domain loop model (`alsring/model.py`), whose
 parameters `fit` measures on the blocks at the same corner, and "logic" from the SystemVerilog in
-Icarus Verilog with that model closed around it. Every figure was printed by a run whose log is in
-`runs/`, headed by the commit and command it read. The `pfd` and `trim` logs and the model sweep are
-from commit f1af0e1, `rtl` and `model-n16` from commit 8c13c5c, and every other log from commit
-84302cb, the first with the drawn ring.
+Icarus Verilog with that model closed around it. The sign-off figures below are those of the whole
+`signoff run` at commit 3863d7e, recorded in `runs/signoff-alsring.log`, and every other figure
+names its log in `runs/`. The [datasheet](doc/datasheet.md) lists every row at every corner.
 
 | figure | tt | ss | ff | limit | view, run |
 |---|---|---|---|---|---|
-| whole loop from a 1 ns step, N = 32 | locked, 7.6 ps deviation, clk_out 799.994 MHz | not run | not run | locked, clk_out within 0.1% | extracted, `loop` (runs/loop-tt-n32.log) |
-| static phase error, whole loop | −5.8 ps (vtune settled to 0.0275 mV/µs) | not run | not run | ±80 ps | extracted, `loop` |
-| model against the whole loop's step response | 6.1% | not run | not run | 20% | model and extracted, `loop` |
-| clk_out duty cycle before trim (code 16) | 53.1% | not run | not run | 48 to 52% after trim | extracted, `loop` |
-| settling run from a 1 ns step | locked, 0.4 ps | locked, −3.4 ps | locked, −5.4 ps | locked, ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, `settle` (runs/settle-CORNER.log) |
-| settling run near a window edge | | 21.9 ps (N = 20, band 4 at 0.478 V) | | ±80 ps | same, `settle` |
-| model against the settling run | 1.2% | 1.5% | 1.1% | 20% | model and schematic, `settle` |
-| slowest band at 0.45 V | 275 MHz | 209 MHz | 375 MHz | 400 MHz or less | extracted, `fit` (runs/fit-CORNER.log) |
-| fastest band at 1.20 V | 1096 MHz | 896 MHz | 1362 MHz | 800 MHz or more | extracted, `fit` |
-| least overlap of adjacent bands | 60.2% | 57.5% | 58.5% | 10% or more | extracted, `fit` |
-| Kvco/f over the bands | 0.32 to 0.34 /V | 0.30 to 0.34 /V | 0.30 to 0.32 /V | 0.30 to 0.45 /V | extracted, `fit` |
-| grades reached by the search and the dividers | 5 | 5 | 5 | 5 | model and extracted, `fit` |
-| loop bandwidth, N = 16 / 32 | 0.87 / 0.95 MHz | 0.83 / 0.89 MHz | 0.89 / 0.98 MHz | 0.6 to 1.8 MHz | model, `fit` |
-| phase margin, N = 16 / 32 | 62.7° / 62.1° | 60.8° / 59.8° | 63.4° / 63.2° | 55° or more | model, `fit` |
-| cold start to lock, worst of N = 16 and 32 | 23.8 µs | 24.2 µs | 22.7 µs | 40 µs | logic and model on the corner's bands, `fit` |
-| reference spur at 800 MHz | −99.2 dBc | −92.0 dBc | −97.7 dBc | −35 dBc at ss | schematic detector and pump with the extracted ring's gain, `fit` |
-| least tail voltage over Vdsat, band 0 at 1.20 V | 148 mV | 77 mV | 229 mV | 50 mV or more | extracted, `fit` |
-| fastest band at 1.20 V with the converters' loads | 1085 MHz | 886 MHz | 1356 MHz | 800 MHz or more | extracted, `ring` (runs/ring-CORNER.log) |
-| drift: least distance of a held band's vtune from the window's edge | +0.130 V | −0.017 V (missed) | +0.070 V | 0 V or more | extracted, `drift` (runs/drift-CORNER.log) |
-| ring drift at fixed vtune, −20 to 105 °C, 1.71 / 1.89 V | −1.9% / −3.3% | +11.1% / +7.8% | −4.7% / −5.4% | within 0.375·Kvco/f − 6.6% | extracted, `drift` |
-| band 0 at 1.20 V / band 15 at 0.45 V over temperature and supply | 1060 MHz or more / 279 MHz or less | 847 / 212 | 1283 / 375 | 800 or more / 400 or less | extracted, `drift` |
-| integrated jitter, 10 kHz to 12.5 MHz at 800 MHz | 24.3 ps (missed), 23.5 ps of it from the bias path | | | 15 ps (stretch 12 ps) | model estimate from the extracted ring's impulse sensitivity and device noise, `fit` |
-| pump up/down mismatch, 0.45 to 1.20 V | 1.5% | 1.5% | 2.1% | 5% | schematic, `fit` |
-| pump control window (match within 5%) | 0.22 to 1.59 V | 0.24 to 1.50 V | 0.23 to 1.67 V | 0.45 to 1.20 V | schematic, `fit` |
-| detector up/down overlap | 274 ps | 376 ps (missed) | 208 ps (missed) | 250 to 350 ps | schematic, `pfd` (runs/pfd-CORNER.log) |
-| end of down current minus end of up current | −3.2 ps | 1.3 ps | −3.3 ps | ±5 ps | schematic, `pfd` |
-| fb edges in ten cycles from lock / clk_out edges in each fb period | 10 / 32 | 10 / 32 | 10 / 32 | 10 / 32 | extracted, `cycles` (runs/cycles-CORNER.log) |
-| correction of a 300 ps lead / lag over ten cycles | 248 / 237 ps | 179 / 236 ps | 234 / 240 ps | 1 ps or more | extracted, `cycles` |
-| power at 800 MHz, corrector included | 9.61 mW | 8.23 mW | 12.42 mW | 28 mW at tt | extracted, `cycles` |
-| duty trim step / reach either side of code 16 | 5.9 / +88, −93 ps | 6.6 / +99, −106 ps | 5.3 / +81, −85 ps | 7.5 to 9 ps / ±115 to ±140 ps (missed) | schematic, `trim` (runs/trim-CORNER.log) |
-| logic cases failed / run, unknown output bits after reset | 0 / 22, 0 | | | 0, at least 6, 0 | logic and model, `rtl` (runs/rtl.log) |
+| slowest band at 0.45 V | 273 MHz | 206 MHz | 376 MHz | 400 MHz or less | extracted, sign-off `fit` |
+| fastest band at 1.20 V | 1092 MHz | 889 MHz | 1363 MHz | 800 MHz or more | extracted, sign-off `fit` |
+| drift: least distance of a held band's vtune from the window's edge | 0.117 V | 0.030 V | 0.065 V | 0 V or more | extracted, sign-off `drift` |
+| loop bandwidth, N = 16 / 32 | 0.879 / 0.955 MHz | 0.843 / 0.901 MHz | 0.883 / 0.975 MHz | 0.6 to 1.8 MHz | model, sign-off `fit` |
+| phase margin, N = 16 / 32 | 62.7 / 62.0° | 60.5 / 59.7° | 63.5 / 63.2° | 55° or more | model, sign-off `fit` |
+| cold start to lock | 24.1 µs | 24.8 µs | 23.8 µs | 40 µs | logic and model, sign-off `fit` |
+| reference spur at 800 MHz | | −91.6 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, sign-off `fit` |
+| integrated jitter, 10 kHz to 12.5 MHz | 24.8 ps (missed) | | | 15 ps | model estimate, sign-off `fit` |
+| settling run from a 1 ns step: static phase error | −0.34 ps | −8.45 ps | −5.24 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, sign-off `settle` |
+| whole loop on transistors, N = 32: static phase error | −14.1 ps | −24.2 ps | −15.0 ps | ±80 ps | extracted, sign-off `loop` at tt, runs/loop-ss-n32.log and runs/loop-ff-n32.log at commit fe00a26 |
+| whole loop at N = 16 | locked, −4.5 ps | | | locked | extracted, runs/loop-tt-n16.log at commit fe00a26 |
+| power at 800 MHz, corrector included | 9.81 mW | | | 28 mW | extracted, sign-off `cycles` |
+| duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 48.9 to 50.1 % | 48.8 to 50.4 % | 49.1 to 50.0 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
+| duty cycle after trim, 400 MHz, ten mismatch samples (mean ± 3σ) | 49.2 to 50.1 % | 49.3 to 50.3 % | 48.8 to 50.0 % | 48 to 52% at 800 MHz | extracted ring's tap into schematic blocks, runs/corrector400-CORNER.log |
+| duty trim step | 8.71 ps | 8.16 ps | 7.86 ps | 7.5 to 9 ps | schematic, sign-off `trim` |
+| logic flow: DRC violations, worst setup / hold slack slow, fast | 0, 4.85 / 0.362 ns, 6.77 / 0.123 ns | | | 0, no negative slack | routed logic, sign-off `flow` |
+| logic cases failed, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and model, sign-off `rtl` |
 
-Rows of the specification that are missed or not built yet stand in `signoff/pending` with their
-reasons, and CI prints that list. Drift at ss and the jitter estimate are missed (see Oscillator
-below). Still to come are the corrector bench and a trim resized for it, the logic's flow and the
-datasheet.
+Rows of the specification that are missed stand in `signoff/pending` with their reasons, and CI
+prints that list. The jitter estimate is the one row of the specification still missed (see
+Oscillator below); the detector's overlap budget and some crossings of the corners are also listed.
 
 The whole-transistor `loop` starts in lock from a preset band and control voltage, found by a short
 open-loop run that measures the ring and corrects vtune by the frequency error, then moves the
@@ -74,7 +58,12 @@ reference by 1 ns at the first compared edge (997 ps there). The loop pulls in w
 and then settles on the filter's zero. The static error is judged only once vtune moves less than
 0.05 mV/µs over the last 1.5 µs of the 4 µs run, and the lock flag also requires clk_out at
 N × 25 MHz within 0.1%. The detector and pump alone, fed by the real refin and counter, balance with
-fb 1.9 ps late (runs/pfd-offset-tt.log, schematic). Only N = 32 at tt has been run on the whole deck.
+fb 1.9 ps late (runs/pfd-offset-tt.log, schematic). The whole deck was also run at ss and ff with
+N = 32 and at tt with N = 16, at commit fe00a26, before d2s was re-centred and the reference retuned.
+Each locked, with static errors of −24.2, −15.0 and −4.5 ps, model agreement of 13.1, 9.1 and 6.8%,
+and 45.4, 79.6 and 45.6 CPU-minutes (runs/loop-ss-n32.log, runs/loop-ff-n32.log,
+runs/loop-tt-n16.log, extracted). Their duty cycles before trim (52.3, 53.2 and 55.6%) are those of
+the earlier converter.
 
 Closed around the logic, the model starts cold at N = 16 on the typical bands and locks in 24.2 µs,
 then relocks 21.0 µs after N is changed to 32 (runs/model-n16.log, logic and model). The phases of
@@ -100,27 +89,29 @@ model).
 ![sampled open loop at N = 16 and 32, each corner's fitted loop](doc/img/loop_gain.png)
 
 The plots are written by `python3 -m alsring.plots` (`make plots`, which needs matplotlib) from the
-run folders of the recorded runs above: the lock plot from the `loop` run, the bands from the `fit`
-runs, and the loop gain from the parameter files that the `fit` runs wrote (`params-n32.toml`), each
+run folders of the recorded runs at commit 84302cb, before the reference was retuned: the lock plot
+from the `loop` run, the bands from the `fit` runs, and the loop gain from the parameter files that the `fit` runs wrote (`params-n32.toml`), each
 at the pump table's code. `make plots` also draws the phase noise plot from the tt fit's parameters
 (`python3 -m alsring.jitter --plot`) and the layout plot (`layout/vco.py --png`).
 
-CPU time of each bench on one thread, from the recorded runs at commit 84302cb. They ran together
-with a whole `signoff run` on the same eight cores, at a load of about 15, so every figure is
-inflated, by about half judging from the earlier runs:
+CPU time of each bench on one thread, as the benches printed it in the whole `signoff run` at
+commit 3863d7e on eight cores (the bench logs under `build/signoff/alsring/spec/` of that run,
+which are not kept; `runs/signoff-alsring.log` records its figures):
 
 | bench | tt | ss | ff | runs in CI | budget a run |
 |---|---|---|---|---|---|
-| `fit` | 15.9 min (with the jitter estimate) | 10.3 min | 12.4 min | 3, and 3 more for its fault | 6 min |
-| `drift` | 15.8 min | 13.5 min | 16.3 min | 3 | none given |
-| `loop` | 43.2 min | | | 1 | 25 min |
-| `settle` | 6.2 min | 6.8 min | 6.9 min | 3 | 4 min |
-| `cycles` | 13.5 min | 12.7 min | 18.6 min | 3 | 4 min |
-| `rtl` | 3.3 min (commit 8c13c5c) | | | 1, and 1 more for its fault | 3 min |
-| `pfd`, `count`, `trim` | about 1.1, 0.25 and 0.3 min a corner (commit f1af0e1) | | | 3 each | |
+| `fit` | 15.7 min (with the jitter estimate) | 10.6 min | 12.7 min | 3, and 3 more for its fault | 6 min |
+| `drift` | 15.4 min | 11.9 min | 14.6 min | 3 | none given |
+| `loop` | 54.1 min | | | 1 | 25 min |
+| `settle` | 7.4 min | 8.3 min | 8.4 min | 3 | 4 min |
+| `cycles` | 18.0 min | 15.7 min | 20.3 min | 3 | 4 min |
+| `corrector` | 6.9 to 8.8 min a sample | 8.0 to 9.1 min | 9.6 to 11.0 min | 30 | 2 min a sample |
+| `flow` | 9.5 min | | | 1 | 10 min |
+| `rtl` | 3.3 min | | | 1, and 1 more for its fault | 3 min |
 
-The runs over their budget stand in `signoff/pending`. CI prints the CPU time of every command bench
-in `signoff run` and its longest run.
+The whole run comes to well over the 180 CPU-minutes that a two-core CI allows, and the corrector's
+thirty samples are the largest part. Every sample repeats the band preset, about 3 of its minutes.
+The runs over their budget stand in `signoff/pending` (`bench_runtime`).
 
 ## Oscillator
 
@@ -148,20 +139,57 @@ current was doubled with narrower loads than a plain scaling would give
 
 The drift bench sets the supply to 1.71 and 1.89 V and the temperature to −20 and 105 °C itself.
 It takes every band that the search can return for every grade at one temperature, over the counts'
-start phases, holds it, and finds the vtune that the grade needs at the other. At tt and ff every
-held band stays inside the window, but at ss a cold search can keep band 0 for N = 28, and the ring
-then needs 0.433 V hot. The reference's temperature term was set for the ring before its current was
-doubled, and at ss the ring at fixed vtune now gains 11.1% from −20 to 105 °C.
+start phases, holds it, and finds the vtune that the grade needs at the other. The ring itself speeds
+up with temperature at ss and slows down at ff, so the reference's current is set to fall by about
+6% from −20 to 105 °C, which moves every corner the same way and trades ff's margin for ss's. The
+reference's lvt device is 28 µm wide over an 11.75 µm res_high_po
+(`doc/notes/vco-drift-reference.md`). The worst case is N = 28 at ss, where a cold search keeps
+band 0 and the hot ring needs 0.480 V at 1.71 V, 30 mV inside the window (sign-off, extracted).
 
 The jitter estimate (`alsring/jitter.py`) takes the ring's impulse sensitivity from small charge kicks
 on a tap and on a tail in one transient of the extracted ring, the device noise from `.noise` at 16 bias points across
 the cycle, the bias path from `.noise` at tailbias, and R2, R3, the pump and refin, each shaped by the
 model's loop. It is an estimate from sensitivities and device noise, not a transient's jitter. At tt
-it gives 24.3 ps, of which the bias path gives 23.5 ps and the ring itself 6.0 ps (runs/fit-tt.log).
-The bias path still has 15.9 nV/√Hz on tailbias at 1 MHz, mostly flicker from the reference and the
-replica tail, where the budget needs about 3 (`doc/notes/vco-bias-noise.md`).
+it gave 24.3 ps at commit 84302cb, of which the bias path gave 23.5 ps and the ring itself 6.0 ps
+(runs/fit-tt.log), and 24.8 ps after the reference was retuned for drift (sign-off, model
+estimate on the extracted ring). The bias path still has about 16 nV/√Hz on tailbias at 1 MHz,
+mostly flicker from the reference and the replica tail, where the budget needs about 3
+(`doc/notes/vco-bias-noise.md`).
 
 ![phase noise at 800 MHz by source, tt, model estimate](doc/img/phase_noise.png)
+
+## Output and duty corrector
+
+Two converters sit on taps 3 and 1 of the ring, with dummy input stages on taps 0 and 2. The ring's
+tap is far from symmetric (at 800 MHz and tt it rises in 412 ps and falls in 142 ps, 20 to 80%), so
+d2s was centred on the extracted ring's own taps rather than on a pulse source. Its pull-down gates
+now trip near the middle of the drain swing, and `make converter` gives its duty error at the bands
+the search picks for 800 and 400 MHz.
+
+| converter duty error on the ring's taps | tt | ss | ff | budget |
+|---|---|---|---|---|
+| clock converter, 800 MHz | −2.3 ps | −3.4 ps | −0.4 ps | ±30 ps |
+| clock converter, 400 MHz | 2.2 ps | 2.2 ps | −7.8 ps | ±45 ps |
+| divider converter, 800 / 400 MHz | 15.1 / 19.0 ps | 13.5 / 20.9 ps | 16.4 / 12.9 ps | |
+
+These come from runs/converter-CORNER.log (schematic converters on the extracted ring).
+
+clkout moves the falling edge only. A PMOS ramp charges a bank of lvt PMOS loads behind 0.75 µm
+switches, and the rising edge runs through a copy of the bank fixed at code 16. The long switches
+hide part of each load when the ramp is slow, so the step tracks the corners: 8.71, 8.16 and 7.86 ps
+at tt, ss and ff, with 120 to 137 ps of reach either side of code 16 (runs/trim-CORNER.log,
+schematic). dutycmp averages clk_out and its complement, made by an inverter at the load, in two RC
+sections each, and a StrongARM latch compares them on refclk.
+
+The `corrector` bench runs the logic's trim search inside one mismatch sample. It runs the
+extracted ring at the grade's band with every tap loaded, records tap 3 and its output resistance,
+and replays the tap as a Fourier series through that resistance into d2s, clkout with 100 fF and
+dutycmp, with the averagers started at VDD/2. The five decisions, one every 16 reference cycles with
+the synchroniser's two-cycle latency, run in one transient that stops before each decision to set
+the next trial code. The search keeps the largest code that still reads below 50%, so the result
+lands up to one step low. Sign-off runs ten samples at each corner at 800 MHz. The 400 MHz grade
+runs as `make corrector MHZ=400 SAMPLES=10` (runs/corrector400-CORNER.log), where mean ± 3σ of
+ten samples spans 49.2 to 50.1% at tt, 49.3 to 50.3% at ss and 48.8 to 50.0% at ff.
 
 ## Calibration logic
 
@@ -206,6 +234,15 @@ logic searches again when refclk returns. `inphase` and `cmp` pass through two-f
 | 2 | pump | [0] override, [4:1] code; reads the code applied | code 12 |
 | 3 | duty | [0] override, [5:1] code; reads the code applied | code 16 |
 | 4 | status | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [3] band_done, [4] duty_done, [8:5] band, [13:9] duty | 0 |
+
+`make flow` takes the logic through the stock OpenROAD-flow-scripts flow on sky130_fd_sc_hd
+(`flow/run.sh` and `flow/config.mk`). It times the slow corner against the kit's ss view at 1.60 V
+and 100 °C, since there is none at 1.71 V, and the fast corner against ff at 1.95 V and −40 °C, each
+with a 5% derate set in the constraints, and then reports each corner with its Liberty loaded alone.
+The crossings between refclk and fb are bounded by set_max_delay, since the count crosses in Gray
+code and the flags through synchronisers. The flow extracts one set of parasitics, with the
+platform's nominal rules, for both corners. The global router's pin-access pass is skipped in a hook
+to keep the run near 7 CPU-minutes (`doc/notes/flow-pin-access.md`).
 
 The pump table gives codes 12, 13, 13, 13 and 14 for N = 16, 20, 24, 28 and 32. The ring's Kvco/f
 falls from 0.33 to 0.32 per volt between the two ends at tt (runs/fit-tt.log, extracted), and the
