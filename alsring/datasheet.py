@@ -41,6 +41,11 @@ MODEL_VIEW = {
     "n_reachable": "model search on the extracted ring's bands",
     "lock_us": "model closed around the logic",
     "jitter_ps": "model estimate from the extracted ring's sensitivity and .noise",
+    "pump_mismatch_pct": "schematic pump",
+    "pump_leak_na": "schematic pump",
+    "pump_window_low_v": "schematic pump",
+    "pump_window_high_v": "schematic pump",
+    "spur_dbc": "schematic detector and pump with the extracted ring's gain",
 }
 
 # committed plots; the README's Results section names the runs behind each
@@ -262,7 +267,7 @@ def runs_table(runs):
 
 
 def render(signoff, rows, pending, runs):
-    verdicts = ", ".join(f"{name} {signoff[name]['verdict']} at commit {signoff[name]['head']['commit']}"
+    verdicts = ", ".join(f"{name} {signoff[name]['verdict']} (recorded at commit {signoff[name]['head']['commit']})"
                          for name in CONFIGS)
     open_rows = "\n".join(f"| {key} | {reason} |" for key, reason in pending.items())
     plots = "\n\n".join(f"![{caption}](img/{image})\n\n{caption}." for image, caption in PLOTS

@@ -25,7 +25,8 @@ ngspice 45 on the PDK's models. Figures marked "schematic" come from benches wit
 Figures marked "model" come from the sampled z-domain loop model (`alsring/model.py`), whose
 parameters `fit` measures on the blocks at the same corner, and "logic" from the SystemVerilog in
 Icarus Verilog with that model closed around it. The sign-off figures below are those of the whole
-`signoff run` at commit 3863d7e, recorded in `runs/signoff-alsring.log`, and every other figure
+`signoff run` at commit 3863d7e, recorded in `runs/signoff-alsring.log` at commit c0658da, which
+changed no design file, and every other figure
 names its log in `runs/`. The [datasheet](doc/datasheet.md) lists every row at every corner.
 
 | figure | tt | ss | ff | limit | view, run |
