@@ -194,4 +194,4 @@ Rows not met yet, and parts not built, as listed in signoff/pending.
 | kvco_range | Kvco/f at the lock point is 0.288 per volt at ss for N = 28 (band 2), and the lowest over any band's window is 0.298 at ss and 0.297 at ff, against 0.30 to 0.45 (runs/fit-CORNER.log at 84302cb, extracted ring; after the reference was retuned for drift the lowest over a window is 0.296 at ff in a development run); bandwidth and margin still hold at every corner |
 | vco_power | the drawn ring draws about 7.9 mW near 800 MHz at tt against the architecture's 6 mW, since its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
 | corrector_power | clkout and dutycmp draw 1.67 mW at ff with the trim at code 31 against the architecture's 1.6 mW, after the trim's loads grew 2.2 times for its 7.5 to 9 ps step (doc/notes/clkout-step-spread.md); 1.36 mW at tt |
-| bench_runtime | the whole signoff run takes far more than the 180 CPU-minutes of a two-core CI, and loop runs over 30 minutes on one thread. CPU a run on this machine: fit 10 to 17 min against 6, loop 43 to 45 min against 25, settle 6 to 9 and cycles 13 to 25 against 4, drift 13 to 17 a corner, corrector 6 to 12 min a sample against 2 (about 2.5 to 4 of it the band preset, which every sample repeats), flow 7 min against 10, rtl 3.5 against 3 (runs/*.log; corrector and flow from their development runs). The corrector's thirty samples alone come to about 200 CPU-minutes |
+| bench_runtime | the whole signoff run takes far more than the 180 CPU-minutes of a two-core CI, and loop runs over 30 minutes on one thread. The last clean-clone CI run (commit 3863d7e, eight cores, with the 400 MHz corrector runs beside it) took 547 CPU-minutes and 119 minutes, 529.6 CPU-minutes of it in 49 command runs, the longest loop at 54.0. A run: fit 10.6 to 15.7 min against 6, loop 54.1 against 25, settle 7.4 to 8.4 and cycles 15.7 to 20.3 against 4, drift 11.9 to 15.4 a corner, corrector 6.9 to 11.0 a sample against 2 (about 3 of it the band preset, which every sample repeats), flow 9.5 against 10, rtl 3.3 against 3 |
