@@ -8,7 +8,7 @@ BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
 CROSSING_BLOCKS := refin pfd pump filter vco div4 count d2s clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff signoff-record loop fit cycles settle drift jitter trim dividers model model-sweep rtl blocks plots ring-gds extract flow datasheet crossings converter corrector clean $(BLOCKS)
+.PHONY: test pytest signoff signoff-record loop fit cycles settle drift startup jitter trim dividers model model-sweep rtl blocks plots ring-gds extract flow datasheet crossings converter corrector clean $(BLOCKS)
 
 # signoff builds nothing, so the ring's GDS is drawn first
 test: ring-gds pytest signoff
@@ -23,7 +23,7 @@ signoff:
 	done
 
 # the ring is drawn, so every bench that runs it outside signoff simulates its extraction
-loop fit cycles settle drift jitter plots vco converter corrector: extract
+loop fit cycles settle drift startup jitter plots vco converter corrector: extract
 
 loop:
 	$(PYTHON) -m alsring.loop --corner $(CORNER) --n $(N)
@@ -39,6 +39,10 @@ settle:
 
 drift:
 	$(PYTHON) -m alsring.drift --corner $(CORNER)
+
+# supply ramps at the crossing of the corner's process
+startup:
+	$(PYTHON) -m alsring.startup --corner $(CORNER)
 
 # needs the fit at tt in its default folder
 jitter:

@@ -39,8 +39,8 @@ def deck(band, vtune, target_mhz, code=pll.DUTY_CODE):
     lines.append(f"vtune vtune 0 {vtune:.5f}")
     lines += pll.level_sources("band", band, 4)
     lines += pll.level_sources("duty", code, 5)
-    lines.append("xvco vtune band3 band2 band1 band0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 "
-                 "vdda 0 vco")
+    lines.append("xvco vtune band3 band2 band1 band0 0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 "
+                 "vpreset vdda 0 vco")
 
     lines.append("* converters on taps 3 and 1, dummy input stages on 0 and 2")
     lines.append("xd2sclk outp3 outn3 clkd vconv 0 d2s")

@@ -143,8 +143,8 @@ def ring_lines(band, vtune):
     lines = [f"vtune tunesource 0 {vtune:.5f}", "Rtune tunesource vtune 300"]
     lines += pll.level_sources("band", band, 4)
     lines.append("vresetb resetb 0 {vdd}")
-    lines.append("xvco vtune band3 band2 band1 band0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 "
-                 "vdda 0 vco")
+    lines.append("xvco vtune band3 band2 band1 band0 0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 "
+                 "vpreset vdda 0 vco")
     lines.append("vsensep outp3 inp3 0")
     lines.append("vsensen outn3 inn3 0")
     lines.append("xd2sclk inp3 inn3 clkd vdda 0 d2s")

@@ -22,7 +22,9 @@ VALUE = re.compile(r"^value ([A-Za-z0-9_]+) ([A-Za-z0-9_]+) ([-+0-9.eE]+|nan) (\
 # what each bench simulates
 BENCH_VIEW = {
     "fit": "extracted ring, schematic blocks",
-    "drift": "extracted ring",
+    "drift": "extracted ring, schematic pump and filter",
+    "startup": "extracted ring, schematic pump and filter",
+    "pump_current": "schematic pump",
     "loop": "extracted ring, schematic blocks",
     "settle": "schematic, oscillator and dividers fitted on the extracted ring",
     "cycles": "extracted ring, schematic blocks",
@@ -41,6 +43,10 @@ MODEL_VIEW = {
     "n_reachable": "model search on the extracted ring's bands",
     "lock_us": "model closed around the logic",
     "jitter_ps": "model estimate from the extracted ring's sensitivity and .noise",
+    "jitter_bias_ps": "model estimate from the extracted ring's sensitivity and .noise",
+    "period_jitter_ps": "model estimate from the extracted ring's sensitivity and .noise",
+    "cc_jitter_ps": "model estimate from the extracted ring's sensitivity and .noise",
+    "l_free_1m_dbc": "model estimate from the extracted ring's sensitivity and .noise",
     "pump_mismatch_pct": "schematic pump",
     "pump_leak_na": "schematic pump",
     "pump_window_low_v": "schematic pump",
@@ -189,7 +195,9 @@ def limit_text(row):
         return f"{row['min']:g} to {row['max']:g} {unit}"
     if "min" in row:
         return f"{row['min']:g} {unit} or more"
-    return f"{row['max']:g} {unit} or less"
+    if "max" in row:
+        return f"{row['max']:g} {unit} or less"
+    return "none, printed only"
 
 
 def meets(row, value):

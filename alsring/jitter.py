@@ -24,7 +24,10 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 POINTS = 16
 NOISE_FREQS = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
+# the floor filter bends the bias spectrum within a decade, and one .noise run is cheap
+BIAS_PER_DECADE = 10
 RAILS = ("vdda", "vssa")
+BIAS_LISTED = 5
 
 CAPTION = ("model estimate from the ring's impulse sensitivity and .noise of the devices, "
            "not the jitter of a noiseless transient")
@@ -91,6 +94,57 @@ def jitter_ps(freq, ssb_dbc, carrier, low=LOW, high=HIGH):
     return math.sqrt(phase_variance(freq, ssb_dbc, low, high)) / (2 * math.pi * carrier) * 1e12
 
 
+def difference_jitter_ps(freq, phase_psd, carrier, order, low=LOW, per_decade=200):
+    """rms (ps) of the order-th difference of the edge times: order 1 is the period jitter and
+    order 2 the cycle-to-cycle jitter.
+
+    sigma^2 = (1/w0^2) * integral from low to f0/2 of S_phi(f) * (2 sin(pi f/f0))^(2 order) df,
+    with S_phi the one-sided phase spectrum (rad^2/Hz), taken as a power law between its points
+    and integrated on a fine logarithmic grid.
+    """
+    if not (isinstance(carrier, (int, float)) and math.isfinite(carrier) and carrier > 0):
+        raise JitterError(f"carrier must be a positive frequency, not {carrier!r}")
+    freq, _ = check_spectrum(freq, dbc(phase_psd))
+    high = carrier / 2
+    if not 0 < low < high:
+        raise JitterError(f"the band must have 0 < low < {high:.4g} Hz")
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise JitterError(f"spectrum covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
+                          f"not {low:.4g} Hz to half the carrier")
+    points = max(int(per_decade * math.log10(high / low)), 2) + 1
+    fine = np.geomspace(low, high, points)
+    psd = np.exp(np.interp(np.log(fine), np.log(freq), np.log(np.asarray(phase_psd, dtype=float))))
+    weight = (2 * np.sin(math.pi * fine / carrier)) ** (2 * order)
+    # trapezoids in log f, where both ends of the band are smooth
+    integrand = psd * weight * fine
+    variance = float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(np.log(fine))))
+    return math.sqrt(variance) / (2 * math.pi * carrier) * 1e12
+
+
+def period_jitter_ps(freq, phase_psd, carrier, low=LOW):
+    """rms period jitter (ps) from a one-sided phase spectrum (rad^2/Hz) up to half the carrier."""
+    return difference_jitter_ps(freq, phase_psd, carrier, 1, low)
+
+
+def cc_jitter_ps(freq, phase_psd, carrier, low=LOW):
+    """rms cycle-to-cycle jitter (ps) from a one-sided phase spectrum (rad^2/Hz)."""
+    return difference_jitter_ps(freq, phase_psd, carrier, 2, low)
+
+
+def falling_tail(freq, values, at, steepest=-2.0):
+    """Values continued above the last offset along the slope of their last decade, and never
+    falling slower than steepest (a power of the offset)."""
+    freq = np.asarray(freq, dtype=float)
+    log_v = np.log(np.maximum(np.asarray(values, dtype=float), 1e-300))
+    end = math.log(freq[-1])
+    start = max(end - math.log(10), math.log(freq[0]))
+    if not end > start:
+        raise JitterError("a spectrum's tail needs two offsets")
+    slope = (log_v[-1] - np.interp(start, np.log(freq), log_v)) / (end - start)
+    slope = min(slope, steepest)
+    return np.exp(log_v[-1] + slope * (np.log(np.asarray(at, dtype=float)) - end))
+
+
 def dbc(phase_psd):
     """Single-sideband phase noise (dBc/Hz) from a one-sided phase spectrum (rad^2/Hz)."""
     phase_psd = np.asarray(phase_psd, dtype=float)
@@ -111,10 +165,12 @@ def largest(jitters):
 
 # netlists
 
-def subcircuit_text(name):
-    """One subcircuit of ours, from signoff's netlist when it gives one, else from spice/."""
+def subcircuit_text(name, path=None):
+    """One subcircuit of ours, from the given file, else from signoff's netlist when it gives
+    one, else from spice/."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    path = Path(given) if given else spice.cell_path(name)
+    if path is None:
+        path = Path(given) if given else spice.cell_path(name)
     text = re.sub(r"\n\+", " ", path.read_text())
     match = re.search(rf"^\.subckt\s+{name}\s[^\n]*\n.*?^\.ends\b[^\n]*", text, re.I | re.M | re.S)
     if not match:
@@ -123,15 +179,19 @@ def subcircuit_text(name):
 
 
 class Cell:
-    """A subcircuit read for its ports and transistors, copied with chosen inner nets as ports."""
+    """A subcircuit read for its ports, transistors and resistors, copied with chosen inner nets
+    as ports."""
 
-    def __init__(self, name):
+    def __init__(self, name, path=None):
         self.name = name
-        self.text = subcircuit_text(name)
+        self.text = subcircuit_text(name, path)
         lines = self.text.splitlines()
         self.ports = lines[0].split()[2:]
         self.body = lines[1:-1]
         self.fets = {}
+        # the two ends that carry each device's current, and its model
+        self.resistive = {}
+        self.lengths = {}
         self.nets = set(self.ports)
         for line in self.body:
             words = line.split("$")[0].split()
@@ -139,9 +199,17 @@ class Cell:
                 continue
             places = [w for w in words[1:] if "=" not in w]
             self.nets.update(places[:-1])
-            if "fet" in places[-1].lower() and len(places) == 5:
+            model = places[-1].lower()
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                if key.lower() == "l" and re.fullmatch(r"[-+0-9.eE]+", value):
+                    self.lengths[words[0].lower()] = float(value)
+            if "fet" in model and len(places) == 5:
                 drain, gate, source, _ = places[:4]
                 self.fets[words[0].lower()] = (drain.lower(), gate.lower(), source.lower())
+                self.resistive[words[0].lower()] = (drain.lower(), source.lower(), model)
+            elif "res" in model and len(places) >= 3:
+                self.resistive[words[0].lower()] = (places[0].lower(), places[1].lower(), model)
 
     def probe(self, nets):
         """The same cell as NAME_probe, with the given inner nets added to its ports."""
@@ -173,11 +241,52 @@ def ring_nets(cell):
     return [(taps[s]["p"], taps[s]["n"]) for s in stages], [tails[s].pop() for s in stages]
 
 
+# ports
+
+# vco ports that every deck drives or loads, shared between the two copies of the noise deck
+VCO_SHARED = re.compile(r"vdda|vtune|band\d+")
+VCO_KNOWN = re.compile(r"vdda|vssa|vtune|band\d+|preset|vpreset|out[pn]\d+")
+
+
+def wire(cell, nets, deck):
+    """The nets on a cell's ports in order, from a mapping by port name.
+
+    A port that the deck neither drives nor loads fails here, so that it never floats.
+    """
+    missing = [port for port in cell.ports if port.lower() not in nets]
+    if missing:
+        raise JitterError(f"the {deck} deck drives no net on {cell.name} port "
+                          f"{', '.join(missing)}")
+    return [nets[port.lower()] for port in cell.ports]
+
+
+def vco_nets(cell, prefix=""):
+    """Nets of the vco's ports known to the decks: vssa on node 0, the shared inputs under their
+    own names and the rest under prefix. preset is driven low, as in lock, and vpreset is left
+    open."""
+    nets = {}
+    for port in cell.ports:
+        name = port.lower()
+        if not VCO_KNOWN.fullmatch(name):
+            continue
+        if name == "vssa":
+            nets[name] = "0"
+        elif VCO_SHARED.fullmatch(name):
+            nets[name] = name
+        else:
+            nets[name] = prefix + name
+    return nets
+
+
+def preset_low(nets, name="vpresetlow"):
+    return [f"{name} {nets['preset']} 0 0"] if "preset" in nets else []
+
+
 # impulse sensitivity
 
-def instance(cell, nets, name="xvco"):
-    """The probe copy of a cell, its ground port on node 0."""
-    ports = ["0" if port.lower() == "vssa" else port.lower() for port in cell.ports]
+def instance(cell, nets, name="xvco", deck="kick"):
+    """The probe copy of the vco with the given inner nets as extra ports."""
+    ports = wire(cell, vco_nets(cell), deck)
     return f"{name} {' '.join(ports + list(nets))} {cell.name}_probe"
 
 
@@ -218,6 +327,7 @@ def kick_deck(cell, band, vtune, period, plan, stop):
     lines = ["* alsring ring impulse sensitivity", ".option method=trap", "vdd vdda 0 {vdd}",
              f"vvtune vtune 0 {vtune:.6f}"]
     lines += pll.level_sources("band", band, 4)
+    lines += preset_low(vco_nets(cell))
     lines.append(instance(cell, nets))
     lines.append("* a converter on every tap, as the top level loads them")
     for index, (p, n) in enumerate(taps):
@@ -417,7 +527,8 @@ def noise_deck(result, band, vtune):
     lines = ["* alsring ring noise at frozen bias points", "vdd vdda 0 {vdd}",
              f"vvtune vtune 0 dc {vtune:.6f} ac 1"]
     lines += pll.level_sources("band", band, 4)
-    lines.append(instance(cell, ["tailbias"] + tails))
+    lines += preset_low(vco_nets(cell))
+    lines.append(instance(cell, ["tailbias"] + tails, deck="noise"))
     for net in forced:
         drive = " ac 1" if net == "tailbias" else ""
         lines.append(f"vhold_{net} {net} 0 dc {frozen[net][0]:.6f}{drive}")
@@ -428,11 +539,11 @@ def noise_deck(result, band, vtune):
     lines.append(f"rphase {node} 0 1e9 noisy=0")
 
     # bias path with the taps held at the first point
-    bias_ports = ["0" if p.lower() == "vssa" else
-                  (p.lower() if p.lower() in ("vdda", "vtune") or p.lower().startswith("band")
-                   else f"b_{p.lower()}") for p in cell.ports]
+    bias_nets = vco_nets(cell, "b_")
+    bias_ports = wire(cell, bias_nets, "noise (bias copy)")
     lines.append(f"xbias {' '.join(bias_ports + ['b_tailbias'] + [f'b_{t}' for t in tails])} "
                  f"{cell.name}_probe")
+    lines += preset_low(bias_nets, "vbias_preset")
     for p, n in taps:
         lines.append(f"vbias_{p} b_{p} 0 dc {frozen[p][0]:.6f}")
         lines.append(f"vbias_{n} b_{n} 0 dc {frozen[n][0]:.6f}")
@@ -447,7 +558,8 @@ def noise_deck(result, band, vtune):
             control.append(f"alter hsum_{net} gain={gains[net] * SCALE:.6e}")
         control += [f"noise v({node}) vvtune {sweep}", "setplot noise1", f"write ring{point}.raw all",
                     "destroy all", "ac lin 1 1k 1k", f"write tail{point}.raw v({node})", "destroy all"]
-    control += [f"noise v(b_tailbias) vvtune {sweep}", "setplot noise1", "write bias.raw all",
+    bias_sweep = f"dec {BIAS_PER_DECADE} {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g} 1"
+    control += [f"noise v(b_tailbias) vvtune {bias_sweep}", "setplot noise1", "write bias.raw all",
                 "destroy all", "ac dec 1 1k 10k", "write gain.raw v(b_tailbias)", ".endc", ".end"]
     return "\n".join([lines[0], cell.probe(["tailbias"] + tails).rstrip()] + lines[1:] + control) + "\n"
 
@@ -494,15 +606,128 @@ def ring_noise(corner, workdir, result, band, vtune, kvco):
     flicker_sum = sum(amplitude ** 2 for amplitude in flicker.values()) / SCALE ** 2
 
     bias = read_raw(workdir / "bias.raw")
+    bias_freqs = bias_offsets()
+    if "frequency" not in bias or bias["frequency"].shape != bias_freqs.shape \
+            or not np.allclose(bias["frequency"], bias_freqs):
+        raise JitterError("bias.raw: unexpected frequencies")
     gain = abs(read_raw(workdir / "gain.raw")["v(b_tailbias)"][0])
     if not gain > 0:
         raise JitterError("vtune does not move tailbias")
     ktail = kvco / gain
-    bias_psd = bias["onoise_spectrum"] ** 2
+    bias_psd, floor_psd, bias_devices = bias_sources(bias, floor_resistors(result["cell"]))
     return {
         "freqs": freqs, "white": white_sum, "flicker": flicker_sum, "bias_psd": bias_psd,
+        "bias_freqs": bias_freqs, "floor_psd": floor_psd,
+        "rest_psd": np.maximum(bias_psd - floor_psd, 0.0),
+        "bias_devices": bias_devices,
         "tail_gain": gain, "ktail": ktail, "ktail_isf": rate / (2 * math.pi), "devices": len(devices),
     }
+
+
+def bias_offsets():
+    decades = round(math.log10(NOISE_FREQS[-1] / NOISE_FREQS[0]))
+    return np.geomspace(NOISE_FREQS[0], NOISE_FREQS[-1], decades * BIAS_PER_DECADE + 1)
+
+
+# the floor filter's resistor, one or more kit resistors in series
+FLOOR_RESISTOR = "xfloorres"
+DEVICE_VECTOR = re.compile(r"onoise[._][a-z]+\.(.+)")
+
+
+def device_spectra(raw):
+    """Output noise (V^2/Hz) of every device in a noise1 plot, by instance path.
+
+    ngspice gives each noise source a total vector and its parts under longer names (.1overf,
+    _thermal and so on). A kit resistor has two sources, its body and its heads, so the totals
+    of one instance are summed.
+    """
+    keys = [key for key in raw if key.startswith("onoise") and key != "onoise_spectrum"]
+    known = set(keys)
+    spectra = {}
+    for key in keys:
+        cuts = [index for index, char in enumerate(key) if char in "._"]
+        if any(key[:index] in known for index in cuts):
+            continue
+        match = DEVICE_VECTOR.fullmatch(key)
+        if not match:
+            raise JitterError(f"noise vector {key} names no device")
+        path = match.group(1).rsplit(".", 1)[0]
+        spectra[path] = spectra.get(path, 0.0) + np.abs(raw[key]) ** 2
+    return spectra
+
+
+def floor_resistors(cell):
+    """Instance names of the floor filter's resistor in a netlist of the vco.
+
+    The schematic names them Xfloorres. An extraction numbers its devices, so there they are
+    the chain of devices of the same model between the two nets that end the schematic's chain,
+    which the layout must label, and the chain must be as long as the schematic's.
+    """
+    named = sorted(name for name in cell.resistive if name.startswith(FLOOR_RESISTOR))
+    if named:
+        return named
+    schematic = Cell(cell.name, spice.ROOT / "spice" / f"{cell.name}.spice")
+    chain = {name: ends for name, ends in schematic.resistive.items()
+             if name.startswith(FLOOR_RESISTOR)}
+    if not chain:
+        raise JitterError(f"no {FLOOR_RESISTOR} device in the {cell.name} schematic: the floor "
+                          f"filter's resistor is a source of the estimate")
+    touched = {}
+    for first, second, _ in chain.values():
+        for net in (first, second):
+            touched[net] = touched.get(net, 0) + 1
+    ends = sorted(net for net, count in touched.items() if count == 1)
+    models = {model for _, _, model in chain.values()}
+    if len(ends) != 2 or any(end not in cell.nets for end in ends):
+        raise JitterError(f"no {FLOOR_RESISTOR} device in this {cell.name} netlist, and no nets "
+                          f"{' and '.join(ends)} to find the floor resistor between")
+    found, net = [], ends[0]
+    while net != ends[1]:
+        # an extraction may name a fixed-width variant of the kit's model (res_high_po_0p35)
+        steps = [(name, second if first == net else first)
+                 for name, (first, second, model) in cell.resistive.items()
+                 if model.startswith(tuple(models)) and name not in found and net in (first, second)]
+        if len(steps) != 1:
+            raise JitterError(f"no single chain of {', '.join(sorted(models))} from {ends[0]} to "
+                              f"{ends[1]} in this {cell.name} netlist: the floor resistor is "
+                              f"missing")
+        found.append(steps[0][0])
+        net = steps[0][1]
+    drawn = sum(schematic.lengths.get(name, 0.0) for name in chain)
+    extracted = sum(cell.lengths.get(name, 0.0) for name in found)
+    if not drawn > 0 or abs(extracted / drawn - 1) > 0.02:
+        raise JitterError(f"the chain from {ends[0]} to {ends[1]} is {extracted:g} um long, and the "
+                          f"schematic's floor resistor {drawn:g} um")
+    return sorted(found)
+
+
+def bias_sources(raw, floor_names, instance_name="xbias"):
+    """The bias copy's noise on tailbias (V^2/Hz), the floor resistor's part of it, and each of
+    the copy's devices by name.
+
+    The devices must add up to the total, so that a missing vector cannot shrink a source.
+    """
+    if "onoise_spectrum" not in raw:
+        raise JitterError("the bias noise run gave no onoise_spectrum")
+    total = np.abs(raw["onoise_spectrum"]) ** 2
+    spectra = device_spectra(raw)
+    # by the copy's own instances, since a kit device can hold a subcircuit of its own
+    own = {}
+    for path, psd in spectra.items():
+        if path.startswith(instance_name + "."):
+            name = path[len(instance_name) + 1:].split(".")[0]
+            own[name] = own.get(name, 0.0) + psd
+    if not own:
+        raise JitterError(f"the bias noise run gave no device vectors under {instance_name}")
+    summed = sum(spectra.values())
+    if not np.allclose(summed, total, rtol=1e-3, atol=0):
+        share = float(np.min(summed / total))
+        raise JitterError(f"device noise vectors give {share:.3f} of the bias path's total, "
+                          f"so one is missing")
+    missing = [name for name in floor_names if name not in own]
+    if not floor_names or missing:
+        raise JitterError(f"no noise vector for the floor resistor's {', '.join(missing) or 'devices'}")
+    return total, sum(own[name] for name in floor_names), own
 
 
 def power_law(freqs, values, at):
@@ -516,26 +741,42 @@ def power_law(freqs, values, at):
 
 
 def ring_phase(noise, offsets):
-    """One-sided phase spectra (rad^2/Hz) of the free-running ring and of its bias path."""
-    omega = 2 * math.pi * np.asarray(offsets, dtype=float)
-    ring = (noise["white"] + power_law(noise["freqs"], noise["flicker"], offsets)) / omega ** 2
-    bias = noise["ktail"] ** 2 * power_law(noise["freqs"], noise["bias_psd"], offsets) \
-        / np.asarray(offsets, dtype=float) ** 2
-    return ring, bias
+    """One-sided phase spectra (rad^2/Hz) of the free-running ring, of its bias path without
+    the floor resistor, and of that resistor."""
+    offsets = np.asarray(offsets, dtype=float)
+    omega = 2 * math.pi * offsets
+    tune = noise["ktail"] ** 2 / offsets ** 2
+    return {
+        "ring": (noise["white"] + power_law(noise["freqs"], noise["flicker"], offsets)) / omega ** 2,
+        "bias": tune * power_law(noise["bias_freqs"], noise["rest_psd"], offsets),
+        "floor_res": tune * power_law(noise["bias_freqs"], noise["floor_psd"], offsets),
+    }
 
 
 # loop sources
 
+# pump inputs in lock with both currents on
+# vpreset sits mid-window, though the open preset switch keeps it out of the noise path.
+PUMP_LEVELS = {"up": "{vdd}", "upb": "0", "dn": "{vdd}", "dnb": "0", "pump_en": "{vdd}",
+               "preset": "0", "vpreset": "0.825"}
+
+
 def pump_deck(params, vtune):
     """The pump at the grade's code with up and down both on, vctrl and vc1 held at the lock."""
     from alsring import pll
-    lines = ["* alsring pump noise with both currents on", "vdd vdda 0 {vdd}",
-             "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0",
-             "ven pump_en 0 {vdd}", "vpreset preset 0 0"]
+    cell = Cell("pump")
+    nets = {port.lower(): port.lower() for port in cell.ports
+            if port.lower() in PUMP_LEVELS or port.lower() in ("vdda", "vctrl", "vc1")
+            or re.fullmatch(r"icp\d", port.lower())}
+    if "vssa" in (port.lower() for port in cell.ports):
+        nets["vssa"] = "0"
+    ports = wire(cell, nets, "pump")
+    lines = ["* alsring pump noise with both currents on", "vdd vdda 0 {vdd}"]
+    lines += [f"vlevel_{port} {port} 0 dc {PUMP_LEVELS[port]}" for port in nets if port in PUMP_LEVELS]
     lines += pll.level_sources("icp", model.PUMP_TABLE[params.n], 4)
     lines += [f"vhold vctrl 0 dc {vtune:.6f}", f"vhold1 vc1 0 dc {vtune:.6f}",
               "vinput input 0 dc 0 ac 1", "rinput input 0 1k noisy=0",
-              "xpump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vctrl vc1 vdda 0 pump",
+              f"xpump {' '.join(ports)} pump",
               "hsense sense 0 vhold 1", "rsense sense 0 1e9 noisy=0",
               ".control", "set filetype=ascii",
               f"noise v(sense) vinput dec 1 {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g} 1",
@@ -546,9 +787,10 @@ def pump_deck(params, vtune):
 def refin_deck(vdd):
     """The reference squarer with its input held where its first stage trips."""
     cell = Cell("refin")
+    ports = wire(cell, {"ref": "ref", "refclk": "refclk", "vdda": "vdda", "vssa": "0"}, "refin")
     lines = ["* alsring reference squarer noise at its trip point", cell.probe(["mid"]).rstrip(),
              "vdd vdda 0 {vdd}", "vsource source 0 dc 0 ac 1", "rsource source ref 50 noisy=0",
-             "cpad ref 0 1p", "xref ref refclk vdda 0 mid refin_probe", "cload refclk 0 30f",
+             "cpad ref 0 1p", f"xref {' '.join(ports)} mid refin_probe", "cload refclk 0 30f",
              ".control", "set filetype=ascii",
              f"dc vsource 0 {vdd:g} 1m", f"meas dc trip when v(mid)={vdd / 2:g}",
              "alter vsource dc=$&trip", "echo \"trip_v = $&trip\"",
@@ -575,10 +817,11 @@ def filter_voltages(params, freq):
     return from_r2, from_r3
 
 
-def loop_phase(params, offsets, ring, bias, pump_psd, reference_psd, temperature):
+def loop_phase(params, offsets, ring, bias, pump_psd, reference_psd, temperature, floor=0.0):
     """One-sided phase spectra (rad^2/Hz) at the output of every source, shaped by the model's
-    sampled open loop. pump_psd is the pump's mean current noise (A^2/Hz) and reference_psd
-    the reference edges' timing noise (s^2/Hz)."""
+    sampled open loop. ring, bias and floor are free-running phase spectra, pump_psd is the
+    pump's mean current noise (A^2/Hz) and reference_psd the reference edges' timing noise
+    (s^2/Hz)."""
     p = params
     offsets = np.asarray(offsets, dtype=float)
     gain = model.open_loop(p, offsets)
@@ -591,6 +834,7 @@ def loop_phase(params, offsets, ring, bias, pump_psd, reference_psd, temperature
     return {
         "ring": ring * rejected,
         "bias": bias * rejected,
+        "floor_res": floor * rejected,
         "R2": thermal * p.r2 * np.abs(from_r2) ** 2 * tune,
         "R3": thermal * p.r3 * np.abs(from_r3) ** 2 * tune,
         "pump": pump_psd * (2 * math.pi * p.n / p.icp) ** 2 * passed,
@@ -628,12 +872,47 @@ def reference_noise(corner, workdir, vdd):
     return freqs, np.abs(raw["inoise_spectrum"]) ** 2 / slew ** 2, variance / slew ** 2, figures["trip_v"]
 
 
-SOURCES = ("ring", "bias", "R2", "R3", "pump", "refin")
+SOURCES = ("ring", "bias", "floor_res", "R2", "R3", "pump", "refin")
+LOOP_SOURCES = ("R2", "R3", "pump", "refin")
+SOURCE_NAMES = {"bias": "reference, V-to-I, replica, amplifier and mirror",
+                "floor_res": "floor filter's resistor"}
 
 
 def offsets():
     grid = np.geomspace(LOW, HIGH, 61)
     return np.unique(np.concatenate([grid, [1e5, 1e6, 1e7]]))
+
+
+def output_spectrum(params, grid, spectra, noise, carrier, per_decade=40):
+    """The output's one-sided phase spectrum (rad^2/Hz) from the grid's start to half the carrier.
+
+    The sampled loop's gain repeats every fref, so it is used only up to fref/2. Above that the
+    loop leaves the ring and its bias path free-running, and their spectra are continued along
+    their power laws from the .noise points. The loop's own sources (R2, R3, pump, refin) enter
+    ahead of the ring's integration, so they are continued along their last decade's slope and
+    never fall slower than 1/f^2.
+    """
+    edge = min(params.fref / 2, grid[-1])
+    below = grid <= edge * (1 + 1e-9)
+    points = max(int(per_decade * math.log10(carrier / 2 / edge)), 2) + 1
+    above = np.geomspace(edge, carrier / 2, points)[1:]
+    free = ring_phase(noise, above)
+    tail = sum(free.values())
+    for name in LOOP_SOURCES:
+        tail = tail + falling_tail(grid[below], spectra[name][below], above)
+    total = sum(spectra[name] for name in SOURCES)[below]
+    return np.concatenate([grid[below], above]), np.concatenate([total, tail])
+
+
+def bias_devices(params, grid, noise, carrier):
+    """Each bias path device's jitter (ps) through the loop, largest first."""
+    rejected = np.abs(1 / (1 + model.open_loop(params, grid))) ** 2
+    tune = noise["ktail"] ** 2 / grid ** 2 * rejected
+    jitters = {}
+    for name, psd in noise["bias_devices"].items():
+        spectrum = tune * power_law(noise["bias_freqs"], psd, grid)
+        jitters[name] = jitter_ps(grid, dbc(np.maximum(spectrum, 1e-300)), carrier)
+    return dict(sorted(jitters.items(), key=lambda item: -item[1]))
 
 
 def estimate(corner, workdir, params, band, vtune):
@@ -652,33 +931,46 @@ def estimate(corner, workdir, params, band, vtune):
     vdd = pll.spice_vdd(corner)
     temperature = spice.CORNERS[corner][2] + 273.15
 
+    # fails early, ahead of the long runs, when the floor resistor cannot be found
+    floor = floor_resistors(Cell("vco"))
     result = isf(corner, workdir / "kicks", band, vtune, carrier)
     noise = ring_noise(corner, workdir / "ring", result, band, vtune, params.kvco)
     grid = offsets()
-    ring, bias = ring_phase(noise, grid)
+    free = ring_phase(noise, grid)
     pump_freqs, pump_psd, duty = pump_noise(corner, workdir / "pump", params, vtune)
     ref_freqs, ref_psd, ref_variance, trip = reference_noise(corner, workdir / "refin", vdd)
     reference = power_law(ref_freqs, ref_psd, grid) + 2 * ref_variance / params.fref
-    spectra = loop_phase(params, grid, ring, bias, power_law(pump_freqs, pump_psd, grid),
-                         reference, temperature)
+    spectra = loop_phase(params, grid, free["ring"], free["bias"],
+                         power_law(pump_freqs, pump_psd, grid), reference, temperature,
+                         floor=free["floor_res"])
     total = sum(spectra.values())
     table = np.column_stack([grid, dbc(total)] + [dbc(spectra[name]) for name in SOURCES])
     np.savetxt(workdir / "phase_noise.txt", table, fmt="%.6g",
                header="offset Hz, then L dBc/Hz: total " + " ".join(SOURCES))
 
     jitters = {name: jitter_ps(grid, dbc(spectra[name]), carrier) for name in SOURCES}
+    wide, wide_total = output_spectrum(params, grid, spectra, noise, carrier)
+    at_1m = ring_phase(noise, [1e6])
     uniform = sensitivity(*result["tap"], np.arange(64) / 64)
     figures = {
         "jitter_ps": jitter_ps(grid, dbc(total), carrier),
         "sources_ps": jitters,
         "largest": largest(jitters),
+        "jitter_bias_ps": jitter_ps(grid, dbc(spectra["bias"] + spectra["floor_res"]), carrier),
+        "jitter_floor_res_ps": jitters["floor_res"],
+        "bias_devices_ps": bias_devices(params, grid, noise, carrier),
+        "floor_devices": floor,
+        "period_jitter_ps": period_jitter_ps(wide, wide_total, carrier),
+        "cc_jitter_ps": cc_jitter_ps(wide, wide_total, carrier),
+        "l_free_1m_dbc": float(dbc(sum(at_1m.values()))[0]),
         "offsets": grid, "spectra": spectra, "total": total,
         "l_100k_dbc": float(np.interp(1e5, grid, dbc(total))),
         "l_1m_dbc": float(np.interp(1e6, grid, dbc(total))),
         "l_10m_dbc": float(np.interp(1e7, grid, dbc(total))),
-        "ring_open_1m_dbc": float(dbc(ring_phase(noise, [1e6])[0])[0]),
-        "bias_open_1m_dbc": float(dbc(ring_phase(noise, [1e6])[1])[0]),
-        "free_ring": ring, "free_bias": bias,
+        "ring_open_1m_dbc": float(dbc(at_1m["ring"])[0]),
+        "bias_open_1m_dbc": float(dbc(at_1m["bias"] + at_1m["floor_res"])[0]),
+        "floor_open_1m_dbc": float(dbc(at_1m["floor_res"])[0]),
+        "free_ring": free["ring"], "free_bias": free["bias"] + free["floor_res"],
         "period_ps": result["period"] * 1e12, "fit_residual_ps": result["residual"] * 1e12,
         "linearity": result["linearity"], "qmax_fc": result["qmax_tap"] * 1e15,
         "isf_rms": float(np.sqrt(np.mean(uniform ** 2)) * result["qmax_tap"]),
@@ -686,7 +978,7 @@ def estimate(corner, workdir, params, band, vtune):
         "kicks": len(result["tap"][0]) + len(result["tail"][0]) + 3,
         "tail_gain": noise["tail_gain"], "ktail_mhz_per_v": noise["ktail"] / 1e6,
         "ktail_isf_mhz_per_v": noise["ktail_isf"] / 1e6,
-        "tailbias_nv_1mhz": float(np.sqrt(power_law(noise["freqs"], noise["bias_psd"], [1e6])[0]) * 1e9),
+        "tailbias_nv_1mhz": float(np.sqrt(power_law(noise["bias_freqs"], noise["bias_psd"], [1e6])[0]) * 1e9),
         "pump_duty": duty, "refin_trip_v": trip, "refin_edge_fs": math.sqrt(ref_variance) * 1e15,
         "devices": noise["devices"],
     }
@@ -710,7 +1002,8 @@ def report(figures, params):
           f"{figures['tail_gain']:.3f}, Ktail {figures['ktail_mhz_per_v']:.0f} MHz/V as Kvco over "
           f"that gain, {figures['ktail_isf_mhz_per_v']:.0f} MHz/V through the sensitivities")
     print(f"free-running L(1 MHz): ring {figures['ring_open_1m_dbc']:.1f} dBc/Hz, "
-          f"bias path {figures['bias_open_1m_dbc']:.1f} dBc/Hz")
+          f"bias path {figures['bias_open_1m_dbc']:.1f} dBc/Hz, of which the floor resistor "
+          f"{figures['floor_open_1m_dbc']:.1f} dBc/Hz")
     print(f"pump from .noise with up and down on, times the overlap's duty of "
           f"{figures['pump_duty']:.4f}; refin from .noise with its input at the "
           f"{figures['refin_trip_v']:.3f} V trip point, {figures['refin_edge_fs']:.0f} fs rms an edge; "
@@ -718,8 +1011,25 @@ def report(figures, params):
     total = figures["jitter_ps"] ** 2
     for name in SOURCES:
         value = figures["sources_ps"][name]
-        print(f"source {name}: {value:.2f} ps, {100 * value ** 2 / total:.0f}% of the variance")
+        what = f" ({SOURCE_NAMES[name]})" if name in SOURCE_NAMES else ""
+        print(f"source {name}{what}: {value:.2f} ps, {100 * value ** 2 / total:.0f}% of the variance")
     print(f"largest source: {figures['largest']}")
+    named = ", ".join(f"{name} {value:.2f} ps" for name, value in
+                      list(figures["bias_devices_ps"].items())[:BIAS_LISTED])
+    print(f"bias path devices through the loop, largest first: {named}")
+    print(f"floor resistor: {', '.join(figures['floor_devices'])}")
+    print(f"bias path with its floor resistor, through the loop: {figures['jitter_bias_ps']:.2f} ps, "
+          f"{100 * figures['jitter_bias_ps'] ** 2 / total:.0f}% of the variance")
+    print(f"jitter_bias_ps = {figures['jitter_bias_ps']:.2f}")
+    print(f"jitter_floor_res_ps = {figures['jitter_floor_res_ps']:.2f}")
+    print(f"period and cycle-to-cycle jitter at {carrier / 1e6:g} MHz from the output spectrum, "
+          f"{LOW / 1e3:g} kHz to {carrier / 2e6:g} MHz: the sampled loop up to fref/2, and above it "
+          f"the free-running ring and bias path continued along their power laws, with R2, R3, "
+          f"pump and refin along their last decade's slope; the converters, dividers and output "
+          f"stage are not in this estimate")
+    print(f"period_jitter_ps = {figures['period_jitter_ps']:.3f}")
+    print(f"cc_jitter_ps = {figures['cc_jitter_ps']:.3f}")
+    print(f"l_free_1m_dbc = {figures['l_free_1m_dbc']:.1f}")
     print(f"l_100k_dbc = {figures['l_100k_dbc']:.1f}")
     print(f"l_1m_dbc = {figures['l_1m_dbc']:.1f}")
     print(f"l_10m_dbc = {figures['l_10m_dbc']:.1f}")

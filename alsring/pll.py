@@ -97,8 +97,8 @@ def sweep_deck(points, settle=15e-9, measure_time=15e-9):
     lines.append(f"vvtune vtune 0 {pwl(vtune_pwl, 1)}")
     for k in range(4):
         lines.append(f"vband{k} band{k} 0 {pwl(band_pwl[k], 'vdd')}")
-    lines.append("xvco vtune band3 band2 band1 band0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 "
-                 "vdda 0 vco")
+    lines.append("xvco vtune band3 band2 band1 band0 0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 "
+                 "vpreset vdda 0 vco")
     lines.append("* a converter on every tap, as the top level loads them")
     for tap in range(4):
         lines.append(f"xd2s{tap} outp{tap} outn{tap} out{tap} vdda 0 d2s")

@@ -210,7 +210,8 @@ def settle_deck(curve, vtune, phase, stop, ref_delay, step_at=None, step=0.0, en
     lines += pll.level_sources("icp", pll.icp_code(n), 4)
     lines.append("vpumpen pump_en 0 {vdd}" if enable else "vpumpen pump_en 0 0")
     lines.append("vpreset preset 0 0")
-    lines.append("xpump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vctrl vc1 vdda 0 pump")
+    lines.append("vpresetlevel vpreset 0 0.825")
+    lines.append("xpump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vpreset vctrl vc1 vdda 0 pump")
     lines.append("xfilter vctrl vc1 vtune vdda 0 filter")
     lines += vco_input("vtune", "loop")
 

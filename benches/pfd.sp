@@ -47,10 +47,11 @@ Xpfd refclk fb up upb dn dnb inphase vpfd 0 pfd
 * still sees one pump's switch gates while each pump's current into vctrl is pure up
 * or pure down. vctrl is held at the window's middle, so the pump's own capacitance
 * on vctrl takes no share of the sensed current.
-Xpumpup up upb 0 vpump vpump vpump 0 0 vpump 0 vctrlup vc1up vpump 0 pump
+Vpresetlevel vpreset 0 0.825
+Xpumpup up upb 0 vpump vpump vpump 0 0 vpump 0 vpreset vctrlup vc1up vpump 0 pump
 Xfilterup vctrlup vc1up vtuneup vpump 0 filter
 Vsenseup vctrlup vhold 0
-Xpumpdn 0 vpump dn dnb vpump vpump 0 0 vpump 0 vctrldn vc1dn vpump 0 pump
+Xpumpdn 0 vpump dn dnb vpump vpump 0 0 vpump 0 vpreset vctrldn vc1dn vpump 0 pump
 Xfilterdn vctrldn vc1dn vtunedn vpump 0 filter
 Vsensedn vctrldn vhold 0
 Vhold vhold 0 0.825

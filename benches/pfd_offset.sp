@@ -47,7 +47,8 @@ Cfb fb 0 10f
 * detector, pump at code 12 and filter; the sense source carries the pump's net current
 Xpfd refclk fb up upb dn dnb inphase vblk 0 pfd
 Cinphase inphase 0 5f
-Xpump up upb dn dnb vblk vblk 0 0 vblk 0 vctrl vc1 vblk 0 pump
+Vpresetlevel vpreset 0 0.825
+Xpump up upb dn dnb vblk vblk 0 0 vblk 0 vpreset vctrl vc1 vblk 0 pump
 Vsense vctrl vfilt 0
 Xfilter vfilt vc1 vtune vblk 0 filter
 .ic v(vfilt)=0.825 v(vc1)=0.825 v(vtune)=0.825

@@ -42,7 +42,9 @@ Vicp2 icp2 0 {code2*vdd}
 Vicp1 icp1 0 {code1*vdd}
 Vicp0 icp0 0 {code0*vdd}
 
-Xpump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vctrl vc1 vdda 0 pump
+* the preset voltage that the ring's bias gives at the window's middle
+Vpresetlevel vpreset 0 0.825
+Xpump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vpreset vctrl vc1 vdda 0 pump
 Xfilter vctrl vc1 vtune vdda 0 filter
 
 * stand-in for the oscillator's tuning input: the gate of its lvt follower, plus wiring

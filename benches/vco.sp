@@ -20,7 +20,7 @@ Rband2 bandsource2 band2 50
 Rband1 bandsource1 band1 50
 Rband0 bandsource0 band0 50
 
-Xvco vtune band3 band2 band1 band0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 vdda 0 vco
+Xvco vtune band3 band2 band1 band0 0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 vpreset vdda 0 vco
 
 * converters on taps 3 and 1, as at the top level
 Xclock outp3 outn3 clock vconv 0 d2s

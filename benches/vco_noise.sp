@@ -14,7 +14,7 @@ Vband2 band2 0 {b2*vdd}
 Vband1 band1 0 {b1*vdd}
 Vband0 band0 0 {b0*vdd}
 
-Xvco vtune band3 band2 band1 band0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 vdda 0 vco
+Xvco vtune band3 band2 band1 band0 0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 vpreset vdda 0 vco
 
 * Kvco/f (1/V) and the output frequency that turn the noise into dBc, read back in the control block
 Vkvco kvco 0 {kvco}

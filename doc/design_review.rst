@@ -283,3 +283,80 @@ built yet stand in ``signoff/pending`` until that part lands.
        budget to spare.
      - The drift bench prints both end bands' reach at both temperatures and supplies, and the
        ``ring`` bench of the drawn ring holds band 0 at 1.20 V to 800 MHz (row ``ring_top``).
+
+Review of the drawn ring and the whole loop
+-------------------------------------------
+
+The landed tree with the drawn ring, the logic, the flow and the corrector was reviewed by reading its
+netlists, benches, logic and logs, by calculation on the project's own model, by short runs at single
+corners and by one clean-clone CI run, and a later reading of the revised plan added R34 to R36. The
+rows below are those that the ring's bias, the preset and the drift bench answer. R28, R30 to R32,
+R37 and R38 belong to the duty trim, the logic and the entry points, and are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - runs/drift, fit, settle and cycles came from a commit before the reference was retuned and
+       d2s and clkout changed, so the drift log read a failure that the sign-off run did not.
+     - high
+     - Every bench whose circuit changed is recorded again at the commit that lands the circuit,
+       and older logs go in the same commit.
+     - runs/fit-CORNER.log, drift, settle, cycles and startup at tt, ss and ff, and
+       runs/loop-tt-n32.log, all headed by one commit. Logs of older circuits that were not run
+       again (the 400 MHz corrector and the ss, ff and N = 16 loops) were removed.
+   * - R26
+     - The drift bench searched at 0.825 V while the preset divider gave 0.782 V at 1.71 V and
+       0.869 V at 1.89 V, and no run crossed supply with temperature.
+     - high
+     - The bench reads vc1 with the preset applied at each supply and temperature and searches
+       there, prints the ring's supply term, and a project row holds a band across supply and
+       temperature.
+     - The ``drift`` bench at every corner (rows ``drift`` and ``drift_supply``,
+       runs/drift-CORNER.log).
+   * - R27
+     - tt, 800 MHz: 24.3 ps of jitter, 93% from 15.9 nV/√Hz at tailbias.
+     - high
+     - The floor current is filtered by an RC low-pass (about 500 kΩ of res_high_po and 25 pF)
+       on a diode branch of its own, with a bypass while preset is high, and the replica copies a
+       whole stage for twice its tail's area.
+     - ``fit`` at tt: jitter 8.29 ps, bias path 6.29 ps (rows ``jitter`` and ``jitter_bias``), and
+       the fault ``floor_bypass_reversed``, caught by the row ``jitter``.
+   * - R29
+     - No bench ramped vdda, so the self-biased reference's start was shown by no run.
+     - medium
+     - The ``startup`` bench ramps vdda in 100 µs and in 1 µs with preset high, at ss and −20 °C,
+       at ff, 105 °C and 1.71 V, and at tt.
+     - Rows ``startup_settle`` and ``startup_kick_off``, runs/startup-CORNER.log.
+   * - R33
+     - CI was timed on the development shell's faster ngspice.
+     - high
+     - The clean-clone CI run is timed on the stock build (``FARM_NGSPICE=0``) on an idle machine.
+     - CI prints its CPU-minutes and its longest run, and the README records both.
+   * - R34
+     - A preset that tracks vdda: searched at 1.89 V with 0.869 V, a band can need 1.165 V at
+       1.71 V.
+     - high
+     - The preset comes from the ring's bias reference, through two halves of the tuning follower
+       fed a fixed share of the reference current, and moves 26 mV per volt of vdda.
+     - The ``drift`` bench prints the preset at each supply and temperature, the supply term and
+       ``drift_supply``.
+   * - R35
+     - With the floor filtered, a spot figure at 1 MHz no longer bounds the bias path.
+     - high
+     - The bias path is budgeted as its share of the integrated jitter, 7.4 ps at tt.
+     - The jitter estimate prints every source and the bias path's devices, and the row
+       ``jitter_bias`` holds the share.
+   * - R36
+     - 100 pF on the reference's core node left tailbias 87 mV low 2 µs into start-up; 20 pF and
+       80 kΩ left 4.4 ps from the resistor.
+     - high
+     - 25 pF or less with the corner at 13.6 to 19 kHz over the corners and crossings, on the
+       floor's own diode branch, and the resistor listed as a source.
+     - The ``startup`` bench and the estimate's ``floor_res`` source (about 1 ps).

@@ -62,6 +62,8 @@ def spread(start, stop, size, pitch):
     """Positions of as many cuts of size as fit between start and stop at pitch, centred"""
     count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
     first = start + (stop - start - (count - 1) * pitch - size) / 2
+    # one rounding for the row, so that every gap keeps the pitch to the nanometre
+    first = round(first, 3)
     return [round(first + n * pitch, 3) for n in range(count)]
 
 
@@ -511,6 +513,21 @@ def segments(l, limit):
     return n
 
 
+BIAS_REACH = 26.0  # widest piece between two side taps
+
+
+def pieces(devices, limit):
+    """Each device as (name, kind, lvt, drain, gate, source, finger width, l, fingers), a wide one split into
+    pieces narrow enough for the taps on either side to reach its middle. The pieces are in parallel."""
+    for name, kind, lvt, d, g, s, w, l in devices:
+        nf = fingers(w, limit)
+        most = max(1, int((BIAS_REACH - SD) / (l + SD)))
+        count = -(-nf // most)
+        for n in range(count):
+            share = nf // count + (1 if n < nf % count else 0)
+            yield name, kind, lvt, d, g, s, round(w / nf, 3), l, share
+
+
 def side_tap(cv, x, y0, y1, kind):
     """A vertical tap strip centred on x with met1 over it"""
     cv.box("tap", x - 0.205, y0, x + 0.205, y1)
@@ -524,10 +541,11 @@ def side_tap(cv, x, y0, y1, kind):
     cv.box("met1", x - 0.13, y0, x + 0.13, y1)
 
 
-def bias(cv, x0, y0, devices, resistors, outside):
+def bias(cv, x0, y0, devices, resistors, outside, west):
     """NMOS and resistors in a row at the bottom, PMOS in a row at the top, and every terminal dropped onto a
     track of the channel between them; NMOS sources on vssa and PMOS sources on vdda go to the rails instead.
-    Nets in outside get tracks that run left to x0. Returns the tracks' heights and the block's top."""
+    Nets in outside get tracks that run left of x0 by the length given, and the rails run left to west. Returns
+    the tracks' heights, the block's top and its right end."""
     limit = BIAS_FINGER
     resistor_limit = BIAS_FINGER
     tallest = max([w / fingers(w, limit) for name, kind, lvt, d, g, s, w, l in devices if kind == "n"]
@@ -537,11 +555,9 @@ def bias(cv, x0, y0, devices, resistors, outside):
 
     # NMOS row and resistors
     x = x0 + 2.0
-    for name, kind, lvt, d, g, s, w, l in devices:
+    for name, kind, lvt, d, g, s, fw, l, nf in pieces(devices, limit):
         if kind != "n":
             continue
-        nf = fingers(w, limit)
-        fw = round(w / nf, 3)
         dy = bar_n - 0.25 - fw
         # a tap beside each device keeps the tall row within latch-up reach
         side_tap(cv, x - 1.0, y0 + 0.3, bar_n - 0.7, "p")
@@ -565,7 +581,7 @@ def bias(cv, x0, y0, devices, resistors, outside):
         x += width + 1.5
     right_n = x
     tap(cv, x0 + 0.5, right_n - 1.0, y0 + 0.3, "p")
-    cv.box("met1", x0 - 3.4, y0 + 0.25, right_n, y0 + 0.76)
+    cv.box("met1", west, y0 + 0.25, right_n, y0 + 0.76)
 
     # one track a net, nets of the NMOS row lowest
     nets = list(dict.fromkeys([net for net, px, py in drops] + list(outside)
@@ -584,11 +600,9 @@ def bias(cv, x0, y0, devices, resistors, outside):
     # PMOS row
     x, top = x0 + 1.5, bar_p
     vdda_strips, taps = [], []
-    for name, kind, lvt, d, g, s, w, l in devices:
+    for name, kind, lvt, d, g, s, fw, l, nf in pieces(devices, limit):
         if kind != "p":
             continue
-        nf = fingers(w, limit)
-        fw = round(w / nf, 3)
         dy = bar_p + 0.52
         pad_y = bar_p + 0.135
         while True:
@@ -612,6 +626,7 @@ def bias(cv, x0, y0, devices, resistors, outside):
         stubs.append((g, drops[-1][1], dev.pad_y, heights[g]))
         top = max(top, dy + fw)
         x += dev.width + 2.0
+    taps.append(x - 1.0)
     right_p = x
     rail = top + 0.6
     for dev, n in vdda_strips:
@@ -619,7 +634,7 @@ def bias(cv, x0, y0, devices, resistors, outside):
     for tx in taps:
         side_tap(cv, tx, bar_p + 0.75, rail + 0.05, "n")
     tap(cv, x0 + 0.5, right_p - 1.0, rail + 0.05, "n")
-    cv.box("met1", x0 - 2.6, rail, max(right_p, x0 + 3.0), rail + 0.51)
+    cv.box("met1", west + 0.8, rail, max(right_p, x0 + 3.0), rail + 0.51)
     cv.box("nwell", x0 - 0.2, bar_p - 0.2, right_p + 0.2, rail + 0.8)
 
     # drops onto the tracks
@@ -647,34 +662,87 @@ def bias(cv, x0, y0, devices, resistors, outside):
 
 BIAS_FINGER = 20.0  # tallest finger in the bias rows
 
-# bias: (name, kind, lvt, drain, gate, source, w, l), bodies on the rails
+# reference, load copy, replica, amplifier and preset source
+# (name, kind, lvt, drain, gate, source, w, l), bodies on the rails
 BIAS = [
     ("refdiode", "n", False, "refdiode", "refdiode", "vssa", 24, 4),
-    ("refwide", "n", True, "refgate", "refdiode", "refsource", 28, 4),
+    ("refwide", "n", True, "refgate", "refdiode", "refsource", 29.75, 4),
     ("startsense", "n", False, "startsense", "refdiode", "vssa", 1, 1),
     ("startkick", "n", False, "refgate", "startsense", "refdiode", 0.42, 1),
-    ("floor", "n", False, "copy", "refdiode", "vssa", 108, 4),
-    ("follower", "n", True, "copy", "vtune", "sense", 80, 2),
-    ("replicainput", "n", True, "replica", "vdda", "replicatail", 8, 0.3),
-    ("replicatail", "n", False, "replicatail", "tailbias", "vssa", 112, 1),
-    ("mirrordiode", "n", False, "mirror", "mirror", "vssa", 40, 4),
-    ("mirrorout", "n", False, "tailbias", "mirror", "vssa", 40, 4),
+    ("follower", "n", True, "copy", "vtune", "sense", 160, 2),
+    ("replicainput", "n", True, "replica", "vdda", "replicatail", 16, 0.3),
+    ("replicatail", "n", False, "replicatail", "tailbias", "vssa", 340, 2),
+    ("mirrordiode", "n", False, "mirror", "mirror", "vssa", 30, 4),
+    ("mirrorout", "n", False, "tailbias", "mirror", "vssa", 30, 4),
+    ("presetenable", "n", False, "presetfoot", "preset", "vssa", 40, 0.15),
+    ("presetdiode0", "n", True, "vpreset", "vpreset", "presetsense", 80, 2),
+    ("presetdiode1", "n", True, "vpreset", "vpreset", "presetsense", 80, 2),
     ("refmirror", "p", True, "refdiode", "refgate", "vdda", 48, 4),
     ("refgate", "p", True, "refgate", "refgate", "vdda", 48, 4),
     ("startload", "p", False, "startsense", "vssa", "vdda", 0.42, 8),
-    ("ampsource", "p", True, "ampsource", "refgate", "vdda", 120, 2),
-    ("copy", "p", True, "copy", "copy", "copytop", 120, 1),
-    ("replicadiode", "p", True, "replica", "replica", "replicatop", 120, 1),
+    ("ampsource", "p", True, "ampsource", "refgate", "vdda", 180, 2),
+    ("copy", "p", True, "copy", "copy", "copytop", 240, 1),
+    ("replicadiode", "p", True, "replica", "replica", "replicatop", 240, 1),
     ("ampreplica", "p", True, "mirror", "replica", "ampsource", 60, 1),
     ("ampcopy", "p", True, "tailbias", "copy", "ampsource", 60, 1),
+    ("presetmirror", "p", True, "vpreset", "refgate", "vdda", 106, 4),
 ]
 # res_high_po: (name, one end, other end, w, l)
 RESISTORS = [
-    ("refres", "refsource", "vssa", 3, 11.75),
-    ("slope", "sense", "vssa", 1, 6.5),
-    ("copyres", "vdda", "copytop", 2, 0.55),
-    ("replicares", "vdda", "replicatop", 2, 0.55),
+    ("refres", "refsource", "vssa", 3, 12.6),
+    ("slope", "sense", "vssa", 2, 6.5),
+    ("copyres", "vdda", "copytop", 4, 1.8),
+    ("replicares", "vdda", "replicatop", 4, 1.8),
+    ("presetres0", "presetsense", "presetfoot", 1, 6.5),
+    ("presetres1", "presetsense", "presetfoot", 1, 6.5),
 ]
+# floor branch, drawn as a block of its own under the bias
+FLOOR = [
+    ("floor", "n", False, "copy", "floorgate", "vssa", 216, 12),
+    ("floordiode", "n", False, "floordiode", "floordiode", "vssa", 24, 12),
+    ("presetinvn", "n", False, "presetb", "preset", "vssa", 0.42, 0.15),
+    ("floormirror", "p", True, "floordiode", "refgate", "vdda", 48, 4),
+    ("floorbypass", "p", True, "floordiode", "presetb", "floorgate", 8, 0.35),
+    ("presetinvp", "p", False, "presetb", "preset", "vdda", 0.84, 0.15),
+]
+FLOOR_RESISTORS = [
+    ("floorres0", "floordiode", "floorjoin1", 0.35, 124),
+    ("floorres1", "floorjoin1", "floorjoin2", 0.35, 124),
+    ("floorres2", "floorjoin2", "floorjoin3", 0.35, 124),
+    ("floorres3", "floorjoin3", "floorgate", 0.35, 124),
+]
+# floor filter, cap_mim_m3_1 from floorgate to vssa: (name, w, l)
+FILTER = [
+    ("floorcap0", 48, 48),
+]
+
+
+def floor_filter(cv, x, y, units, riser, spine):
+    """The filter's MIM units in a row on one shared bottom plate, over bare substrate. The plate reaches the
+    vssa spine on a met4 strap along its foot, and the top plates meet on a met4 bar that runs left to the
+    floorgate riser. Returns the strap's and the bar's heights and the plate's top."""
+    foot = 1.4
+    base = y + foot
+    width = sum(w for name, w, l in units) + 1.0 * (len(units) - 1)
+    right = x + 0.2 + width + 0.2
+    cv.box("met3", x, y, right, base + max(l for name, w, l in units) + 0.2)
+
+    # units, each with a row of contacts under the bar
+    bar = base + min(l for name, w, l in units) - 0.6
+    cx = x + 0.2
+    for name, w, l in units:
+        cv.box("capm", cx, base, cx + w, base + l)
+        for vx in spread(cx + 0.3, cx + w - 0.3, 0.2, 0.4):
+            cv.box("via3", vx, bar - 0.1, vx + 0.2, bar + 0.1)
+        cx += w + 1.0
+    cv.box("met4", riser - 0.2, bar - 0.3, right - 0.4, bar + 0.3)
+
+    # bottom plate to vssa
+    strap = y + 0.5
+    for vx in spread(x + 0.3, right - 0.3, 0.2, 0.4):
+        cv.box("via3", vx, strap - 0.1, vx + 0.2, strap + 0.1)
+    cv.box("met4", spine - 0.2, strap - 0.25, right - 0.2, strap + 0.25)
+    return strap, bar, base + max(l for name, w, l in units) + 0.2
 
 
 def ring(layout, top):
@@ -704,34 +772,66 @@ def ring(layout, top):
         vssa += [stage_top + row["base"] + 0.505, stage_y - row["base"] - 0.505]
         vdda += [stage_top + row["vdda"] + 0.255, stage_y - row["vdda"] - 0.255]
 
-    # bias to the right, with the tail bias line from the stages
+    # Bias to the right: the filter at the foot, the floor branch over it, and the reference, replica and
+    # preset source on top. Nets shared between them climb on met3 risers beside the blocks.
     tail_y = stage_y + 1.615
     cv.box("met2", -0.3, tail_y - 0.15, right + 2.6, tail_y + 0.15)
-    # Its rails cross the supply spines, so they must keep clear of the ring's rails there.
-    bias_x = right + 4.0
-    scratch = layout.create_cell("scratch")
-    _, bias_height, _ = bias(Canvas(layout, scratch), bias_x, 0, BIAS, RESISTORS, {})
-    layout.delete_cell(scratch.cell_index())
-    ring_levels = vssa + vdda
-    bias_y = stage_y - 8.0
-    while not all(abs(y - level) > 0.8 for y in (bias_y + 0.505, bias_y + bias_height - 0.255) for level in ring_levels):
-        bias_y += 0.1
-    heights, bias_top, _ = bias(cv, bias_x, bias_y, BIAS, RESISTORS, {"tailbias": 1.8, "vtune": 1.0})
-    cv.label("met2", "vtune", bias_x - 0.8, heights["vtune"])
+    spines = {"vssa": right + 0.8, "vdda": right + 1.6, "tailbias": right + 2.4,
+              "floorgate": right + 3.2, "refgate": right + 4.0, "copy": right + 4.8, "preset": right + 5.6}
+    shared = ("refgate", "copy", "preset")
+    bias_x, west = right + 7.2, right + 0.6
+    reach = {net: bias_x - x + 0.2 for net, x in spines.items()}
+    upper = (BIAS, RESISTORS, {net: reach[net] for net in ("tailbias",) + shared} | {"vtune": 1.0, "vpreset": 1.0})
+    lower = (FLOOR, FLOOR_RESISTORS, {net: reach[net] for net in ("floorgate",) + shared})
+
+    # Block rails cross the supply spines, so they must keep clear of the ring's rails and the tail bias
+    # line there.
+    def place(block, lowest):
+        scratch = layout.create_cell("scratch")
+        _, height, _ = bias(Canvas(layout, scratch), bias_x, 0, *block, west)
+        layout.delete_cell(scratch.cell_index())
+        y, levels = lowest, vssa + vdda + [tail_y]
+        while not all(abs(y + rail - level) > 0.8 for rail in (0.505, height - 0.255) for level in levels):
+            y += 0.1
+        return y
+
+    riser = spines["floorgate"]
+    strap, bar, filter_top = floor_filter(cv, riser + 1.5, 0.5, FILTER, riser, spines["vssa"])
+    lower_y = place(lower, filter_top + 1.0)
+    lower_heights, lower_top, _ = bias(cv, bias_x, lower_y, *lower, west)
+    upper_y = place(upper, lower_top + 1.0)
+    heights, bias_top, _ = bias(cv, bias_x, upper_y, *upper, west)
+    for name in ("vtune", "preset", "vpreset"):
+        cv.label("met2", name, bias_x - 0.8, heights[name])
+
+    # risers between the blocks, and down to the filter's top plates
+    for net in shared:
+        x = spines[net]
+        cv.via2(x, lower_heights[net])
+        cv.via2(x, heights[net])
+        cv.box("met3", x - 0.2, lower_heights[net] - 0.2, x + 0.2, heights[net] + 0.2)
+    cv.via2(riser, lower_heights["floorgate"])
+    cv.box("met3", riser - 0.2, bar - 0.2, riser + 0.2, lower_heights["floorgate"] + 0.2)
+    cv.via3(riser, bar)
 
     # supply and tail bias spines between the ring and the bias
-    for name, x, levels in (("vssa", right + 0.8, vssa), ("vdda", right + 1.6, vdda)):
-        cv.box("met3", x - 0.2, min(levels) - 0.3, x + 0.2, max(levels) + 0.3)
+    for name, levels in (("vssa", vssa), ("vdda", vdda)):
+        x = spines[name]
         for y in levels:
             cv.box("met1", right - 0.1, y - 0.255, x + 0.2, y + 0.255)
             stack(cv, x, y, 3)
-        rail = bias_y + 0.505 if name == "vssa" else bias_top - 0.255
-        stack(cv, x, rail, 3)
-        levels = levels + [rail]
-        cv.label("met3", name, x, (min(levels) + max(levels)) / 2 + (4.0 if name == "vdda" else 0))
-    cv.box("met3", right + 2.2, min(tail_y, heights["tailbias"]) - 0.3, right + 2.6, max(tail_y, heights["tailbias"]) + 0.3)
-    cv.via2(right + 2.4, tail_y)
-    cv.via2(right + 2.4, heights["tailbias"])
+        label_y = (min(levels) + max(levels)) / 2 + (4.0 if name == "vdda" else 0)
+        rails = [lower_y + 0.505, upper_y + 0.505] if name == "vssa" else [lower_top - 0.255, bias_top - 0.255]
+        for rail in rails:
+            stack(cv, x, rail, 3)
+        levels = levels + rails + ([strap] if name == "vssa" else [])
+        cv.box("met3", x - 0.2, min(levels) - 0.3, x + 0.2, max(levels) + 0.3)
+        cv.label("met3", name, x, label_y)
+    cv.via3(spines["vssa"], strap)
+    x = spines["tailbias"]
+    cv.box("met3", x - 0.2, min(tail_y, heights["tailbias"]) - 0.3, x + 0.2, max(tail_y, heights["tailbias"]) + 0.3)
+    cv.via2(x, tail_y)
+    cv.via2(x, heights["tailbias"])
 
     # band bits: each bank row's line runs left to its own spine
     lines = {bit: [stage_top + row["band"], stage_y - row["band"]] for bit, row in rows.items()}

@@ -7,11 +7,11 @@ xrefin ref refclk vdda vssa refin
 xpfd refclk fb up upb dn dnb inphase vdda vssa pfd
 
 * pump and filter
-xpump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vctrl vc1 vdda vssa pump
+xpump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vpreset vctrl vc1 vdda vssa pump
 xfilter vctrl vc1 vtune vdda vssa filter
 
 * ring
-xvco vtune band3 band2 band1 band0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 vdda vssa vco
+xvco vtune band3 band2 band1 band0 preset outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 vpreset vdda vssa vco
 
 * converters on taps 3 and 1
 xd2sclk outp3 outn3 clkd vdda vssa d2s

@@ -1,9 +1,5 @@
 * alsring charge pump
-.subckt pump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vctrl vc1 vdda vssa
-
-* preset complement
-XPinv_preset presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static input
-XNinv_preset presetb preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static input
+.subckt pump up upb dn dnb icp3 icp2 icp1 icp0 pump_en preset vpreset vctrl vc1 vdda vssa
 
 * reference voltage
 XRdivider_top vdda vref vssa sky130_fd_pr__res_high_po w=0.35 l=313 $ with Rdivider_bottom puts vref near vdda/4
@@ -72,18 +68,12 @@ XNidle_diode pload pload vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=3 ad=4.64 
 XNidle_load idle pload vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold keeps the pair saturated
 XCidle idle vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF takes the steering steps
 
-* preset divider, on only while preset is high
-XPset_enable preset_top presetb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drop small against the 6 kohm leg
-XRset_top preset_top preset_tap vssa sky130_fd_pr__res_high_po w=2.85 l=54 $ 6 kohm, tap at mid-window
-XRset_bottom preset_tap preset_foot vssa sky130_fd_pr__res_high_po w=2.85 l=47 $ 5.5 kohm, settles 30 pF within 1 us
-XNset_enable preset_foot preset vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop small against the 5.5 kohm leg
-
 * preset switch to vc1, vctrl follows through R2
-* The open switch has its gate at vssa and both sides above it, so it needs no park.
-XNset_vc1 vc1 preset preset_tap vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, about 200 ohm at mid-rail
+* vpreset comes from the ring's bias reference. The open switch has its gate at vssa and both
+* sides above it, so it needs no park.
+XNset_vc1 vc1 preset vpreset vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, about 200 ohm at mid-rail
 
 * wiring
-Cwpresetb presetb vssa 1f $ short local net
 Cwvref vref vssa 2f $ local net
 Cwdivider_foot divider_foot vssa 1f $ short local net
 Cwamp_bias amp_bias vssa 1f $ short local net
@@ -107,9 +97,7 @@ Cwnload nload vssa 1f $ short local net
 Cwptail ptail vssa 1f $ short local net
 Cwpload pload vssa 1f $ short local net
 Cwidle idle vssa 5f $ crosses the block
-Cwpreset_top preset_top vssa 1f $ short local net
-Cwpreset_tap preset_tap vssa 2f $ local net
-Cwpreset_foot preset_foot vssa 1f $ short local net
 Cwvctrl vctrl vssa 5f $ crosses the block
 Cwvc1 vc1 vssa 5f $ crosses the block
+Cwvpreset vpreset vssa 2f $ local net, the run from the ring is the top level's
 .ends pump

@@ -1,7 +1,7 @@
 * alsring ring oscillator
-.subckt vco vtune band3 band2 band1 band0 outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 vdda vssa
+.subckt vco vtune band3 band2 band1 band0 preset outp3 outp2 outp1 outp0 outn3 outn2 outn1 outn0 vpreset vdda vssa
 * vtune and a reference that does not follow vdda set a current into a load copy, and the amplifier
-* matches the replica half-cell to it
+* matches the replica cell to it
 
 * stage 0, inputs crossed from stage 3
 Xinput0p outn0 outn3 tail0 vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for speed, 0.3 um against flicker
@@ -149,14 +149,14 @@ Xhold3n3 plate3n3 band3 outn3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 
 * reference current
 * The wide device is lvt and the diode is not, so the resistor carries their threshold difference as
-* well as the usual PTAT term. At a 1.17 ratio the threshold term wins and the current falls by about
-* 6% from -20 to 105 C. That offsets part of the drawn ring's own rise with temperature at ss, for a
-* little more fall at ff, where the ring slows when hot.
+* well as the usual PTAT term. At a 1.24 ratio the threshold term wins and the current falls by about
+* 4.5% from -20 to 105 C. That offsets part of the drawn ring's own rise with temperature at ss, for a
+* little more fall at ff, where the ring slows when hot, and splits the drift margin between them.
 Xrefmirror refdiode refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 Xrefgate refgate refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 Xrefdiode refdiode refdiode vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Xrefwide refgate refdiode refsource vssa sky130_fd_pr__nfet_01v8_lvt w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
-Xrefres refsource vssa vssa sky130_fd_pr__res_high_po w=3 l=11.75 $ about 1.4 kohm, 78 uA at tt
+Xrefwide refgate refdiode refsource vssa sky130_fd_pr__nfet_01v8_lvt w=29.75 l=4 ad=8.628 as=8.628 pd=60.08 ps=60.08
+Xrefres refsource vssa vssa sky130_fd_pr__res_high_po w=3 l=12.6 $ about 1.5 kohm, 78 uA at tt
 
 * start-up
 * The reference also has a state with no current. Until refdiode rises, the sense device is off and
@@ -166,25 +166,60 @@ Xstartsense startsense refdiode vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.2
 Xstartkick refgate startsense refdiode vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tuning current into the load copy
-Xcopyres vdda copytop vssa sky130_fd_pr__res_high_po w=2 l=0.55 $ DRC needs 0.51 um or more
-Xcopy copy copy copytop vdda sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
-Xfollower copy vtune sense vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-Xslope sense vssa vssa sky130_fd_pr__res_high_po w=1 l=6.5 $ about 2.3 kohm sets the tuning slope
-Xfloor copy refdiode vssa vssa sky130_fd_pr__nfet_01v8 w=108 l=4 ad=31.32 as=31.32 pd=216.6 ps=216.6 $ 4.5 times the reference, the minimum current
+Xcopyres vdda copytop vssa sky130_fd_pr__res_high_po w=4 l=1.8 $ about 0.25 kohm, as much drop as the follower's room allows at ss
+Xcopy copy copy copytop vdda sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ twice the first copy, as the replica
+Xfollower copy vtune sense vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ twice the first follower, as the copy
+Xslope sense vssa vssa sky130_fd_pr__res_high_po w=2 l=6.5 $ about 1.15 kohm sets the tuning slope
+Xfloor copy floorgate vssa vssa sky130_fd_pr__nfet_01v8 w=216 l=12 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 9 reference currents, the minimum current, long for a low gm
 
-* replica half-cell, half a stage with its input held on
-* The copy and replica diodes need not match the ring's loads, only each other. The small resistors
-* lower their transconductance, which keeps the amplifier's loop gain and its noise gain down.
-Xreplicares vdda replicatop vssa sky130_fd_pr__res_high_po w=2 l=0.55
-Xreplicadiode replica replica replicatop vdda sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
-Xreplicainput replica vdda replicatail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half a ring input
-Xreplicatail replicatail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.6 ps=224.6 $ half a ring tail
+* filtered floor
+* The floor current carries no vtune, so its gate can be filtered below the loop's band without
+* touching the loop. The filter hangs on a diode branch of its own, because its capacitor on refdiode
+* would slow the reference's start. While preset is high the bypass shorts the resistor, so the floor
+* follows the reference within the logic's bias wait.
+Xfloormirror floordiode refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ one reference current, enough to charge the filter inside the bias wait
+Xfloordiode floordiode floordiode vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ Xfloor is 4.5 of these
+Xfloorres0 floordiode floorjoin1 vssa sky130_fd_pr__res_high_po w=0.35 l=124 $ four in series, about 500 kohm, corner near 14 kHz
+Xfloorres1 floorjoin1 floorjoin2 vssa sky130_fd_pr__res_high_po w=0.35 l=124 $ four in series, about 500 kohm, corner near 14 kHz
+Xfloorres2 floorjoin2 floorjoin3 vssa sky130_fd_pr__res_high_po w=0.35 l=124 $ four in series, about 500 kohm, corner near 14 kHz
+Xfloorres3 floorjoin3 floorgate vssa sky130_fd_pr__res_high_po w=0.35 l=124 $ four in series, about 500 kohm, corner near 14 kHz
+Xfloorcap0 floorgate vssa sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, about 25 pF with the Xfloor gate, corner 13.6 to 19 kHz
+* The bypass is a PMOS, because the floor diode sits near 1 V and an NMOS with its source there
+* hardly turns on at ss and -20 C.
+Xpresetinvp presetb preset vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum size, static input
+Xpresetinvn presetb preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, static input
+Xfloorbypass floordiode presetb floorgate vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 1.4 kohm at ss and -20 C, its charge on release moves floorgate by about 0.3 mV
+
+* preset voltage
+* Two halves of the follower and its slope resistor, each fed about the current that half the
+* follower carries at the window's middle, so vpreset follows the follower's own threshold and resistor over
+* process and temperature and does not move with vdda. The foot switch takes the branch's current
+* away in lock, and vpreset then rises to vdda, where the pump's open switch needs no park.
+Xpresetmirror vpreset refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=106 l=4 ad=30.74 as=30.74 pd=212.58 ps=212.58 $ about 2.2 reference currents, settles 30 pF well inside 1 us
+Xpresetdiode0 vpreset vpreset presetsense vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ half the follower
+Xpresetdiode1 vpreset vpreset presetsense vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ half the follower
+Xpresetres0 presetsense presetfoot vssa sky130_fd_pr__res_high_po w=1 l=6.5 $ the slope resistor's size
+Xpresetres1 presetsense presetfoot vssa sky130_fd_pr__res_high_po w=1 l=6.5 $ the slope resistor's size
+Xpresetenable presetfoot preset vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, a few mV against the 1.1 kohm leg
+
+* replica cell, a whole stage's current with its input held on
+* The copy and replica diodes need not match the ring's loads, only each other. Their resistors
+* lower their transconductance, which lowers the amplifier's noise at tailbias.
+Xreplicares vdda replicatop vssa sky130_fd_pr__res_high_po w=4 l=1.8 $ same as Xcopyres
+Xreplicadiode replica replica replicatop vdda sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ same as Xcopy
+Xreplicainput replica vdda replicatail vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one ring input
+* At 2 um the replica tail conducts more per square than the ring's 1 um tails, so it has 170
+* squares where a tail has 224. It still follows the tails over temperature, which a 4 um device
+* did not (5% more rise from -20 to 105 C at ss). Its gate noise reaches tailbias one for one, so
+* the replica carries a whole stage's current, for twice the gate area at the same density.
+Xreplicatail replicatail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=340 l=2 ad=98.6 as=98.6 pd=680.58 ps=680.58 $ a ring tail's current, long for flicker
 
 * amplifier from replica and copy levels to the tail gates
-* The gates of the four tails, about 8 pF, are the filter on tailbias and the loop's dominant pole.
-Xampsource ampsource refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6
-Xampreplica mirror replica ampsource vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-Xampcopy tailbias copy ampsource vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-Xmirrordiode mirror mirror vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xmirrorout tailbias mirror vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The gates of the four tails and the replica tail, about 13 pF, are the filter on tailbias and the
+* loop's dominant pole.
+Xampsource ampsource refgate vdda vdda sky130_fd_pr__pfet_01v8_lvt w=180 l=2 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 1.5 times the first amplifier's, for its noise at tailbias
+Xampreplica mirror replica ampsource vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xampcopy tailbias copy ampsource vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xmirrordiode mirror mirror vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ W/L 7.5, a lower gm for its noise with the pair still saturated
+Xmirrorout tailbias mirror vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as the diode
 .ends vco

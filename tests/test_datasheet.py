@@ -96,6 +96,7 @@ def test_limit_text():
     assert datasheet.limit_text({"min": 48, "max": 52, "unit": "%"}) == "48 to 52 %"
     assert datasheet.limit_text({"min": 5, "max": 5, "unit": "count"}) == "5 count"
     assert datasheet.limit_text({"max": -35, "unit": "dBc"}) == "-35 dBc or less"
+    assert datasheet.limit_text({"stretch": True, "unit": "ps"}) == "none, printed only"
 
 
 def test_runs_table_shows_chosen_figures_and_misses(tmp_path, monkeypatch):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -123,3 +124,139 @@ def test_a_kept_band_without_its_window_ends_fails():
     partial[:, 2] = math.nan
     with pytest.raises(drift.DriftError):
         drift.cases({(1.8, -20): partial, (1.8, 105): COLD}, supplies=(1.8,))
+
+
+# search at the preset voltage
+
+def test_the_search_reads_the_frequencies_at_the_preset():
+    # a preset at 0.6 V runs every band 60 MHz, one band's step, below its middle
+    at_preset = COLD[:, 1] - 60
+    found = drift.cases({(1.8, -20): COLD, (1.8, 105): COLD}, supplies=(1.8,), grades=(32,),
+                        searches={(1.8, -20): at_preset, (1.8, 105): at_preset})
+    middle = drift.cases({(1.8, -20): COLD, (1.8, 105): COLD}, supplies=(1.8,), grades=(32,))
+    assert {c["band"] for c in found} == {c["band"] - 1 for c in middle}
+
+
+def test_garbled_preset_frequencies_fail():
+    with pytest.raises(drift.DriftError):
+        drift.cases({(1.8, -20): COLD, (1.8, 105): COLD}, supplies=(1.8,),
+                    searches={(1.8, -20): np.full(16, math.nan)})
+    with pytest.raises(drift.DriftError):
+        drift.cases({(1.8, -20): COLD, (1.8, 105): COLD}, supplies=(1.8,),
+                    searches={(1.8, -20): np.ones(15)})
+
+
+def test_missing_preset_frequencies_fail():
+    with pytest.raises(drift.DriftError):
+        drift.cases({(1.8, -20): COLD, (1.8, 105): COLD}, supplies=(1.8,),
+                    searches={(1.8, -20): COLD[:, 1]})
+
+
+def test_middle_row_from_a_level_off_the_middle():
+    def parabola(v):
+        return 300 + 500 * v - 90 * v * v
+    row = drift.middle_row((0.45, 0.78, 1.20), [parabola(v) for v in (0.45, 0.78, 1.20)])
+    assert row == pytest.approx([parabola(v) for v in (0.45, 0.825, 1.20)], rel=1e-9)
+
+
+@pytest.mark.parametrize("levels", [(0.45, 1.18, 1.20), (1.20, 0.8, 0.45)])
+def test_middle_row_needs_levels_apart(levels):
+    with pytest.raises(drift.DriftError):
+        drift.middle_row(levels, (500, 600, 700))
+
+
+def test_preset_must_be_printed_and_inside_the_window():
+    assert drift.read_preset({"preset_vc1": 0.81}) == pytest.approx(0.81)
+    for figures in ({}, {"preset_vc1": 1.35}, {"preset_vc1": 0.2}):
+        with pytest.raises(drift.DriftError):
+            drift.read_preset(figures)
+
+
+def test_preset_deck_matches_the_ports():
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    deck = drift.preset_deck()
+    for cell in ("vco", "pump", "filter"):
+        head = next(line for line in (root / "spice" / f"{cell}.spice").read_text().splitlines()
+                    if line.lower().startswith(f".subckt {cell} "))
+        ports = head.split()[2:]
+        line = next(l for l in deck.splitlines() if l.split()[-1] == cell)
+        nodes = line.split()[1:-1]
+        assert len(nodes) == len(ports)
+        named = dict(zip(ports, nodes))
+        if "preset" in named:
+            assert named["preset"] == "preset"
+        if "vpreset" in named:
+            assert named["vpreset"] == "vpreset"
+
+
+# across supply
+
+SLOW = 0.97
+
+
+def supply_tables(hot=0.95):
+    return {(1.71, -20): COLD * SLOW, (1.71, 105): COLD * SLOW * hot,
+            (1.89, -20): COLD, (1.89, 105): COLD * hot}
+
+
+def test_supply_cases_cross_both_supply_and_temperature():
+    tables = supply_tables()
+    found = drift.supply_cases(tables, supplies=(1.71, 1.89))
+    pairs = {((c["vdd"], c["start"]), (c["end_vdd"], c["end"])) for c in found}
+    assert pairs == {((1.71, -20), (1.89, 105)), ((1.71, 105), (1.89, -20)),
+                     ((1.89, -20), (1.71, 105)), ((1.89, 105), (1.71, -20))}
+    for case in found:
+        row = tables[(case["end_vdd"], case["end"])][case["band"]]
+        assert model_frequency(row, case["vtune"]) == pytest.approx(case["n"] * 25e6, rel=1e-6)
+    # a band kept fast (1.89 V, cold) needs most at the slow end (1.71 V, hot)
+    down = [c["vtune"] for c in found if c["vdd"] == 1.89 and c["start"] == -20]
+    up = [c["vtune"] for c in found if c["vdd"] == 1.71 and c["start"] == 105]
+    assert min(down) > max(up)
+    assert drift.worst(found)["vdd"] == 1.89 and drift.worst(found)["start"] == -20
+
+
+def test_supply_term_of_a_ring_slower_at_the_lower_supply():
+    tables = supply_tables()
+    terms = drift.supply_term(tables, supplies=(1.71, 1.89))
+    assert {t["temp"] for t in terms} == {-20, 105}
+    for term in terms:
+        # 3% slower at 1.71 V, over 180 mV
+        assert term["ppm_per_mv"] == pytest.approx((1 / SLOW - 1) / 180 * 1e6, rel=1e-6)
+        assert term["rise"] > 0
+        row = tables[(1.71, term["temp"])][term["band"]]
+        assert model_frequency(row, term["vtune"] + term["rise"]) == pytest.approx(
+            term["n"] * 25e6, rel=1e-6)
+        # straight bands, 200 MHz over 0.75 V at 1.89 V and cold, 5% less hot
+        slope = 200e6 / 0.75 * (0.95 if term["temp"] == 105 else 1.0)
+        assert term["share"] == pytest.approx(term["rise"] * slope / (term["n"] * 25e6), rel=1e-6)
+
+
+def test_supply_term_sign_follows_the_ring():
+    tables = {(1.71, -20): COLD / SLOW, (1.71, 105): COLD / SLOW,
+              (1.89, -20): COLD, (1.89, 105): COLD}
+    terms = drift.supply_term(tables, supplies=(1.71, 1.89))
+    assert all(t["rise"] < 0 and t["ppm_per_mv"] < 0 for t in terms)
+
+
+def test_largest_takes_the_size_in_either_order():
+    small, big = {"rise": 0.02}, {"rise": -0.05}
+    assert drift.largest([small, big], "rise") is big
+    assert drift.largest([big, small], "rise") is big
+    with pytest.raises(drift.DriftError):
+        drift.largest([], "rise")
+
+
+def test_supply_cases_need_every_table():
+    tables = supply_tables()
+    del tables[(1.71, 105)]
+    with pytest.raises(drift.DriftError):
+        drift.supply_cases(tables, supplies=(1.71, 1.89))
+
+
+def test_report_prints_both_rows(capsys):
+    drift.report(supply_tables(hot=0.99), presets={(1.71, -20): 0.80, (1.89, 105): 0.83})
+    text = capsys.readouterr().out
+    for name in ("margin_v", "supply_margin_v", "supply_term_v", "supply_term_pct",
+                 "supply_ppm_per_mv", "supply_budget_pct", "preset_1v71_m20c_v", "preset_1v89_105c_v"):
+        assert re.search(rf"^{name} = ", text, re.M)

@@ -8,3 +8,5 @@ body left between the heads is 0.34 um, under the 0.35 um minimum. LVS compares 
 The layout draws them as the schematic has them, and DRC fails on these two shapes alone. The fix
 belongs in the schematic: any length of 0.51 um or more passes, and w=2 with l=1 keeps the same number
 of squares.
+
+The schematic now gives both resistors w=2 and l=1.8, and the layout draws them so with DRC clean.
