@@ -134,14 +134,14 @@ def edge_case(freqs, search, grades=(16, 20, 24, 28, 32)):
 def values_deck(vtune, n=N):
     lines = ["* alsring settle: pump currents and filter values at the lock voltage",
              "vdd vdda 0 {vdd}", "vpumpen pump_en 0 {vdd}", "vpreset preset 0 0",
-             "vhigh high 0 {vdd}"]
+             "vpresetlevel vpreset 0 0.825", "vhigh high 0 {vdd}"]
     lines += pll.level_sources("icp", pll.icp_code(n), 4)
     icp = "icp3 icp2 icp1 icp0"
     # up on, down on, both off; vctrl and vc1 held at the lock voltage
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1), ("off", 0, 0)):
         levels = ["high" if up else "0", "0" if up else "high", "high" if dn else "0",
                   "0" if dn else "high"]
-        lines.append(f"xpump_{name} {' '.join(levels)} {icp} pump_en preset hold_{name} "
+        lines.append(f"xpump_{name} {' '.join(levels)} {icp} pump_en preset vpreset hold_{name} "
                      f"hold_{name} vdda 0 pump")
         lines.append(f"vhold_{name} hold_{name} 0 {vtune:.5f}")
     # filter driven at one node with the other two held

@@ -2,6 +2,8 @@ import numpy as np
 import pytest
 
 from alsring import model, settle, spice
+
+ROOT = spice.ROOT
 from alsring.measure import MeasureError
 
 ROW = [600.0, 800.0, 1000.0]
@@ -152,3 +154,15 @@ def test_missing_figure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda *args, **kwargs: ({"iup": 2e-5, "idn": 2e-5}, ""))
     with pytest.raises(settle.SettleError):
         settle.block_values("tt", tmp_path, 0.825)
+
+
+def test_values_deck_gives_the_pump_every_port():
+    head = next(line for line in (ROOT / "spice" / "pump.spice").read_text().splitlines()
+                if line.lower().startswith(".subckt pump "))
+    ports = head.split()[2:]
+    lines = [line for line in settle.values_deck(0.8).splitlines() if line.split()[-1:] == ["pump"]]
+    assert len(lines) == 3
+    for line in lines:
+        named = dict(zip(ports, line.split()[1:-1]))
+        assert len(line.split()) - 2 == len(ports)
+        assert named["preset"] == "preset" and named["vpreset"] == "vpreset"
