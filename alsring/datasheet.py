@@ -230,6 +230,8 @@ def results_table(rows, signoff, pending):
         key = f"{row['config']}:spec:{row['name']}"
         if not values:
             status = "not run"
+        elif "min" not in row and "max" not in row:
+            status = "printed"
         elif row.get("stretch"):
             status = "stretch, met" if all(meets(row, v) for v in values) else "stretch, missed"
         elif all(meets(row, v) for v in values):

@@ -113,3 +113,12 @@ def test_runs_table_refuses_unknown_run(tmp_path, monkeypatch):
     log = write(tmp_path, "# commit abc1234\n# command x\nvalue = 1\n", "mystery-tt.log")
     with pytest.raises(datasheet.DatasheetError, match="no figures are chosen"):
         datasheet.runs_table([log])
+
+
+def test_render_prints_rows_without_a_limit(tmp_path):
+    text = GOOD + "value period_jitter tt 0.531 ps model\nvalue jitter_stretch tt 13.1 ps model\n"
+    signoff = {name: datasheet.read_signoff(write(tmp_path, text, f"{name}.log")) for name in datasheet.CONFIGS}
+    text = datasheet.render(signoff, datasheet.load_rows(), {}, [])
+    lines = {line.split(":")[0].strip("| "): line for line in text.splitlines() if line.startswith("| ")}
+    assert "| none, printed only | 0.531 |  |  | printed |" in lines["period_jitter"]
+    assert "stretch, missed" in lines["jitter_stretch"]

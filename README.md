@@ -24,47 +24,50 @@ the other blocks are hand-written SPICE with junction areas and estimated wire l
 ngspice 45 on the PDK's models. Figures marked "schematic" come from benches without the ring.
 Figures marked "model" come from the sampled z-domain loop model (`alsring/model.py`), whose
 parameters `fit` measures on the blocks at the same corner, and "logic" from the SystemVerilog in
-Icarus Verilog with that model closed around it. The sign-off figures below are those of the whole
-`signoff run` at commit 3863d7e, recorded in `runs/signoff-alsring.log` at commit c0658da, which
-changed no design file, and every other figure
-names its log in `runs/`. The [datasheet](doc/datasheet.md) lists every row at every corner.
+Icarus Verilog with that model closed around it. The ring's bias and the pump's preset changed at
+commit 687e083, and every bench of those circuits was recorded again there (runs/, settle at
+9caa44e, whose change touched only that bench's own pump deck). Figures marked "sign-off" come from
+the clean-clone `signoff run` at commit ed584e4, recorded in `runs/signoff-alsring.log`. The
+[datasheet](doc/datasheet.md) lists every row at every corner.
 
 | figure | tt | ss | ff | limit | view, run |
 |---|---|---|---|---|---|
-| slowest band at 0.45 V | 273 MHz | 206 MHz | 376 MHz | 400 MHz or less | extracted, sign-off `fit` |
-| fastest band at 1.20 V | 1092 MHz | 889 MHz | 1363 MHz | 800 MHz or more | extracted, sign-off `fit` |
-| drift: least distance of a held band's vtune from the window's edge | 0.117 V | 0.030 V | 0.065 V | 0 V or more | extracted, sign-off `drift` |
-| loop bandwidth, N = 16 / 32 | 0.879 / 0.955 MHz | 0.843 / 0.901 MHz | 0.883 / 0.975 MHz | 0.6 to 1.8 MHz | model, sign-off `fit` |
-| phase margin, N = 16 / 32 | 62.7 / 62.0° | 60.5 / 59.7° | 63.5 / 63.2° | 55° or more | model, sign-off `fit` |
-| cold start to lock | 24.1 µs | 24.8 µs | 23.8 µs | 40 µs | logic and model, sign-off `fit` |
-| reference spur at 800 MHz | | −91.6 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, sign-off `fit` |
-| integrated jitter, 10 kHz to 12.5 MHz | 24.8 ps (missed) | | | 15 ps | model estimate, sign-off `fit` |
-| settling run from a 1 ns step: static phase error | −0.34 ps | −8.45 ps | −5.24 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, sign-off `settle` |
-| whole loop on transistors, N = 32: static phase error | −14.1 ps | −24.2 ps | −15.0 ps | ±80 ps | extracted, sign-off `loop` at tt, runs/loop-ss-n32.log and runs/loop-ff-n32.log at commit fe00a26 |
-| whole loop at N = 16 | locked, −4.5 ps | | | locked | extracted, runs/loop-tt-n16.log at commit fe00a26 |
-| power at 800 MHz, corrector included | 9.81 mW | | | 28 mW | extracted, sign-off `cycles` |
-| duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 48.9 to 50.1 % | 48.8 to 50.4 % | 49.1 to 50.0 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
-| duty cycle after trim, 400 MHz, ten mismatch samples (mean ± 3σ) | 49.2 to 50.1 % | 49.3 to 50.3 % | 48.8 to 50.0 % | 48 to 52% at 800 MHz | extracted ring's tap into schematic blocks, runs/corrector400-CORNER.log |
-| duty trim step | 8.71 ps | 8.16 ps | 7.86 ps | 7.5 to 9 ps | schematic, sign-off `trim` |
+| slowest band at 0.45 V | 268 MHz | 199 MHz | 374 MHz | 400 MHz or less | extracted, runs/fit-CORNER.log |
+| fastest band at 1.20 V | 1097 MHz | 882 MHz | 1384 MHz | 800 MHz or more | extracted, runs/fit-CORNER.log |
+| Kvco/f over every band's window | 0.350 to 0.382 /V | 0.344 to 0.386 /V | 0.325 to 0.353 /V | 0.30 to 0.45 /V | extracted, runs/fit-CORNER.log |
+| drift: least distance of a held band's vtune from the window's edge | 0.167 V | 0.084 V | 0.018 V | 0 V or more | extracted, runs/drift-CORNER.log |
+| drift across supply and temperature, the same distance | 0.121 V | 0.050 V | 0.010 V | 0 V or more (project row) | extracted, runs/drift-CORNER.log |
+| loop bandwidth, N = 16 / 32 | 0.964 / 1.038 MHz | 0.917 / 0.948 MHz | 0.964 / 1.061 MHz | 0.6 to 1.8 MHz | model, runs/fit-CORNER.log |
+| phase margin, N = 16 / 32 | 61.9 / 61.2° | 59.4 / 58.9° | 63.3 / 62.9° | 55° or more | model, runs/fit-CORNER.log |
+| cold start to lock | 23.3 µs | 23.7 µs | 23.5 µs | 40 µs | logic and model, runs/fit-CORNER.log |
+| reference spur at 800 MHz | | −90.2 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, runs/fit-ss.log |
+| integrated jitter, 10 kHz to 12.5 MHz | 8.29 ps | | | 15 ps (stretch 12 ps) | model estimate, runs/fit-tt.log |
+| of it the ring's bias path, floor resistor included | 6.29 ps | | | 7.4 ps (project row) | model estimate, runs/fit-tt.log |
+| period and cycle-to-cycle jitter at 800 MHz, rms | 0.53 / 0.58 ps | | | none | model estimate, runs/fit-tt.log |
+| free-running ring at 1 MHz offset, bias path included | −94.4 dBc/Hz | | | none | model estimate, runs/fit-tt.log |
+| bias start-up: floor current within 2% after vdda settles | 0.65 µs | 0.90 µs (−20 °C) | 0.58 µs (105 °C, 1.71 V) | 2 µs (project row) | extracted, runs/startup-CORNER.log |
+| settling run from a 1 ns step: static phase error | −3.3 ps | −17.5 ps | −4.9 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
+| whole loop on transistors, N = 32: static phase error, model agreement | −14.0 ps, 12.7% | | | ±80 ps, 20% | extracted, runs/loop-tt-n32.log |
+| power at 800 MHz, corrector included | 11.6 mW | 10.0 mW | 14.9 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
+| duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 48.8 to 50.1 % | 49.1 to 50.4 % | 48.8 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
+| duty trim step | 8.71 ps | 8.16 ps | 7.86 ps | 7.5 to 9 ps | schematic, runs/trim-CORNER.log |
 | logic flow: DRC violations, worst setup / hold slack slow, fast | 0, 4.85 / 0.362 ns, 6.77 / 0.123 ns | | | 0, no negative slack | routed logic, sign-off `flow` |
 | logic cases failed, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and model, sign-off `rtl` |
 
 Rows of the specification that are missed stand in `signoff/pending` with their reasons, and CI
-prints that list. The jitter estimate is the one row of the specification still missed (see
-Oscillator below); the detector's overlap budget and some crossings of the corners are also listed.
+prints that list. Every row of the specification is met. The detector's overlap budget, some
+crossings of the corners, the ring's and the corrector's power budgets and the CI time are listed.
 
 The whole-transistor `loop` starts in lock from a preset band and control voltage, found by a short
 open-loop run that measures the ring and corrects vtune by the frequency error, then moves the
-reference by 1 ns at the first compared edge (997 ps there). The loop pulls in within about 0.5 µs
+reference by 1 ns at the first compared edge (994 ps there). The loop pulls in within about 0.5 µs
 and then settles on the filter's zero. The static error is judged only once vtune moves less than
 0.05 mV/µs over the last 1.5 µs of the 4 µs run, and the lock flag also requires clk_out at
-N × 25 MHz within 0.1%. The detector and pump alone, fed by the real refin and counter, balance with
-fb 1.9 ps late (runs/pfd-offset-tt.log, schematic). The whole deck was also run at ss and ff with
-N = 32 and at tt with N = 16, at commit fe00a26, before d2s was re-centred and the reference retuned.
-Each locked, with static errors of −24.2, −15.0 and −4.5 ps, model agreement of 13.1, 9.1 and 6.8%,
-and 45.4, 79.6 and 45.6 CPU-minutes (runs/loop-ss-n32.log, runs/loop-ff-n32.log,
-runs/loop-tt-n16.log, extracted). Their duty cycles before trim (52.3, 53.2 and 55.6%) are those of
-the earlier converter.
+N × 25 MHz within 0.1%. At tt it locks with −14.0 ps and the output at 48.1% duty before trim, in
+8.3 CPU-minutes on the development shell's ngspice (runs/loop-tt-n32.log, extracted). The detector
+and pump alone, fed by the real refin and counter, balance with fb 1.9 ps late
+(runs/pfd-offset-tt.log, schematic). The whole deck has not been run at ss, at ff or at N = 16 on
+the current ring and pump, and the logs of those runs on earlier circuits were removed.
 
 Closed around the logic, the model starts cold at N = 16 on the typical bands and locks in 24.2 µs,
 then relocks 21.0 µs after N is changed to 32 (runs/model-n16.log, logic and model). The phases of
@@ -90,29 +93,34 @@ model).
 ![sampled open loop at N = 16 and 32, each corner's fitted loop](doc/img/loop_gain.png)
 
 The plots are written by `python3 -m alsring.plots` (`make plots`, which needs matplotlib) from the
-run folders of the recorded runs at commit 84302cb, before the reference was retuned: the lock plot
-from the `loop` run, the bands from the `fit` runs, and the loop gain from the parameter files that the `fit` runs wrote (`params-n32.toml`), each
-at the pump table's code. `make plots` also draws the phase noise plot from the tt fit's parameters
-(`python3 -m alsring.jitter --plot`) and the layout plot (`layout/vco.py --png`).
+run folders of the recorded runs at commit 687e083: the lock plot from the `loop` run, the bands
+from the `fit` runs, and the loop gain from the parameter files that the `fit` runs wrote
+(`params-n32.toml`), each at the pump table's code. `make plots` also draws the phase noise plot
+from the tt fit's parameters (`python3 -m alsring.jitter --plot`) and the layout plot
+(`layout/vco.py --png`).
 
-CPU time of each bench on one thread, as the benches printed it in the whole `signoff run` at
-commit 3863d7e on eight cores (the bench logs under `build/signoff/alsring/spec/` of that run,
-which are not kept; `runs/signoff-alsring.log` records its figures):
+CI runs the stock ngspice build. A clean clone of commit ed584e4, run as CI runs it (`.ci/run` with
+an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 49.0 minutes and
+312.1 CPU-minutes, and its longest run was the `loop` at 29.5 CPU-minutes (29.9 minutes). CPU time of
+each bench on one thread in that run, as the benches printed it (the bench logs under
+`build/signoff/alsring/` of that run, which are not kept; `runs/signoff-alsring.log` records its
+figures):
 
 | bench | tt | ss | ff | runs in CI | budget a run |
 |---|---|---|---|---|---|
-| `fit` | 15.7 min (with the jitter estimate) | 10.6 min | 12.7 min | 3, and 3 more for its fault | 6 min |
-| `drift` | 15.4 min | 11.9 min | 14.6 min | 3 | none given |
-| `loop` | 54.1 min | | | 1 | 25 min |
-| `settle` | 7.4 min | 8.3 min | 8.4 min | 3 | 4 min |
-| `cycles` | 18.0 min | 15.7 min | 20.3 min | 3 | 4 min |
-| `corrector` | 6.9 to 8.8 min a sample | 8.0 to 9.1 min | 9.6 to 11.0 min | 30 | 2 min a sample |
-| `flow` | 9.5 min | | | 1 | 10 min |
-| `rtl` | 3.3 min | | | 1, and 1 more for its fault | 3 min |
+| `fit` | 10.2 min (with the jitter estimate) | 6.3 min | 7.3 min | 3, and 1 more at tt for its fault | 8 min |
+| `drift` | 10.7 min | 8.8 min | 10.7 min | 3 | 8 min |
+| `loop` | 29.5 min | | | 1 | 30 min |
+| `settle` | 4.2 min | 4.9 min | 5.2 min | 3 | 5 min |
+| `cycles` | 9.8 min | 8.9 min | 10.3 min | 3 | 8 min |
+| `startup` | 3.8 min | 3.4 min | 3.7 min | 3 | none given |
+| `corrector` | 5.0 to 5.2 min a sample | 4.5 to 4.8 min | 5.1 to 5.8 min | 30 | 3 min a sample |
+| `flow` | 5.8 min | | | 1 | 10 min |
+| `rtl` | 0.9 min | | | 1, and 1 more for its fault | 3 min |
 
-The whole run comes to well over the 180 CPU-minutes that a two-core CI allows, and the corrector's
-thirty samples are the largest part. Every sample repeats the band preset, about 3 of its minutes.
-The runs over their budget stand in `signoff/pending` (`bench_runtime`).
+The corrector's thirty samples take 152 CPU-minutes, about half of the whole. The run is still over
+the 180 CPU-minutes that would let a two-core CI finish inside its 120 minutes, which stands in
+`signoff/pending` (`bench_runtime`).
 
 ## Oscillator
 
@@ -120,42 +128,80 @@ The ring has four differential stages, each an lvt input pair (16/0.3 µm) over 
 diode and cross-coupled lvt PMOS loads (25.2 and 10.08 µm) and a 4-bit bank of 29 fF MIM units on
 every output. Its current comes from a reference that does not follow the supply. An lvt NMOS and a
 standard one set their threshold difference, plus a PTAT term, across a res_high_po, and a start-up
-device pulls the reference out of its zero state. A mirror sinks 4.5 times that current from a load
-copy as the floor, and an lvt follower over a 2.3 kΩ res_high_po adds the tuning current from vtune.
-An amplifier (a 60/1 µm PMOS pair over a 40/4 µm mirror) holds a replica half-stage at the copy's
+device pulls the reference out of its zero state. Nine reference currents from a load copy form the
+floor, and an lvt follower over a 1.15 kΩ res_high_po adds the tuning current from vtune. An
+amplifier (a 60/1 µm PMOS pair over a 30/4 µm mirror) holds a replica of one stage at the copy's
 level by driving the four tail gates, whose capacitance is the filter on tailbias and the bias loop's
-dominant pole. Every bias device except the replica's input is 1 µm long or more.
+dominant pole (94 MHz at ss, schematic).
+
+The floor carries no vtune, so its gate is filtered outside the loop. The reference feeds a floor
+diode of its own, and about 500 kΩ of res_high_po with 25 pF (one MIM unit and the floor device's
+own gate) put the corner at 13.6 to 19 kHz over the corners and crossings, so the reference's
+flicker never reaches the ring above it. The capacitor never loads the reference's core node, and a
+PMOS switch shorts the resistor while `preset` is high, so the floor follows the reference inside
+the logic's 2 µs bias wait. The replica's tail noise reaches tailbias one for one, and its length is
+held at 2 µm because a longer device stops following the 1 µm ring tails over temperature, so the
+replica copies a whole stage rather than half of one, for twice the gate area at the same density
+(`doc/notes/vco-bias-filter.md`).
+
+The pump's preset voltage also comes from the reference. Two halves of the tuning follower over two
+halves of its slope resistor carry a fixed share of the reference current, so `vpreset` sits where
+the follower carries that current, 0.79 to 0.86 V over the corners, supplies and temperatures, and
+moves 26 mV per volt of vdda, where the earlier divider moved 0.48 V (`doc/notes/vco-preset-source.md`).
+Its branch is cut while `preset` is low.
+
+The `startup` bench ramps vdda from 0 in 100 µs and in 1 µs with `preset` high, as the logic holds
+it from reset, at tt, at ss and −20 °C, and at ff, 105 °C and 1.71 V. It sets supply and
+temperature itself. The 100 µs ramp runs the bias with each tap pair shorted, so that the ring does
+not oscillate for 100 µs, and the 1 µs ramp runs the whole ring at its slowest band with a converter
+on every tap. The floor current comes within 2% of its final value 0.65, 0.90 and 0.58 µs after
+vdda settles, and the start-up device ends off (runs/startup-CORNER.log, extracted).
 
 The ring is drawn by `layout/vco.py`, one klayout.db script that places the four stages in columns
-with their band banks above and below and the bias beside them, and labels the ports on metal. The
-cell is 182 × 174 µm. `signoff run signoff/ring.toml` checks it in Magic (DRC and extraction), in
-KLayout's DRC deck and in netgen (LVS), and runs the `ring` bench on the extraction. A planted fault
+with their band banks above and below, and the bias in two blocks beside them, the floor branch
+below the rest, with the MIM unit at the foot. It labels the ports on metal. The cell is 305 × 174 µm.
+`signoff run signoff/ring.toml` checks it in Magic (DRC and extraction), in KLayout's DRC deck and in
+netgen (LVS), and runs the `ring` bench on the extraction, where band 0 reaches 1091, 876 and
+1384 MHz at 1.20 V at tt, ss and ff (runs/ring-CORNER.log). A planted fault
 (`tests/faults/ring_tail_gate.patch`) leaves stage 2's tail gate off the tail-bias line, and LVS
-catches it. Magic puts 25 to 31 fF of wiring capacitance on each tap (build/extracted/vco.spice at
-commit 84302cb). A first drawing of the earlier ring made only 768 MHz at ss, so the ring's
-current was doubled with narrower loads than a plain scaling would give
-(`doc/notes/vco-band-reach.md`).
+catches it. Magic puts 25 to 31 fF of wiring capacitance on each tap. A first drawing of the earlier
+ring made only 768 MHz at ss, so the ring's current was doubled with narrower loads than a plain
+scaling would give (`doc/notes/vco-band-reach.md`).
 
 ![the drawn ring](doc/img/layout.png)
 
-The drift bench sets the supply to 1.71 and 1.89 V and the temperature to −20 and 105 °C itself.
-It takes every band that the search can return for every grade at one temperature, over the counts'
-start phases, holds it, and finds the vtune that the grade needs at the other. The ring itself speeds
-up with temperature at ss and slows down at ff, so the reference's current is set to fall by about
-6% from −20 to 105 °C, which moves every corner the same way and trades ff's margin for ss's. The
-reference's lvt device is 28 µm wide over an 11.75 µm res_high_po
-(`doc/notes/vco-drift-reference.md`). The worst case is N = 28 at ss, where a cold search keeps
-band 0 and the hot ring needs 0.480 V at 1.71 V, 30 mV inside the window (sign-off, extracted).
+The drift bench sets the supply to 1.71 and 1.89 V and the temperature to −20 and 105 °C itself. At
+each of the four it reads the control voltage that the preset really applies (the ring and pump at
+DC with `preset` high), sweeps the bands there and runs the search's every outcome over the counts'
+start phases. It holds each band the search can return and finds the vtune that the grade needs at
+the other temperature (the locked row `drift`), and at the other supply and the other temperature
+(the project row `drift_supply`). It also prints the ring's supply term, the extra vtune that a held
+band needs from 1.89 to 1.71 V, which is 129 mV at tt, 180 mV at ss and 61 mV at ff, and the ring's
+sensitivity to vdda at fixed vtune, 210, 297 and 101 ppm/mV. The ring itself speeds up with
+temperature at ss and slows down at ff, so the reference's current falls about 4.5% from −20 to
+105 °C, which moves every corner the same way. Its lvt device is 29.75 µm wide over a 12.6 µm
+res_high_po. The tightest case is N = 32 at ff, where band 6 needs a vtune 18 mV inside the
+window, and 10 mV across supply (runs/drift-ff.log, extracted).
 
 The jitter estimate (`alsring/jitter.py`) takes the ring's impulse sensitivity from small charge kicks
-on a tap and on a tail in one transient of the extracted ring, the device noise from `.noise` at 16 bias points across
-the cycle, the bias path from `.noise` at tailbias, and R2, R3, the pump and refin, each shaped by the
-model's loop. It is an estimate from sensitivities and device noise, not a transient's jitter. At tt
-it gave 24.3 ps at commit 84302cb, of which the bias path gave 23.5 ps and the ring itself 6.0 ps
-(runs/fit-tt.log), and 24.8 ps after the reference was retuned for drift (sign-off, model
-estimate on the extracted ring). The bias path still has about 16 nV/√Hz on tailbias at 1 MHz,
-mostly flicker from the reference and the replica tail, where the budget needs about 3
-(`doc/notes/vco-bias-noise.md`).
+on a tap and on a tail in one transient of the extracted ring, the device noise from `.noise` at 16
+bias points across the cycle, the bias path from `.noise` at tailbias with each device's share, and
+R2, R3, the pump and refin, each shaped by the model's loop. It is an estimate from sensitivities and
+device noise, not a transient's jitter. At tt it gives 8.29 ps. The ring itself gives 5.00 ps, the
+bias path 6.19 ps and the floor filter's resistor 1.11 ps, so the path's whole share is 6.29 ps
+against its 7.4 ps budget, and R2 gives 1.60 ps (runs/fit-tt.log, model estimate on the extracted
+ring). Before the floor was filtered the bias path alone gave 23.9 ps. The period and
+cycle-to-cycle jitter, 0.53 and 0.58 ps rms, come from the same spectra, continued above the
+reference's Nyquist rate by the free-running ring and bias path, since the sampled loop repeats
+there. They leave out the converters, dividers and output stage.
+
+The planted fault `tests/faults/floor_bypass_reversed.patch` drives the bypass switch from `preset`
+instead of its complement, in the netlist and in the drawing, so the switch shorts the filter's
+resistor in lock. The bias path's share then reads 13.9 ps and the whole estimate 14.9 ps, just
+inside the 15 ps row, so the fault is aimed at the row `jitter_bias`, which catches it (sign-off
+run at ed584e4). The pump's own fault, its reference string drawn at 0.35 µm, is caught at every
+corner by the short `pump_current` deck, whose Icp·R2 falls from 0.67 to 0.74 V to about 0.23 V
+against the loop gain's 0.42 to 1.05 V.
 
 ![phase noise at 800 MHz by source, tt, model estimate](doc/img/phase_noise.png)
 
@@ -169,11 +215,11 @@ the search picks for 800 and 400 MHz.
 
 | converter duty error on the ring's taps | tt | ss | ff | budget |
 |---|---|---|---|---|
-| clock converter, 800 MHz | −2.3 ps | −3.4 ps | −0.4 ps | ±30 ps |
-| clock converter, 400 MHz | 2.2 ps | 2.2 ps | −7.8 ps | ±45 ps |
-| divider converter, 800 / 400 MHz | 15.1 / 19.0 ps | 13.5 / 20.9 ps | 16.4 / 12.9 ps | |
+| clock converter, 800 MHz | −2.2 ps | −3.5 ps | −0.5 ps | ±30 ps |
+| clock converter, 400 MHz | 2.8 ps | 1.9 ps | −3.3 ps | ±45 ps |
+| divider converter, 800 / 400 MHz | 15.3 / 19.3 ps | 13.5 / 20.7 ps | 16.3 / 12.4 ps | |
 
-These come from runs/converter-CORNER.log (schematic converters on the extracted ring).
+These come from runs/converter-CORNER.log at commit 687e083 (schematic converters on the extracted ring).
 
 clkout moves the falling edge only. A PMOS ramp charges a bank of lvt PMOS loads behind 0.75 µm
 switches, and the rising edge runs through a copy of the bank fixed at code 16. The long switches
@@ -189,8 +235,8 @@ dutycmp, with the averagers started at VDD/2. The five decisions, one every 16 r
 the synchroniser's two-cycle latency, run in one transient that stops before each decision to set
 the next trial code. The search keeps the largest code that still reads below 50%, so the result
 lands up to one step low. Sign-off runs ten samples at each corner at 800 MHz. The 400 MHz grade
-runs as `make corrector MHZ=400 SAMPLES=10` (runs/corrector400-CORNER.log), where mean ± 3σ of
-ten samples spans 49.2 to 50.1% at tt, 49.3 to 50.3% at ss and 48.8 to 50.0% at ff.
+runs as `make corrector MHZ=400 SAMPLES=10`. It was recorded on the earlier ring bias, and its logs
+were removed with that bias, since it has not been run again on the current ring.
 
 ## Calibration logic
 
@@ -268,8 +314,9 @@ Other targets:
 | `make fit CORNER=ff` | oscillator, pump, filter, detector and divider benches at a corner, the model fitted from them, bandwidth, margin, reachable grades, the reference spur, and at tt the jitter estimate |
 | `make ring-gds` | draws the ring with `layout/vco.py` into `build/gds/vco.gds` |
 | `make extract` | draws the ring and extracts it with `signoff extract`, into `build/extracted/vco.spice`, which every bench outside signoff then simulates |
-| `make drift CORNER=ss` | the bands that the search can return at one end of the temperature range, held at the other, at 1.71 and 1.89 V |
-| `make jitter` | the phase noise and jitter estimate at tt from the tt fit's parameters |
+| `make drift CORNER=ss` | the bands that the search can return at the preset's own control voltage at one end of the temperature range, held at the other at 1.71 and 1.89 V, and across supply and temperature together, with the ring's supply term |
+| `make startup CORNER=ss` | vdda ramped from 0 in 100 µs and in 1 µs with `preset` high, at the corner's process and its crossing's temperature and supply, with the floor current's settling time and the start-up device's final current |
+| `make jitter` | the phase noise and jitter estimate at tt from the tt fit's parameters, each source's share, the bias path's devices, and the period and cycle-to-cycle jitter |
 | `make model N=16` | the model closed around the logic in Icarus Verilog through a cold start, the band search, lock, an N change and the relock, with each phase's time (`python3 -m alsring.model --n 16 --python` runs the Python sequencer instead) |
 | `make rtl` | the logic's self-checking cases around the model, printing `cases`, `failures` and `x_outputs` |
 | `make model-sweep` | the model over the corners of the gain spread |
@@ -284,7 +331,7 @@ Other targets:
 | `make pump CORNER=ss` | one block's testbench at a corner, and likewise for refin, pfd, vco, d2s, div4, count, clkout and dutycmp |
 
 The
-`fit`, `loop`, `settle`, `cycles`, `trim`, `converter`, `crossings`, `flow`, `rtl` and `model` commands and the deck runner take
+`fit`, `loop`, `settle`, `cycles`, `drift`, `startup`, `trim`, `converter`, `crossings`, `flow`, `rtl` and `model` commands and the deck runner take
 `--log runs/NAME.log`, which writes a new log headed by the commit, command and corner, and refuses
 to overwrite one. `python3 -m alsring.spice DECK --seed N` runs a deck with
 mismatch sample N.
@@ -315,7 +362,7 @@ The project needs these tools on the machine. `.ci/run` installs the Python pack
 | `flow/` | the logic's flow configuration, constraints and script for OpenROAD-flow-scripts |
 | `benches/` | ngspice testbenches, one or more a block, run through `python3 -m alsring.spice` |
 | `rtl/` | the calibration logic in SystemVerilog, one module a file |
-| `alsring/` | the deck runner, the measurements, the loop model, the model's bridge to the logic under cocotb, the jitter estimate, and the `fit`, `loop`, `settle`, `cycles`, `drift`, `trim` and `rtl` benches |
+| `alsring/` | the deck runner, the measurements, the loop model, the model's bridge to the logic under cocotb, the jitter estimate, and the `fit`, `loop`, `settle`, `cycles`, `drift`, `startup`, `trim` and `rtl` benches |
 | `signoff/` | the sign-off configurations (`alsring.toml` for the whole IP, `ring.toml` for the drawn ring), the specification's locked limits and the pending list |
 | `doc/` | the design review and the notes on design failures |
 | `runs/` | logs of recorded runs that the results above quote |

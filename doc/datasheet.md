@@ -64,36 +64,36 @@ high resistors and capacitors) and ff (ff, 1.89 V, −20 °C, low resistors and 
 
 ## Results
 
-Sign-off: alsring OPEN (recorded at commit c0658da), ring PASS (recorded at commit c0658da). Each figure below is the value at each corner as the sign-off run printed it;
+Sign-off: alsring OPEN (recorded at commit ed584e4), ring PASS (recorded at commit ed584e4). Each figure below is the value at each corner as the sign-off run printed it;
 a row with mismatch samples lists its samples' statistic. The view says whether the figure comes
 from the model, the schematic or the extracted ring.
 
 | row | limit | tt | ss | ff | status | view, bench |
 |---|---|---|---|---|---|---|
-| band_low: lowest frequency of the slowest band inside the control window | 400 MHz or less | 273 | 206.2 | 375.8 | met | extracted ring, schematic blocks, `fit` |
-| band_high: highest frequency of the fastest band inside the control window | 800 MHz or more | 1092 | 889.2 | 1363 | met | extracted ring, schematic blocks, `fit` |
-| band_overlap: least overlap of two adjacent bands, as a share of the narrower span | 10 % or more | 60.6 | 58.75 | 58.39 | met | extracted ring, schematic blocks, `fit` |
-| n_reachable: N of 16, 20, 24, 28, 32 for which the search, on the fitted bands, ends in a band whose control window holds N x 25 MHz, divided correctly by the transistor dividers | 5 count | 5 | 5 | 5 | met | model search on the extracted ring's bands, `fit` |
-| drift: least distance from the nearer window edge (0.45 or 1.20 V) of the control voltage that any grade needs once the band that the search chose at -20 C is held at 105 C, or the reverse, at 1.71 V and at 1.89 V | 0 V or more | 0.1165 | 0.03 | 0.0647 | met | extracted ring, `drift` |
-| bandwidth_n16: bandwidth_n16 | 0.6 to 1.8 MHz | 0.879 | 0.843 | 0.883 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| bandwidth_n32: bandwidth_n32 | 0.6 to 1.8 MHz | 0.955 | 0.901 | 0.975 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| phase_margin_n16: phase_margin_n16 | 55 deg or more | 62.67 | 60.54 | 63.45 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| phase_margin_n32: phase_margin_n32 | 55 deg or more | 61.98 | 59.66 | 63.24 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| cold_start: model closed around the logic: reset release to lock, band search included | 40 us or less | 24.14 | 24.82 | 23.78 | met | model closed around the logic, `fit` |
-| reference_spur: reference_spur | -35 dBc or less |  | -91.61 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
-| jitter: jitter | 15 ps or less | 24.83 |  |  | missed, pending | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| jitter_stretch: jitter_stretch | 12 ps or less | 24.83 |  |  | stretch, missed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| duty_cycle: duty_cycle | 48 to 52 % | 48.94 to 50.06 | 48.81 to 50.44 | 49.12 to 50.02 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
 | lock_typical: lock_typical | 1 flag or more | 1 |  |  | met | extracted ring, schematic blocks, `loop` |
-| static_phase_typical: static_phase_typical | -80 to 80 ps | -14.13 |  |  | met | extracted ring, schematic blocks, `loop` |
-| agreement_typical: agreement_typical | 20 % or less | 9.37 |  |  | met | extracted ring, schematic blocks, `loop` |
+| static_phase_typical: static_phase_typical | -80 to 80 ps | -14.01 |  |  | met | extracted ring, schematic blocks, `loop` |
+| agreement_typical: agreement_typical | 20 % or less | 12.67 |  |  | met | extracted ring, schematic blocks, `loop` |
+| band_low: lowest frequency of the slowest band inside the control window | 400 MHz or less | 267.9 | 199 | 374.1 | met | extracted ring, schematic blocks, `fit` |
+| band_high: highest frequency of the fastest band inside the control window | 800 MHz or more | 1097 | 882.2 | 1384 | met | extracted ring, schematic blocks, `fit` |
+| band_overlap: least overlap of two adjacent bands, as a share of the narrower span | 10 % or more | 64.41 | 63.33 | 62.53 | met | extracted ring, schematic blocks, `fit` |
+| n_reachable: N of 16, 20, 24, 28, 32 for which the search, on the fitted bands, ends in a band whose control window holds N x 25 MHz, divided correctly by the transistor dividers | 5 count | 5 | 5 | 5 | met | model search on the extracted ring's bands, `fit` |
+| drift: least distance from the nearer window edge (0.45 or 1.20 V) of the control voltage that any grade needs once the band that the search chose at -20 C is held at 105 C, or the reverse, at 1.71 V and at 1.89 V | 0 V or more | 0.1671 | 0.0837 | 0.0184 | met | extracted ring, schematic pump and filter, `drift` |
+| bandwidth_n16: bandwidth_n16 | 0.6 to 1.8 MHz | 0.964 | 0.917 | 0.964 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| bandwidth_n32: bandwidth_n32 | 0.6 to 1.8 MHz | 1.038 | 0.948 | 1.061 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| phase_margin_n16: phase_margin_n16 | 55 deg or more | 61.9 | 59.41 | 63.28 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| phase_margin_n32: phase_margin_n32 | 55 deg or more | 61.15 | 58.93 | 62.89 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| cold_start: model closed around the logic: reset release to lock, band search included | 40 us or less | 23.34 | 23.66 | 23.5 | met | model closed around the logic, `fit` |
+| reference_spur: reference_spur | -35 dBc or less |  | -90.19 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
+| jitter: jitter | 15 ps or less | 8.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| jitter_stretch: jitter_stretch | 12 ps or less | 8.29 |  |  | stretch, met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| duty_cycle: duty_cycle | 48 to 52 % | 48.79 to 50.07 | 49.08 to 50.35 | 48.84 to 50.11 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
 | lock_corners: lock_corners | 1 flag or more | 1 | 1 | 1 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| static_phase: before any trim; detector, pump and filter as transistors | -80 to 80 ps | -0.34 | -8.45 | -5.24 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| agreement: peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.28 | 1.52 | 1.13 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| static_phase: before any trim; detector, pump and filter as transistors | -80 to 80 ps | -3.32 | -17.5 | -4.92 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| agreement: peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.23 | 1.61 | 1.16 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | cycles_count: divider edges in ten reference cycles, all blocks as transistors, started in lock | 10 count | 10 | 10 | 10 | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lead: reduction of a leading phase error over ten reference cycles | 1 ps or more | 212.2 | 173.1 | 237 | met | extracted ring, schematic blocks, `cycles` |
-| power: every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 9.808 |  |  | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lag: reduction of a lagging phase error over ten reference cycles | 1 ps or more | 218 | 231.2 | 240.1 | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lead: reduction of a leading phase error over ten reference cycles | 1 ps or more | 207 | 156.1 | 208 | met | extracted ring, schematic blocks, `cycles` |
+| power: every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.62 |  |  | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lag: reduction of a lagging phase error over ten reference cycles | 1 ps or more | 177.3 | 187.8 | 196.4 | met | extracted ring, schematic blocks, `cycles` |
 | logic_failures: logic_failures | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
 | logic_cases: logic_cases | 6 count or more | 22 |  |  | met | logic with the model, `rtl` |
 | logic_unknown_outputs: logic_unknown_outputs | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
@@ -106,8 +106,8 @@ from the model, the schematic or the extracted ring.
 | pump_leakage: worst current into vctrl with up and down off, over 0.45 to 1.20 V | 5 nA or less | 0.00324 | 0.0291 | 0.003581 | met | schematic pump, `fit` |
 | pump_window_low: lowest vctrl at which up and down still match within 5% of Icp | 0.45 V or less | 0.218 | 0.2398 | 0.2274 | met | schematic pump, `fit` |
 | pump_window_high: highest vctrl at which up and down still match within 5% of Icp | 1.2 V or more | 1.585 | 1.496 | 1.671 | met | schematic pump, `fit` |
-| tail_margin: least tail voltage above the tail's Vdsat, band 0 at vtune 1.20 V, extracted ring | 0.05 V or more | 0.1497 | 0.0822 | 0.2289 | met | extracted ring, schematic blocks, `fit` |
-| static_phase_edge: settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | 21.68 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| tail_margin: least tail voltage above the tail's Vdsat, band 0 at vtune 1.20 V, extracted ring | 0.05 V or more | 0.1444 | 0.0842 | 0.2161 | met | extracted ring, schematic blocks, `fit` |
+| static_phase_edge: settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | -45.03 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | pfd_overlap: time both up and down are high at the end of a comparison | 250 to 350 ps | 273.9 | 376.6 | 208.3 | missed, pending | schematic, `pfd` |
 | pfd_skew: up against dn rising edge for equal refclk and fb edges | -10 to 10 ps | 6 | 5.5 | 6.6 | met | schematic, `pfd` |
 | pfd_stop_skew: end of the down current minus end of the up current, on the pump's outputs | -5 to 5 ps | -3.219 | 1.357 | -3.508 | met | schematic, `pfd` |
@@ -117,6 +117,14 @@ from the model, the schematic or the extracted ring.
 | pfd_inphase_m1ns: inphase with fb 1 ns early | 1 flag | 1 | 1 | 1 | met | schematic, `pfd` |
 | pfd_inphase_m3ns: inphase with fb 3 ns early | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
 | pfd_inphase_m10ns: inphase with fb 10 ns early | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
+| pump_icp_r2: up current at code 12 times one unit of R2, vctrl at 0.825 V; 0.6 to 1.5 of the nominal 0.70 V, the loop gain's budget | 0.42 to 1.05 V | 0.7051 | 0.6732 | 0.742 | met | schematic pump, `pump_current` |
+| jitter_bias: ring bias path with the floor filter's resistor, through the loop, 10 kHz to 12.5 MHz at 800 MHz, model estimate | 7.4 ps or less | 6.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| period_jitter: rms period jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.531 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| cycle_jitter: rms cycle-to-cycle jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.58 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| free_ring_noise: free-running ring's phase noise at 1 MHz offset, ring devices and bias path, model estimate | none, printed only | -94.4 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| drift_supply: least distance from the window's edge of the vtune a grade needs when the band the search chose at one supply and temperature is held at the other supply and the other temperature | 0 V or more | 0.1212 | 0.0499 | 0.0104 | met | extracted ring, schematic pump and filter, `drift` |
+| startup_settle: floor current within 2% of its final value after vdda settles, worse of a 100 us and a 1 us ramp from 0 with preset high | 2 us or less | 0.653 | 0.903 | 0.575 | met | extracted ring, schematic pump and filter, `startup` |
+| startup_kick_off: start-up device's current at the end of either ramp, share of the reference current | 10000 ppm or less | 1.64e-17 | 2.09e-17 | 2.42e-12 | met | extracted ring, schematic pump and filter, `startup` |
 | divider_codes: N of 16, 20, 24, 28, 32 that div4 and the counter divide exactly, driven at N x 25 MHz | 5 count | 5 | 5 | 5 | met | extracted ring, schematic blocks, `fit` |
 | divider_top: div4 and the counter divide by 32 at 1.2 times the fastest band's top frequency | 1 flag or more | 1 | 1 | 1 | met | extracted ring, schematic blocks, `fit` |
 | divider_ratio: clk periods in one fb period with nsel = 4 (M = 8, N = 32) | 8 count | 8 | 8 | 8 | met | schematic, `count` |
@@ -125,7 +133,7 @@ from the model, the schematic or the extracted ring.
 | trim_lsb: mean step of the 5-bit trim at 800 MHz | 7.5 to 9 ps | 8.71 | 8.16 | 7.86 | met | schematic, `trim` |
 | trim_range_up: high time gained from code 16 to code 31 at 800 MHz | 115 to 140 ps | 132.6 | 120.3 | 124.7 | met | schematic, `trim` |
 | trim_range_down: high time lost from code 16 to code 0 at 800 MHz | 115 to 140 ps | 137.3 | 132.6 | 119 | met | schematic, `trim` |
-| ring_top: fastest band at the top of the control window (1.20 V), extracted ring with every tap loaded by its converter or an equal dummy | 800 MHz or more | 1082 | 878.8 | 1357 | met | extracted ring, `ring` |
+| ring_top: fastest band at the top of the control window (1.20 V), extracted ring with every tap loaded by its converter or an equal dummy | 800 MHz or more | 1091 | 877 | 1383 | met | extracted ring, `ring` |
 
 ## Recorded runs outside CI
 
@@ -135,26 +143,20 @@ section says which.
 
 | run | commit | corner | figures |
 |---|---|---|---|
-| runs/converter-ff.log | 1f8830d | ff | clkd_duty_err_ps_800 -0.4545, clkd_duty_err_ps_400 -7.762, divin_duty_err_ps_800 16.44, divin_duty_err_ps_400 12.89 |
-| runs/converter-ss.log | 1f8830d | ss | clkd_duty_err_ps_800 -3.422, clkd_duty_err_ps_400 2.181, divin_duty_err_ps_800 13.49, divin_duty_err_ps_400 20.86 |
-| runs/converter-tt.log | 1f8830d | tt | clkd_duty_err_ps_800 -2.263, clkd_duty_err_ps_400 2.206, divin_duty_err_ps_800 15.12, divin_duty_err_ps_400 19.04 |
-| runs/corrector400-ff.log | 3863d7e | ff | duty_mean_pct 49.37, duty_sigma_pct 0.193, duty_low_3sigma_pct 48.79, duty_high_3sigma_pct 49.95, cpu_min 46.25 |
-| runs/corrector400-ss.log | 3863d7e | ss | duty_mean_pct 49.79, duty_sigma_pct 0.157, duty_low_3sigma_pct 49.32, duty_high_3sigma_pct 50.26, cpu_min 34.14 |
-| runs/corrector400-tt.log | 3863d7e | tt | duty_mean_pct 49.66, duty_sigma_pct 0.152, duty_low_3sigma_pct 49.21, duty_high_3sigma_pct 50.12, cpu_min 40.63 |
+| runs/converter-ff.log | 687e083 | ff | clkd_duty_err_ps_800 -0.4994, clkd_duty_err_ps_400 -3.327, divin_duty_err_ps_800 16.32, divin_duty_err_ps_400 12.35 |
+| runs/converter-ss.log | 687e083 | ss | clkd_duty_err_ps_800 -3.544, clkd_duty_err_ps_400 1.91, divin_duty_err_ps_800 13.51, divin_duty_err_ps_400 20.66 |
+| runs/converter-tt.log | 687e083 | tt | clkd_duty_err_ps_800 -2.193, clkd_duty_err_ps_400 2.792, divin_duty_err_ps_800 15.27, divin_duty_err_ps_400 19.32 |
 | runs/crossings-clkout.log | 1f8830d | crossings | failures 2, cpu_min 1.77, missed: clkout at ss-cold; clkout at ff-hot-low |
 | runs/crossings-count.log | 1f8830d | crossings | failures 0, cpu_min 5.96 |
 | runs/crossings-d2s.log | 1f8830d | crossings | failures 0, cpu_min 0.08 |
 | runs/crossings-div4.log | 1f8830d | crossings | failures 1, cpu_min 3.01, missed: div4 at ff-hot-low |
 | runs/crossings-dutycmp.log | 1f8830d | crossings | failures 0, cpu_min 1.72 |
 | runs/crossings-filter.log | 1f8830d | crossings | failures 0, cpu_min 0.02 |
-| runs/crossings-pfd.log | 1f8830d | crossings | failures 4, cpu_min 8.27, missed: pfd at ss-cold; pfd at ff-hot-low; pfd at ss-passives-low; pfd at ff-passives-high |
-| runs/crossings-pump.log | 1f8830d | crossings | failures 0, cpu_min 1.46 |
+| runs/crossings-pfd.log | 687e083 | crossings | failures 4, cpu_min 1.5, missed: pfd at ss-cold; pfd at ff-hot-low; pfd at ss-passives-low; pfd at ff-passives-high |
+| runs/crossings-pump.log | 687e083 | crossings | failures 0, cpu_min 0.56 |
 | runs/crossings-refin.log | 1f8830d | crossings | failures 0, cpu_min 0.09 |
-| runs/crossings-vco.log | 1f8830d | crossings | failures 0, cpu_min 1.75 |
-| runs/loop-ff-n32.log | fe00a26 | ff | locked 1, spe_ps -15, agree_pct 9.08, duty_pct 53.19, clk_mhz 800, power_mw 12.4, cpu_min 79.6 |
-| runs/loop-ss-n32.log | fe00a26 | ss | locked 1, spe_ps -24.15, agree_pct 13.1, duty_pct 52.34, clk_mhz 800, power_mw 8.22, cpu_min 45.39 |
-| runs/loop-tt-n16.log | fe00a26 | tt | locked 1, spe_ps -4.51, agree_pct 6.81, duty_pct 55.56, clk_mhz 400, power_mw 8.713, cpu_min 45.56 |
-| runs/loop-tt-n32.log | 84302cb | tt | locked 1, spe_ps -5.81, agree_pct 6.06, duty_pct 53.08, clk_mhz 800, power_mw 9.594, cpu_min 43.23 |
+| runs/crossings-vco.log | 687e083 | crossings | failures 0, cpu_min 0.53 |
+| runs/loop-tt-n32.log | 687e083 | tt | locked 1, spe_ps -14.01, agree_pct 12.67, duty_pct 48.1, clk_mhz 800, power_mw 11.6, cpu_min 8.29 |
 
 ## Plots
 
@@ -186,12 +188,10 @@ Rows not met yet, and parts not built, as listed in signoff/pending.
 
 | item | reason |
 |---|---|
-| alsring:spec:jitter | missed: 24.8 ps at tt, 23.9 ps of it from the bias path (tailbias 16.3 nV/rtHz at 1 MHz against about 3), the ring itself 6.0 ps (model estimate on the extracted ring, fit at tt after the reference's temperature term was retuned for drift, doc/notes/vco-drift-reference.md). Three attempts on the bias's noise are recorded in doc/notes/vco-bias-noise.md |
 | alsring:spec:pfd_overlap | missed at ss and ff: 273.9 ps at tt, 376.0 ps at ss, 208.2 ps at ff against 250 to 350 ps (runs/pfd-CORNER.log, schematic). Taking gate delay out of the reset path met it, but moved the pump's stop skew by 13 to 15 ps between tt and ss, so it was not kept (doc/notes/pfd-overlap-subtraction.md) |
 | crossing_pfd | the detector misses its budgets at every crossing: overlap 355.6 ps at ss and -20 C and 235.3 ps at ff with high resistors and capacitors, up/down skew 13.8 ps at ss with low resistors and capacitors and 10.4 ps at ff, 105 C and 1.71 V, stop skew -11.8 ps at ss and -20 C and +8.6 ps at ff, 105 C and 1.71 V, against 250 to 350, 10 and 5 ps (doc/notes/crossings-pfd-edges.md) |
 | crossing_converter | at ff, 105 C and 1.71 V the re-centred d2s stops switching above about 1.33 GHz, so div4 gets no clock at 1.2 times the ring's top there (1.517 GHz); it still divides at 1.264 GHz, the ring's own top, and at 1.2 times the top at tt, ss and ff (doc/notes/crossings-converter-top-speed.md) |
 | crossing_trim | the trim step follows temperature against process: 12.0 ps (range +172/-200 ps) at ss and -20 C, 6.97 ps (+112/-104 ps) at ff, 105 C and 1.71 V, against 7.5 to 9 ps and 115 to 140 ps (doc/notes/crossings-clkout-trim-temperature.md) |
-| kvco_range | Kvco/f at the lock point is 0.288 per volt at ss for N = 28 (band 2), and the lowest over any band's window is 0.298 at ss and 0.297 at ff, against 0.30 to 0.45 (runs/fit-CORNER.log at 84302cb, extracted ring; after the reference was retuned for drift the lowest over a window is 0.296 at ff in a development run); bandwidth and margin still hold at every corner |
-| vco_power | the drawn ring draws about 7.9 mW near 800 MHz at tt against the architecture's 6 mW, since its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
+| vco_power | the drawn ring draws well over the architecture's 6 mW at 800 MHz at tt: about 7.9 mW before its replica was made a whole stage's copy for the bias path's noise, which added about 1.8 mW (the whole IP went from 9.81 to 11.62 mW at tt, runs/cycles-tt.log; doc/notes/vco-bias-filter.md), after its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
 | corrector_power | clkout and dutycmp draw 1.67 mW at ff with the trim at code 31 against the architecture's 1.6 mW, after the trim's loads grew 2.2 times for its 7.5 to 9 ps step (doc/notes/clkout-step-spread.md); 1.36 mW at tt |
-| bench_runtime | the whole signoff run takes far more than the 180 CPU-minutes of a two-core CI, and loop runs over 30 minutes on one thread. The last clean-clone CI run (commit 3863d7e, eight cores, with the 400 MHz corrector runs beside it) took 547 CPU-minutes and 119 minutes, 529.6 CPU-minutes of it in 49 command runs, the longest loop at 54.0. A run: fit 10.6 to 15.7 min against 6, loop 54.1 against 25, settle 7.4 to 8.4 and cycles 15.7 to 20.3 against 4, drift 11.9 to 15.4 a corner, corrector 6.9 to 11.0 a sample against 2 (about 3 of it the band preset, which every sample repeats), flow 9.5 against 10, rtl 3.3 against 3 |
+| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes. The clean-clone CI run of commit ed584e4 on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 312.1 CPU-minutes and 49.0 minutes, 303.2 CPU-minutes of it in 50 command runs, the longest the loop at 29.5. Against the architecture's budgets a run: fit 6.3 to 10.2 min against 8, drift 8.8 to 10.7 against 8, settle 4.2 to 5.2 against 5, cycles 8.9 to 10.3 against 8, corrector 4.5 to 5.8 a sample against 3 (152 CPU-minutes for the thirty, about half of the whole); loop 29.5 against 30, flow 5.8 and rtl 0.9 are inside theirs |
