@@ -327,7 +327,8 @@ R37 and R38 belong to the duty trim, the logic and the entry points, and are not
        on a diode branch of its own, with a bypass while preset is high, and the replica copies a
        whole stage for twice its tail's area.
      - ``fit`` at tt: jitter 8.29 ps, bias path 6.29 ps (rows ``jitter`` and ``jitter_bias``), and
-       the fault ``floor_bypass_reversed``, caught by the row ``jitter``.
+       the fault ``floor_bypass_reversed``, caught by the row ``jitter_bias`` (13.9 ps). The whole
+       estimate under the fault reads 14.9 ps, just inside the row ``jitter``.
    * - R29
      - No bench ramped vdda, so the self-biased reference's start was shown by no run.
      - medium
