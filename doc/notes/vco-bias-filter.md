@@ -8,7 +8,9 @@ and one MIM unit of 48 by 48 um (Xfloorcap0, 4.6 pF) with the gate of Xfloor (21
 14.5 kHz (ss, −20 °C) and 17.9 kHz (ff, 105 °C, 1.71 V). The capacitor never loads refdiode, so the
 reference starts as before, and a PMOS bypass (Xfloorbypass) shorts the resistor while preset is
 high (see the note on the floor bypass). The sections below describe the path to this sizing, and
-their first designs had four MIM units and a floor device of 108/12 um.
+their first designs had four MIM units and a floor device of 108/12 um. With the floor device
+at 216/12 um and one 42 by 42 um unit the corner reached 20.0 kHz at ff, just over the 20 kHz
+bound, so the unit is 48 by 48 um.
 
 The budget is the bias path's share of the integrated jitter at tt, 7.4 ps. The design review
 (R27) put the unfiltered bias path at 24.3 ps. With the filter in place and the bias devices as
