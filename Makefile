@@ -8,7 +8,7 @@ BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
 CROSSING_BLOCKS := refin pfd pump filter vco div4 count d2s clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff signoff-record loop fit cycles settle drift startup jitter trim dividers model model-sweep rtl blocks plots ring-gds extract flow datasheet crossings converter corrector clean $(BLOCKS)
+.PHONY: test pytest signoff signoff-record loop fit cycles settle drift startup jitter trim dividers model model-sweep rtl blocks plots ring-draw ring-gds extract flow datasheet crossings converter corrector clean $(BLOCKS)
 
 # signoff builds nothing, so the ring's GDS is drawn first
 test: ring-gds pytest signoff
@@ -62,8 +62,9 @@ trim:
 dividers:
 	$(PYTHON) -m alsring.dividers --corner $(CORNER)
 
+# closed start-up at one grade, e.g. make model N=16 CORNER=ss, or PARAMS=FILE for another model
 model:
-	$(PYTHON) -m alsring.model --n $(N)
+	$(PYTHON) -m alsring.cosim --n $(N) --corner $(CORNER) $(if $(PARAMS),--params $(PARAMS))
 
 model-sweep:
 	$(PYTHON) -m alsring.model --sweep
@@ -94,10 +95,20 @@ crossings: extract
 $(BLOCKS):
 	$(PYTHON) -m alsring.spice benches/$@.sp --corner $(CORNER) --dir build/runs/$@/$(CORNER)
 
-ring-gds:
+ring-draw:
 	$(or $(PYTHON_EXE),python3) layout/vco.py build/gds/vco.gds
 
-extract: ring-gds
+# DRC in Magic, LVS in netgen and the extraction. A failure on the pending list still leaves
+# signoff with exit 0, so the report is read as well and every one of the three must pass.
+# The extraction then goes to build/extracted, where the loop's benches read it.
+ring-gds: ring-draw
+	signoff run signoff/ring.toml --only drc,lvs,pex
+	@$(PYTHON) -c 'import json, sys; checks = json.load(open("build/signoff/ring/report.json"))["checks"]; \
+		failed = [name for name in ("drc", "lvs", "pex") if checks.get(name, {}).get("status") != "pass"]; \
+		sys.exit("ring checks not passed: " + " ".join(failed) if failed else 0)'
+	signoff extract signoff/ring.toml vco
+
+extract: ring-draw
 	signoff extract signoff/ring.toml vco
 
 flow:

@@ -1,5 +1,6 @@
 """The loop model closed around the calibration logic, under cocotb and Icarus Verilog."""
 
+import argparse
 import heapq
 import importlib
 import json
@@ -8,6 +9,8 @@ import math
 import os
 import random
 import shutil
+import sys
+from time import monotonic
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -15,7 +18,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from alsring import model
+from alsring import model, record
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "alsring_logic"
@@ -29,9 +32,14 @@ SETTLED = 50e-12
 FINAL_CYCLES = 64
 
 CTRL, BAND, PUMP, DUTY, STATUS = range(5)
-OUTPUTS = ("band", "nsel", "icp", "duty", "preset", "pump_en", "resetb", "locked", "cal_fail")
+OUTPUTS = ("band", "nsel", "icp", "duty", "preset", "pump_en", "resetb", "locked", "cal_fail",
+           "ready")
 STATUS_FIELDS = {"locked": (0, 1), "lost": (1, 1), "cal_fail": (2, 1), "band_done": (3, 1),
-                 "duty_done": (4, 1), "band": (5, 4), "duty": (9, 5)}
+                 "duty_done": (4, 1), "band": (5, 4), "duty": (9, 5), "ready": (14, 1)}
+
+# sequencer state, read inside the logic by the cases that need it
+PROBES = {"state": "sequencer.state", "elapsed": "sequencer.elapsed"}
+STATES = ("off", "bias", "preset", "settle", "count", "pull-in", "locked", "fail", "hold")
 
 
 class CosimError(RuntimeError):
@@ -88,6 +96,7 @@ class Record:
     ring_phase: float
     n: int
     reg_read: tuple | None = None
+    probes: dict | None = None
 
     def flag(self, name):
         return bool(self.outputs.get(name))
@@ -95,6 +104,11 @@ class Record:
     def field(self, name):
         fields = status_fields(self.status)
         return None if fields is None else fields[name]
+
+    def state(self):
+        if not self.probes or self.probes.get("state") is None:
+            return None
+        return STATES[self.probes["state"]]
 
 
 def rises(records, name, begin=0):
@@ -178,7 +192,7 @@ def cycle_events(start_ps, fb_times_ps, fb_hz, ref_running, inphase, cmp):
 class Bench:
     """One loop model driven by the logic's outputs, one reference cycle a call."""
 
-    def __init__(self, dut, params, seed=1, clamps=None):
+    def __init__(self, dut, params, seed=1, clamps=None, probes=False):
         self.dut = dut
         self.params = params
         self.loop = model.Loop(params)
@@ -192,6 +206,16 @@ class Bench:
         self.release_us = None
         self.pending = None
         self.unknown = set()
+        self.reset_us = None
+        self.inphase_low = None
+        self.changes = {}
+        self.probes = {}
+        if probes:
+            for name, path in PROBES.items():
+                handle = dut
+                for part in path.split("."):
+                    handle = getattr(handle, part)
+                self.probes[name] = handle
 
     @property
     def now_ps(self):
@@ -203,6 +227,18 @@ class Bench:
 
     def drive(self, port, value):
         getattr(self.dut, port).value = value
+
+    def watch(self, *ports):
+        """Log every change of each port as (ps, level), glitches included, from now on."""
+        for port in ports:
+            self.changes[port] = [(self.now_ps, level(getattr(self.dut, port).value))]
+            cocotb.start_soon(self.follow(port))
+
+    async def follow(self, port):
+        signal = getattr(self.dut, port)
+        while True:
+            await signal.value_change
+            self.changes[port].append((self.now_ps, level(signal.value)))
 
     def outputs(self):
         values = {}
@@ -221,6 +257,7 @@ class Bench:
         self.drive("rst_n", 1)
         await Timer(READ_DELAY_PS, "ps")
         self.drive("rst_n", 0)
+        self.reset_us = self.now_us
         await Timer(PERIOD_PS - READ_DELAY_PS, "ps")
         self.next_start = self.now_ps
         await self.run(reset_cycles)
@@ -267,6 +304,7 @@ class Bench:
 
         # the logic's outputs since the last reference edge set this cycle's loop
         out = self.outputs()
+        probed = {name: level(handle.value) for name, handle in self.probes.items()} or None
         codes = {name: (value or 0) for name, value in out.items()}
         n = divider_ratio(codes["nsel"])
         loop = self.loop
@@ -288,7 +326,9 @@ class Bench:
         fb_ps = []
         if self.released:
             fb_ps = [start + round((time - began) * 1e12) for time in state.fb_times]
-        for event in cycle_events(start, fb_ps, freq / n, ref_running, state.inphase, state.cmp):
+        forced_low = self.inphase_low is not None and self.inphase_low(probed)
+        inphase = state.inphase and not forced_low
+        for event in cycle_events(start, fb_ps, freq / n, ref_running, inphase, state.cmp):
             heapq.heappush(self.events, event)
 
         # port changes in time order, pulses running over the cycle's end left queued
@@ -315,7 +355,8 @@ class Bench:
             phase_error=error,
             ring_phase=ring_phase,
             n=n,
-            reg_read=(address, read) if kind == "read" else None)
+            reg_read=(address, read) if kind == "read" else None,
+            probes=probed)
         self.records.append(record)
         return record
 
@@ -492,49 +533,74 @@ def case_folder():
 
 # start-up around the logic: cold start, N change, relock
 
-def phases_of(records, begin, origin_us):
-    """Named phases (name, from us, to us) of one start from index begin, as seen on the
-    logic's outputs, and the search seen."""
+def first(records, test, begin=0):
+    return next((i for i in range(begin, len(records)) if test(records[i])), None)
+
+
+def phases_of(records, begin, origin_us, reset_us=None):
+    """Named phases (name, from us, to us) of one start from index begin, read from the logic's
+    outputs and its sequencer state, and the search seen. A phase whose end never came is left
+    out, and pull-in is marked when lock is not declared."""
     phases = []
-    end = len(records) - 1
+    end_us = records[-1].start_us
     seen = search_seen(records, begin)
-    pump_on = next((i for i in range(begin + 1, len(records)) if records[i].flag("pump_en")
-                    and not records[i - 1].flag("pump_en")), None)
-    locked = None
-    if pump_on is not None:
-        locked = next((i for i in range(pump_on, len(records)) if records[i].flag("locked")), None)
+    dividers = first(records, lambda r: r.flag("resetb"), begin)
+    preset = first(records, lambda r: r.state() == "preset", begin)
+    pulled = rises(records, "pump_en", begin + 1)
+    pump_on = pulled[0] if pulled else None
+    locked = None if pump_on is None else first(records, lambda r: r.flag("locked"), pump_on)
+
+    # reset and bias on a cold start, the loss on a relock
+    if reset_us is not None:
+        if dividers is not None:
+            phases.append(("reset", reset_us, edge_us(records, dividers)))
+            if preset is not None:
+                phases.append(("bias wait", edge_us(records, dividers), edge_us(records, preset)))
+    else:
+        lost = first(records, lambda r: not r.flag("locked"), begin)
+        if lost is not None:
+            phases.append(("lock loss", records[begin].start_us, edge_us(records, lost)))
+
+    # search
     if seen:
         steps, _ = seen
         search_from = edge_us(records, steps[0]["set"])
-        first = "bias wait and preset" if records[begin].outputs.get("resetb") == 0 else "preset"
-        phases.append((first, records[begin].start_us, search_from))
+        if preset is not None:
+            phases.append(("preset", edge_us(records, preset), search_from))
         if len(steps) > 4:
             check_from = edge_us(records, steps[4]["set"])
             phases.append(("band search", search_from, check_from))
-            check_to = edge_us(records, pump_on) if pump_on is not None else records[end].start_us
+            check_to = edge_us(records, pump_on) if pump_on is not None else end_us
             phases.append(("neighbour check", check_from, check_to))
-    if pump_on is not None:
-        if locked is not None:
-            run_from = max(pump_on, locked - 128)
-            phases.append(("pull-in", edge_us(records, pump_on), edge_us(records, run_from)))
-            phases.append(("lock declaration", edge_us(records, run_from), edge_us(records, locked)))
-            done = next((i for i in range(locked, len(records)) if records[i].field("duty_done")),
-                        None)
-            if done is not None:
-                phases.append(("duty search", edge_us(records, locked), edge_us(records, done)))
-        else:
-            phases.append(("pull-in, not locked", edge_us(records, pump_on), records[end].start_us))
+
+    # lock, trim and ready
+    if pump_on is not None and locked is None:
+        phases.append(("pull-in, not locked", edge_us(records, pump_on), end_us))
+    elif pump_on is not None:
+        run_from = max(pump_on, locked - 128)
+        phases.append(("pull-in", edge_us(records, pump_on), edge_us(records, run_from)))
+        phases.append(("lock declaration", edge_us(records, run_from), edge_us(records, locked)))
+        done = first(records, lambda r: r.field("duty_done"), locked)
+        if done is not None:
+            phases.append(("duty trim", edge_us(records, locked), edge_us(records, done)))
+        ready = first(records, lambda r: r.flag("ready"), locked)
+        if ready is not None:
+            fall = first(records, lambda r: not r.flag("ready"), ready)
+            phases.append(("ready", edge_us(records, ready),
+                           end_us if fall is None else edge_us(records, fall)))
     return [(name, a - origin_us, b - origin_us) for name, a, b in phases], seen
 
 
-def start_summary(records, begin, origin, bands, n, lock):
-    phases, seen = phases_of(records, begin, origin)
+def start_summary(records, begin, origin, bands, n, lock, reset_us=None):
+    phases, seen = phases_of(records, begin, origin, reset_us)
     last = records[-1]
     final = final_error(records) if last.flag("locked") else None
     settled = settle_time(records, begin, final) if final is not None else None
+    ready = next(iter(rises(records, "ready", begin + 1)), None)
     summary = {"phases": phases, "lock_us": lock, "band": last.outputs["band"],
                "locked": last.flag("locked"), "cal_fail": last.flag("cal_fail"),
                "duty": last.outputs["duty"],
+               "ready_us": None if ready is None else edge_us(records, ready) - origin,
                "final_ps": None if final is None else final * 1e12,
                "settled_us": None if settled is None else settled - origin}
     if seen and bands is not None:
@@ -547,17 +613,26 @@ def start_summary(records, begin, origin, bands, n, lock):
     return summary
 
 
+def changes_since(bench, port, since_ps):
+    """A port's changes from since_ps on, after its level at since_ps."""
+    before = [change for change in bench.changes[port] if change[0] < since_ps]
+    return [(since_ps, before[-1][1])] + [c for c in bench.changes[port] if c[0] >= since_ps]
+
+
 async def start_up(dut, params, n, relock_n, seed=1):
-    """Cold start at n from reset, then an N change to relock_n while locked."""
+    """Cold start at n from reset, then an N change to relock_n while locked, with every change
+    of locked and ready logged."""
     params = model.Params(**params)
-    bench = Bench(dut, params, seed=seed)
+    bench = Bench(dut, params, seed=seed, probes=True)
+    bench.watch("locked", "ready")
     await bench.power_up()
     origin = bench.release_us
     result = {"n": n, "relock_n": relock_n}
     try:
         begin = await bench.cold_start(n)
         lock = lock_time(bench.records, origin, begin)
-        result["cold"] = start_summary(bench.records, begin, origin, params.bands, n, lock)
+        result["cold"] = start_summary(bench.records, begin, origin, params.bands, n, lock,
+                                       reset_us=bench.reset_us)
         if lock is None:
             return result
 
@@ -571,6 +646,10 @@ async def start_up(dut, params, n, relock_n, seed=1):
         relock = lock_time(bench.records, change_us, change)
         result["relock"] = start_summary(bench.records, change, change_us, params.bands,
                                          relock_n, relock)
+        since = round(change_us * 1e6)
+        result["changes"] = {port: changes_since(bench, port, since)
+                             for port in ("locked", "ready")}
+        result["change_ps"] = since
         return result
     finally:
         bench.dump(case_folder() / "records.json")
@@ -589,24 +668,80 @@ def print_start(summary, label):
           f"from {summary['settled_us']:.2f} us, duty code {summary['duty']}")
 
 
+def print_figures(summary, lock_name, ready_name):
+    lock, ready = summary["lock_us"], summary["ready_us"]
+    print(f"{lock_name} = " + ("not locked" if lock is None else f"{lock:.2f}"))
+    print(f"{ready_name} = " + ("not locked" if lock is None else
+                                "not ready" if ready is None else f"{ready:.2f}"))
+
+
 def params_dict(params):
     return asdict(params)
 
 
 def closed_start_up(params, n, relock_n, simulator):
-    """start_up in Icarus, printed as the Python path prints it; lock_us or None."""
+    """start_up in Icarus, printed as the Python sequencer's start-up prints; True when both
+    starts lock and reach ready."""
     result = simulator.run(f"start-n{n}-n{relock_n}", "alsring.cosim:start_up",
                            params=params_dict(params.replace(n=n)), n=n, relock_n=relock_n)
     cold = result["cold"]
-    print_start(cold, f"cold start at N = {n}, model closed around the logic")
-    if cold["lock_us"] is None:
-        print("lock_us = not locked (logic)")
-        return None
-    print(f"lock_us = {cold['lock_us']:.2f}")
-    relock = result["relock"]
-    print_start(relock, f"relock after N changes from {n} to {relock_n}")
-    if relock["lock_us"] is None:
-        print("relock_us = not locked (logic)")
-        return None
-    print(f"relock_us = {relock['lock_us']:.2f}")
-    return cold["lock_us"]
+    print_start(cold, f"cold start at N = {n}, model closed around the logic, "
+                      "times from the release of rst_n")
+    print_figures(cold, "lock_us", "ready_us")
+    relock = result.get("relock")
+    if relock is not None:
+        print_start(relock, f"relock after N changes from {n} to {relock_n}, "
+                            "times from the register write")
+        print_figures(relock, "relock_us", "relock_ready_us")
+    return (relock is not None and None not in (cold["lock_us"], cold["ready_us"],
+                                                relock["lock_us"], relock["ready_us"]))
+
+
+# the start-up from the command line
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="cold start, N change and relock with the loop model closed around the logic")
+    parser.add_argument("--n", type=int, choices=model.GRADES, required=True)
+    parser.add_argument("--relock-n", type=int, choices=model.GRADES, default=None)
+    parser.add_argument("--params", default=None, help="TOML parameter file (default the corner's)")
+    parser.add_argument("--bands", default=None,
+                        help="fit log or bands.txt (default tests/cases/bands-CORNER.log)")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--log", default=None, help="record the run in this new log")
+    parser.add_argument("--dir", default=None, help="run folder (default build/runs/model-nN)")
+    parser.add_argument("--rtl", default=None, help="folder of the logic's sources (default rtl)")
+    args = parser.parse_args(argv)
+    relock_n = args.relock_n or (32 if args.n != 32 else 16)
+    began = monotonic()
+
+    # inputs first, so that a bad file leaves no log and no run folder
+    try:
+        params_path = Path(args.params or model.corner_params_path(args.corner))
+        bands_path = Path(args.bands or ROOT / "tests" / "cases" / f"bands-{args.corner}.log")
+        params = model.Params.load(params_path)
+        params = params.replace(bands=model.read_bands(bands_path).tolist())
+    except (OSError, ValueError) as error:
+        print(error, file=sys.stderr)
+        return 2
+
+    with record.log(args.log, args.corner, "model closed around the logic"):
+        print(f"parameters {shown(params_path)}, bands from {shown(bands_path)}")
+        try:
+            simulator = Simulator(args.dir or ROOT / "build" / "runs" / f"model-n{args.n}",
+                                  args.rtl)
+            done = closed_start_up(params, args.n, relock_n, simulator)
+        except CosimError as error:
+            print(error, file=sys.stderr)
+            return 1
+        record.print_times(began)
+    return 0 if done else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

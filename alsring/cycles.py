@@ -10,6 +10,8 @@ from alsring import measure, pll, record, spice
 CYCLES = 10
 OFFSET = 300e-12
 NEUTRAL = 1
+# output frequency against the counter's select: 400 MHz is N = 16, 800 MHz is N = 32
+NSEL = {800: 4, 400: 0}
 BIAS = ("v(xpll.xpump.nbias)", "v(xpll.xpump.pbias)")
 
 
@@ -51,16 +53,20 @@ def power_mw(t, idd, vdd, start, stop):
 
 def main(argv=None):
     parser = spice.bench_parser("ten reference cycles from lock")
+    parser.add_argument("--mhz", type=int, default=800, choices=sorted(NSEL, reverse=True),
+                        help="output frequency: 800 (N = 32) or 400 (N = 16)")
     args = parser.parse_args(argv)
-    workdir = spice.bench_folder(args.dir, f"cycles-{args.corner}")
+    name = "cycles" if args.mhz == 800 else f"cycles{args.mhz}"
+    workdir = spice.bench_folder(args.dir, f"{name}-{args.corner}")
     with record.log(args.log, args.corner, spice.VIEW):
-        return cycles(args.corner, workdir)
+        return cycles(args.corner, workdir, args.mhz)
 
 
-def cycles(corner, workdir):
+def cycles(corner, workdir, mhz=800):
     began = time.monotonic()
     vdd = pll.spice_vdd(corner)
-    nsel, target = 4, 800.0
+    nsel = NSEL[mhz]
+    target = 4 * (nsel + 4) * pll.FREF / 1e6
     period = 1 / pll.FREF
 
     band, vtune, _, _, gain = pll.choose_preset(corner, target, workdir / "sweep")

@@ -116,6 +116,7 @@ def fit(corner, workdir):
     from alsring import dividers, model, settle
 
     began = time.monotonic()
+    record.plan("fit", log_name=f"fit-{corner}", corner=corner, grades="16 to 32")
     figures = {}
 
     # oscillator bands
@@ -129,12 +130,14 @@ def fit(corner, workdir):
     print(f"overlap_pct = {overlap:.2f}")
     print(f"kvco_min_per_v = {gain.min():.3f}")
     print(f"kvco_max_per_v = {gain.max():.3f}")
+    record.stage("oscillator bands")
 
     # the fastest band at the top of the window, where the tails have least room
     top = deck_figures("vco", corner, workdir / "vco-top", ("freq_mhz", "tail_min_v", "tail_margin_v"))
     print(f"top_freq_mhz = {top['freq_mhz']:.1f}")
     print(f"tail_min_v = {top['tail_min_v']:.4f}")
     print(f"tail_margin_v = {top['tail_margin_v']:.4f}")
+    record.stage("fastest band at the top")
 
     # pump, filter and detector
     pump = deck_figures("pump", corner, workdir / "pump",
@@ -150,6 +153,7 @@ def fit(corner, workdir):
     detector = deck_figures("pfd", corner, workdir / "pfd", ("overlap_ps",))
     figures["pfd_overlap_ps"] = detector["overlap_ps"]
     print(f"pfd_overlap_ps = {detector['overlap_ps']:.1f}")
+    record.stage("pump, filter and detector")
 
     # dividers at every code
     divided = dividers.check(corner, workdir / "dividers", top_mhz=fmax)
@@ -158,6 +162,7 @@ def fit(corner, workdir):
     if "div_codes_ok" not in divided:
         raise FitError("divider check gave no div_codes_ok")
     dividers_ok = {n: divided.get(f"div_n{n}") == n for n in GRADES}
+    record.stage("dividers")
 
     # model at every grade, in the band the search picks
     base = base_params(model, figures, freqs)
@@ -173,19 +178,23 @@ def fit(corner, workdir):
         print(f"bw{n}_mhz = {crossover / 1e6:.3f}")
         print(f"pm{n}_deg = {margin:.2f}")
     print(f"n_reachable = {model.n_reachable(freqs, dividers_ok)}")
+    record.stage("model")
 
     # cold start with the model closed around the logic, on these bands
     closed_start(base, workdir / "logic")
+    record.stage("closed start")
 
     # phase noise and jitter at 800 MHz, the typical corner's row
     if corner == "tt":
         jitter_estimate(corner, workdir / "jitter", params[32])
+        record.stage("jitter")
 
     # reference spur at 800 MHz
     spur = settle.spur(corner, workdir / "spur", bands=freqs)
     if "spur_dbc" not in spur:
         raise FitError("spur run gave no spur_dbc")
     print(f"spur_dbc = {spur['spur_dbc']:.2f}")
+    record.stage("spur")
     record.print_times(began)
     return 0
 

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 STAGES = Path("sky130hd") / "alsring_logic" / "base"
 CORNERS = ("slow", "fast")
+POLL = 5
 SECTIONS = ("corner", "setup", "hold", "checks", "end")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -138,14 +140,32 @@ def figures(work):
     return found
 
 
+def report_stages(logs, seen):
+    """Print a stage line for every stage log not seen before, and return the names seen."""
+    found = {path.stem for path in logs.glob("*.log")} if logs.is_dir() else set()
+    for name in sorted(found - seen):
+        record.stage(name)
+    return seen | found
+
+
 def run_flow(work):
     env = dict(os.environ, FLOW_WORK=str(work))
     env.setdefault("NUM_CORES", "2")
     log = Path(work) / "run.log"
     log.parent.mkdir(parents=True, exist_ok=True)
+    # run.sh cleans the work folder too, but an old stage log must not be read as a new stage
+    logs = Path(work) / "logs" / STAGES
+    shutil.rmtree(logs, ignore_errors=True)
+    seen = set()
     with open(log, "w") as handle:
-        proc = subprocess.run(["sh", str(ROOT / "flow" / "run.sh")], cwd=ROOT, env=env,
-                              stdout=handle, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["sh", str(ROOT / "flow" / "run.sh")], cwd=ROOT, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT)
+
+        # a stage line as each of the flow's stage logs appears
+        while proc.poll() is None:
+            time.sleep(POLL)
+            seen = report_stages(logs, seen)
+        report_stages(logs, seen)
     if proc.returncode != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
         raise FlowError(f"flow/run.sh exited {proc.returncode} (log {log}):\n{tail}")
@@ -163,7 +183,9 @@ def main(argv=None):
     with record.log(args.log, "none", "logic on sky130hd, slow and fast Liberty, 5% derate"):
         try:
             if not args.reports_only:
+                record.plan("flow", corners="slow and fast", work=work)
                 run_flow(work)
+                record.stage("flow finished")
             found = figures(work)
             final = read_text(work / "logs" / STAGES / "6_report.log")
             cells = stdcell_count(final, "6_report.log")

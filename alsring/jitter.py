@@ -1054,7 +1054,7 @@ def plot(figures, out, corner="tt"):
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_ylim(-160, -60)
-    ax.set_title(f"phase noise at 800 MHz by source, {corner}, model estimate", fontsize=10)
+    ax.set_title(f"phase noise by source at 800 MHz, {corner}, model estimate, extracted ring", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
@@ -1072,7 +1072,8 @@ def main(argv=None):
     if params.n != GRADE:
         parser.error(f"the estimate is made at N = {GRADE}, and {args.params} has n = {params.n}")
     locked, band = model.locked_params(params, GRADE)
-    with record.log(args.log, args.corner, "model estimate from schematic impulse sensitivity and noise"):
+    view = f"model estimate from the impulse sensitivity and noise of {spice.VIEW}"
+    with record.log(args.log, args.corner, view):
         print(f"parameters {args.params}, band {band}, vtune {locked.vtune0:.3f} V")
         try:
             figures = estimate(args.corner, workdir, locked, band, locked.vtune0)

@@ -54,6 +54,7 @@ def main(argv=None):
 
 def loop(corner, n, length, workdir, params_path=None):
     began = time.monotonic()
+    record.plan("loop", log_name=f"loop-{corner}-n{n}", corner=corner, n=n, stop=length)
     vdd = pll.spice_vdd(corner)
     nsel = n // 4 - 4
     target = n * pll.FREF
@@ -62,11 +63,13 @@ def loop(corner, n, length, workdir, params_path=None):
     print(f"preset_band = {band}")
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"kvco_per_v = {gain:.4f}")
+    record.stage("preset")
 
     # open runs put the clock on target, so the run starts in lock but for the step
     vtune, start = pll.start_in_lock(band, nsel, vtune, gain, corner, workdir / "start")
     print(f"lock_vtune_v = {vtune:.4f}")
     print(f"open_clock_mhz = {start['freq'] / 1e6:.3f}")
+    record.stage("open start")
     dummies = start["fb"].size - 1
     cycles = int((length - start["fb"][-1] - 10e-9) * pll.FREF)
     starts = pll.locked_reference(start["fb"], start["ref_delay"], cycles, first_error=STEP)
@@ -74,6 +77,7 @@ def loop(corner, n, length, workdir, params_path=None):
     # the pump is enabled in the operating point, so its bias is up from time zero
     t, waves = pll.run_closed(band, nsel, vtune, 0.0, 0.0, length, corner, workdir / "closed", "closed",
                               reference=pll.reference_pwl(starts))
+    record.stage("closed loop")
     ref = pll.edges_of(t, waves["refclk"], vdd)[dummies:]
     fb = pll.edges_of(t, waves["fb"], vdd)
     clock = pll.edges_of(t, waves["clk_out"], vdd)
@@ -114,6 +118,7 @@ def loop(corner, n, length, workdir, params_path=None):
         np.savetxt(workdir / "agreement.txt", np.column_stack([compared, response]),
                    header="phase error at each reference edge (s): transistors, model")
         print(f"agree_pct = {measure.agreement(response, compared):.2f}")
+    record.stage("model comparison")
 
     record.print_times(began)
     return 0

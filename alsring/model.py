@@ -104,15 +104,25 @@ class Params:
 
     @classmethod
     def load(cls, path):
+        """Every key but the band table is required, so that no default stands in for a figure."""
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        known = {item.name for item in dataclasses.fields(cls)}
-        unknown = sorted(set(data) - known)
+            try:
+                data = tomllib.load(handle)
+            except tomllib.TOMLDecodeError as error:
+                raise ModelError(f"{path}: {error}") from None
+        names = [item.name for item in dataclasses.fields(cls)]
+        unknown = sorted(set(data) - set(names))
         if unknown:
-            raise ModelError(f"{path}: unknown keys {', '.join(unknown)}")
-        if "n" in data and isinstance(data["n"], float):
+            raise ModelError(f"{path}: unknown {plural('key', unknown)} {', '.join(unknown)}")
+        missing = [name for name in names if name != "bands" and name not in data]
+        if missing:
+            raise ModelError(f"{path}: missing {plural('key', missing)} {', '.join(missing)}")
+        if isinstance(data["n"], float):
             raise ModelError(f"{path}: n must be an integer")
-        return cls(**data)
+        try:
+            return cls(**data)
+        except ModelError as error:
+            raise ModelError(f"{path}: {error}") from None
 
     def save(self, path):
         lines = []
@@ -132,6 +142,21 @@ class Params:
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
+
+
+def plural(word, items):
+    return word if len(items) == 1 else word + "s"
+
+
+CORNER_PARAMS = {"tt": "loop_nominal.toml", "ss": "loop_ss.toml", "ff": "loop_ff.toml"}
+
+
+def corner_params_path(corner):
+    """The parameter file with a corner's fitted loop figures."""
+    if corner not in CORNER_PARAMS:
+        raise ModelError(f"no model figures for corner {corner}; "
+                         f"there are figures for {', '.join(CORNER_PARAMS)}")
+    return Path(__file__).resolve().parent.parent / "tests" / "cases" / CORNER_PARAMS[corner]
 
 
 # band table
@@ -713,6 +738,10 @@ class Loop:
 
 # start-up sequence in Python
 
+# duty search windows in reference cycles, bit 4 first
+DUTY_WINDOWS = (6, 17, 15, 12, 10)
+
+
 class Sequencer:
     """The logic's start-up steps run in Python around Loop, for timing the phases."""
 
@@ -729,7 +758,9 @@ class Sequencer:
         self.phases = []
         self.errors = []
         self.band = 0
+        self.duty = 16
         self.settled = None
+        self.ready = None
 
     @property
     def now_us(self):
@@ -739,7 +770,7 @@ class Sequencer:
         edges = 0
         states = []
         for _ in range(count):
-            state = self.loop.cycle(self.band, n, PUMP_TABLE[n], 16, preset, enable)
+            state = self.loop.cycle(self.band, n, PUMP_TABLE[n], self.duty, preset, enable)
             self.cycles += 1
             edges += state.fb_edges
             states.append(state)
@@ -791,6 +822,22 @@ class Sequencer:
                 return self.now_us - self.LOCK_RUN / self.params.fref * 1e6, self.now_us
         return None, None
 
+    def trim(self, n):
+        """The duty search, bit 4 first from code 16, one comparator decision at the end of
+        each bit's window."""
+        began = self.now_us
+
+        # the search reads the locked flop, a cycle after lock is declared
+        self.run(n, 1, False, True)
+        code = 0
+        for step, window in zip((16, 8, 4, 2, 1), DUTY_WINDOWS):
+            self.duty = code | step
+            _, states = self.run(n, window, False, True)
+            if not states[-1].cmp:
+                code |= step
+        self.duty = code
+        self.phase("duty trim", began)
+
     def watch(self, n, limit_us=10.0):
         """Pump on until two low inphase samples within 16 cycles or a 32-cycle count off by 2."""
         began = self.now_us
@@ -810,7 +857,10 @@ class Sequencer:
         else:
             self.phase("lock held", began)
             return False
-        self.phase("lock lost", began)
+        self.phase("lock loss", began)
+
+        # the logic returns the trim to 16 while locked is low
+        self.duty = 16
         return True
 
     def start(self, n, cold=True):
@@ -829,10 +879,13 @@ class Sequencer:
             return None, None
         self.phases.append(("pull-in", began, inphase))
         self.phases.append(("lock declaration", inphase, locked))
+        self.trim(n)
+        self.ready = self.now_us
 
         # settling judged against the mean of the tail
         start = len(self.errors)
         self.run(n, self.TAIL, False, True)
+        self.phase("ready", self.ready)
         tail = np.array(self.errors[start:])
         final = float(np.mean(tail[-64:, 1]))
         errors = np.array(self.errors)
@@ -860,8 +913,9 @@ def start_up(params, n, relock_n):
         print("lock_us = not locked (Python search)")
         return None
     print(f"  band {sequencer.band}, within 50 ps of its final {round(final * 1e12, 1) + 0:.1f} ps "
-          f"from {sequencer.settled:.2f} us")
+          f"from {sequencer.settled:.2f} us, duty code {sequencer.duty}")
     print(f"lock_us = {lock:.2f}   (Python search around the model, not the logic)")
+    print(f"ready_us = {sequencer.ready:.2f}")
 
     origin = sequencer.now_us
     count_before = len(sequencer.phases)
@@ -875,8 +929,9 @@ def start_up(params, n, relock_n):
         print("relock_us = not locked (Python search)")
         return None
     print(f"  band {sequencer.band}, within 50 ps of its final {round(final * 1e12, 1) + 0:.1f} ps "
-          f"from {sequencer.settled - origin:.2f} us")
+          f"from {sequencer.settled - origin:.2f} us, duty code {sequencer.duty}")
     print(f"relock_us = {relock - origin:.2f}   (Python search around the model)")
+    print(f"relock_ready_us = {sequencer.ready - origin:.2f}")
     return lock
 
 
@@ -908,21 +963,27 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--log", default=None)
     parser.add_argument("--python", action="store_true",
-                        help="start up through the Python sequencer instead of the logic")
-    parser.add_argument("--dir", default=None, help="run folder of the logic's simulation")
-    parser.add_argument("--rtl", default=None, help="folder of the logic's sources (default rtl)")
+                        help="start up through the Python sequencer (python3 -m alsring.cosim "
+                             "runs the start-up around the logic)")
     args = parser.parse_args(argv)
     if args.n is None and not args.sweep:
         parser.error("give --n or --sweep")
+    if args.n is not None and not args.python:
+        parser.error("--n starts up through the Python sequencer with --python; the start-up "
+                     "around the logic is python3 -m alsring.cosim --n N")
 
     from alsring import record
     root = Path(__file__).resolve().parent.parent
-    default = root / "tests" / "cases" / "loop_nominal.toml"
-    params = Params.load(args.params or default)
-    if args.bands:
-        params = params.replace(bands=read_bands(args.bands).tolist())
+    try:
+        default = corner_params_path(args.corner)
+        params = Params.load(args.params or default)
+        if args.bands:
+            params = params.replace(bands=read_bands(args.bands).tolist())
+    except (ModelError, OSError) as error:
+        print(error, file=sys.stderr)
+        return 2
 
-    view = "model closed around the logic" if args.n is not None and not args.python else "model"
+    view = "model"
     with record.log(args.log, args.corner, view):
         print(f"parameters {args.params or default.relative_to(root)}"
               + (f", bands from {args.bands}" if args.bands else ""))
@@ -948,26 +1009,8 @@ def main(argv=None):
                 print("the start-up run needs a band table", file=sys.stderr)
                 return 1
             relock = args.relock_n or (32 if args.n != 32 else 16)
-            if args.python:
-                return 0 if start_up(params, args.n, relock) is not None else 1
-            folder = Path(args.dir or root / "build" / "runs" / f"model-n{args.n}")
-            return 0 if closed_start_up(params, args.n, relock, folder, args.rtl) else 1
+            return 0 if start_up(params, args.n, relock) is not None else 1
     return 0
-
-
-def closed_start_up(params, n, relock_n, folder, rtl=None):
-    """The same start-up with the model closed around the logic in Icarus."""
-    try:
-        from alsring import cosim
-    except ImportError as error:
-        print(f"the logic's simulation needs cocotb ({error})", file=sys.stderr)
-        return None
-    try:
-        simulator = cosim.Simulator(folder, rtl)
-        return cosim.closed_start_up(params, n, relock_n, simulator)
-    except cosim.CosimError as error:
-        print(error, file=sys.stderr)
-        return None
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Decks around the whole transistor PLL: oscillator sweep and closed-loop runs."""
 
 import os
+from itertools import product
 from pathlib import Path
 
 import numpy as np
@@ -122,10 +123,13 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * i + 1] for i in range(count)]
 
 
-def sweep(points, corner, workdir, name="sweep", settle=15e-9, measure_time=15e-9):
-    """Frequency (MHz) at each (band, vtune) point, measured after each window's settling."""
+def sweep(points, corner, workdir, name="sweep", settle=15e-9, measure_time=15e-9, **conditions):
+    """Frequency (MHz) at each (band, vtune) point, measured after each window's settling.
+
+    conditions (vdd, temp, res, cap) go to spice.run, for a run away from the corner's own.
+    """
     deck, window, settle = sweep_deck(points, settle, measure_time)
-    spice.run(deck, corner, ["vco", "d2s"], workdir, name=name)
+    spice.run(deck, corner, ["vco", "d2s"], workdir, name=name, **conditions)
     t, (diff, vtune, supply) = read_columns(Path(workdir) / "sweep.txt", 3)
     freqs = []
     for index in range(len(points)):
@@ -198,6 +202,99 @@ def choose_preset(corner, target_mhz, workdir):
                  settle=10e-9, measure_time=10e-9)
     vtune, gain = preset_vtune(PRESET_LEVELS, fine, target_mhz, band)
     return band, vtune, coarse, fine, gain
+
+
+def choose_preset_over(corner, target_mhz, workdir, bands, settle=10e-9, measure_time=16e-9,
+                       levels=PRESET_LEVELS, fine_measure=10e-9, added_limit=model.BANDS,
+                       conditions=None):
+    """choose_preset with the coarse sweep over the listed bands alone.
+
+    When the search reads a band outside the list, that band is swept in a run of its own
+    and the search starts again, up to added_limit times. Returns the band, vtune, the
+    swept middles ({band: MHz}), the fine sweep, Kvco/f, and the bands added. conditions
+    (vdd, temp, res, cap) go to every sweep.
+    """
+    conditions = dict(conditions or {})
+    bands = sorted(set(int(b) for b in bands))
+    if not bands or not all(0 <= b < model.BANDS for b in bands):
+        raise measure.MeasureError(f"the coarse sweep needs bands between 0 and {model.BANDS - 1}: {bands}")
+    workdir = Path(workdir)
+    coarse = sweep([(b, MIDDLE) for b in bands], corner, workdir / "coarse", "coarse",
+                   settle=settle, measure_time=measure_time, **conditions)
+    swept = dict(zip(bands, (float(f) for f in coarse)))
+    n = round(target_mhz * 1e6 / FREF)
+    added = []
+    while True:
+        try:
+            band = search_swept(swept, n)
+            break
+        except UnsweptBand as missing:
+            if len(added) >= added_limit:
+                raise
+            added.append(missing.band)
+            name = f"coarse{len(added)}"
+            swept[missing.band] = float(sweep([(missing.band, MIDDLE)], corner, workdir / name, name,
+                                              settle=settle, measure_time=measure_time,
+                                              **conditions)[0])
+    fine = sweep([(band, v) for v in levels], corner, workdir / "fine", "fine",
+                 settle=10e-9, measure_time=fine_measure, **conditions)
+    vtune, gain = preset_vtune(levels, fine, target_mhz, band)
+    return band, vtune, swept, fine, gain, added
+
+
+class UnsweptBand(measure.MeasureError):
+    def __init__(self, band, swept):
+        super().__init__(f"the band search read band {band}, which was not swept "
+                         f"(swept: {' '.join(str(b) for b in sorted(swept))})")
+        self.band = band
+
+
+class SweptMiddles:
+    """Band middles in Hz, indexed the way the model's search reads them.
+
+    Reading a band that is not in the table raises UnsweptBand. Every band read is kept
+    in `read`.
+    """
+
+    def __init__(self, middles_mhz):
+        self.middles = {int(b): float(f) for b, f in dict(middles_mhz).items()}
+        self.read = set()
+
+    def __getitem__(self, band):
+        self.read.add(band)
+        if band not in self.middles:
+            raise UnsweptBand(band, self.middles)
+        return self.middles[band] * 1e6
+
+
+def search_swept(middles_mhz, n, phases=0.0):
+    """search_middle on a partial table, a {band: MHz} mapping of the bands swept."""
+    phases = np.broadcast_to(np.asarray(phases, dtype=float), (7,))
+    return model._walk(SweptMiddles(middles_mhz), n, FREF,
+                       lambda slot, freq, cycles: model.count(freq, n, cycles, phases[slot], FREF))
+
+
+def bands_read(middles_mhz, n, margin=0.0, scales=201):
+    """Every band the model's search can read for N, over the counts' start phases, with all
+    the middles (16 values, MHz) moved together by any factor within 1 +- margin."""
+    middles = np.asarray(middles_mhz, dtype=float)
+    if middles.shape != (model.BANDS,) or not np.all(np.isfinite(middles)) or np.any(middles <= 0):
+        raise measure.MeasureError(f"the search needs {model.BANDS} positive frequencies, not {middles}")
+    if not 0 <= margin < 1:
+        raise measure.MeasureError(f"the margin is a fraction between 0 and 1, not {margin}")
+    choices = [0] * 7
+
+    def reader(slot, freq, cycles):
+        values = model.count_values(freq, n, cycles, FREF)
+        return values[min(choices[slot], len(values) - 1)]
+
+    read = set()
+    for scale in np.linspace(1 - margin, 1 + margin, scales if margin else 1):
+        table = SweptMiddles(dict(enumerate(middles * scale)))
+        for choices[:] in product((0, 1), repeat=7):
+            model._walk(table, n, FREF, reader)
+        read |= table.read
+    return sorted(read)
 
 
 def preset_band(coarse, target_mhz):

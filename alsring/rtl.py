@@ -13,16 +13,20 @@ from alsring import cosim, model, record, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CORNER_PARAMS = {"tt": "loop_nominal.toml", "ss": "loop_ss.toml", "ff": "loop_ff.toml"}
 LOCK_LIMIT_US = 40.0
-SEARCH_TIMEOUT = 750
+SEARCH_TIMEOUT = 875
 FREF = 25e6
+TRIM_CYCLES = sum(model.DUTY_WINDOWS)
+
+# The first in-phase level driven in a cycle reaches the lock detector through its two-flop
+# synchroniser three edges later, and the run of 128 ends 127 cycles after that.
+LOCK_LATENCY = 3 + 127
 
 
 # band tables
 
 def corner_params(corner, n):
-    params = model.Params.load(CASES / CORNER_PARAMS[corner])
+    params = model.Params.load(model.corner_params_path(corner))
     bands = model.read_bands(CASES / f"bands-{corner}.log")
     return params.replace(n=n, bands=bands.tolist())
 
@@ -193,31 +197,287 @@ async def reference_stop(dut, params, n, seed=1, stop_cycles=250):
                         "pump off with preset": int(quiet), "relock_us": relock}}
 
 
+# the duty search's trials
+
+def trials_of(records, locked):
+    """(code, cycles) of each trial, and the index of the record where duty_done rises. The
+    search reads the locked flop, so it starts in the cycle after the record locked where lock
+    is declared. A trial ends where the duty output changes or duty_done rises."""
+    trials, start = [], locked + 1
+    for index in range(locked + 2, len(records)):
+        record = records[index]
+        done = bool(record.field("duty_done"))
+        if done or record.outputs["duty"] != records[index - 1].outputs["duty"]:
+            trials.append((records[start].outputs["duty"], index - start))
+            start = index
+        if done:
+            return trials, index
+    return trials, None
+
+
+def expected_trim(params, freq):
+    """The code the search must find against the model's comparator at freq."""
+    code = 0
+    for step in (16, 8, 4, 2, 1):
+        duty = params.duty0 + ((code | step) - 16) * params.trim_lsb * freq
+        if not duty - 0.5 > params.cmp_offset:
+            code |= step
+    return code
+
+
+def trials_met(trials):
+    return (len(trials) == len(model.DUTY_WINDOWS) and trials[0][0] == 16
+            and tuple(cycles for _, cycles in trials) == model.DUTY_WINDOWS)
+
+
+def show_trials(trials):
+    return " ".join(f"{code}x{cycles}" for code, cycles in trials)
+
+
 async def duty_search(dut, params, n, seed=1):
-    """Cold start, then the trim's code against the model's duty at every code."""
+    """Cold start, then each trial's code and length, and the final code against the model's
+    duty at every code."""
     params = model.Params(**params)
     bench = cosim.Bench(dut, params, seed=seed)
     try:
         await bench.power_up()
-        await bench.cold_start(n, tail=0)
+        begin = await bench.cold_start(n, tail=0)
         done = await bench.until(lambda r: bool(r.field("duty_done")), 200)
         await bench.run(4)
     finally:
         bench.dump(cosim.case_folder() / "records.json")
-    last = bench.records[-1]
+    records = bench.records
+    locked = cosim.first(records, lambda r: r.flag("locked"), begin)
+    held = locked is not None and all(r.outputs["duty"] == 16 for r in records[begin:locked])
+    trials, _ = ([], None) if locked is None else trials_of(records, locked)
+    last = records[-1]
     code = last.outputs["duty"]
     status_code = last.field("duty")
     freq = bench.loop.frequency(last.outputs["band"], bench.loop.vtune)
     step = params.trim_lsb * freq
     duty = {c: params.duty0 + (c - 16) * step for c in range(32)}
     nearest = min(duty, key=lambda c: abs(duty[c] - 0.5))
+    expected = expected_trim(params, freq)
     side = code < 16 if params.duty0 > 0.5 else code > 16
     passed = (done is not None and last.flag("locked") and code == status_code
-              and abs(duty[code] - 0.5) <= step and side)
+              and abs(duty[code] - 0.5) <= step and side and held and trials_met(trials)
+              and code == expected)
     return {"passed": passed,
             "figures": {"duty0_pct": 100 * params.duty0, "code": code,
-                        "duty_pct": 100 * duty[code], "nearest code": nearest,
-                        "step_pct": 100 * step}}
+                        "expected code": expected, "duty_pct": 100 * duty[code],
+                        "nearest code": nearest, "step_pct": 100 * step,
+                        "16 held to lock": int(held), "trials": show_trials(trials)}}
+
+
+async def duty_relock(dut, params, n, seed=1, low_cycles=4):
+    """Lock and trim, then a lock loss (inphase held low): the duty output returns to 16 within
+    a cycle of locked falling, stays there to the relock, and the new search starts at 16 and
+    holds each trial for its window."""
+    params = model.Params(**params)
+    bench = cosim.Bench(dut, params, seed=seed)
+    forced = {"low": False}
+    bench.inphase_low = lambda probed: forced["low"]
+    bench.watch("locked", "duty", "ready")
+    try:
+        await bench.power_up()
+        await bench.cold_start(n, tail=0)
+        await bench.until(lambda r: bool(r.field("duty_done")), 200)
+        await bench.run(16)
+        trimmed = bench.records[-1].outputs["duty"]
+        loss_ps = bench.next_start
+        forced["low"] = True
+        await bench.run(low_cycles)
+        forced["low"] = False
+        await bench.until(lambda r: not r.flag("locked"), 64)
+        back = len(bench.records) - 1
+        await bench.until(lambda r: r.flag("locked") or r.flag("cal_fail"), 1500)
+        await bench.until(lambda r: bool(r.field("duty_done")), 200)
+        await bench.run(4)
+    finally:
+        bench.dump(cosim.case_folder() / "records.json")
+    records = bench.records
+    changes = {port: cosim.changes_since(bench, port, loss_ps)
+               for port in ("locked", "duty", "ready")}
+    falls = edges_of(changes["locked"], 0)
+    rises = edges_of(changes["locked"], 1)
+    duty_moves = changes["duty"][1:]
+    first_move = duty_moves[0] if duty_moves else None
+    lag = None if not falls or first_move is None else first_move[0] - falls[0]
+    quiet = rises and all(not falls[0] < time < rises[0] for time, _ in duty_moves[1:])
+    relocked = cosim.first(records, lambda r: r.flag("locked"), back)
+    trials, done = ([], None) if relocked is None else trials_of(records, relocked)
+    freq = bench.loop.frequency(records[-1].outputs["band"], bench.loop.vtune)
+    expected = expected_trim(params, freq)
+    final = records[-1].outputs["duty"]
+    ready_rises = edges_of(changes["ready"], 1)
+    ready_low = (len(ready_rises) == 1 and done is not None
+                 and abs(ready_rises[0] - (records[done].start_us - cosim.PERIOD_PS / 2e6) * 1e6)
+                 < cosim.PERIOD_PS)
+    passed = (trimmed != 16 and len(falls) == 1 and len(rises) == 1 and first_move is not None
+              and first_move[1] == 16 and lag is not None and 0 < lag <= cosim.PERIOD_PS
+              and bool(quiet) and trials_met(trials) and final == expected and ready_low)
+    return {"passed": passed,
+            "figures": {"code before": trimmed, "locked falls": len(falls),
+                        "duty to 16 after locked fall_ns": None if lag is None else lag / 1e3,
+                        "16 held to relock": int(bool(quiet)), "trials": show_trials(trials),
+                        "code": final, "expected code": expected,
+                        "ready rises": len(ready_rises)}}
+
+
+# ready against locked and the duty trim
+
+def ready_consistent(records):
+    """Records where the ready pin differs from locked and duty_done, or from its status bit."""
+    wrong = []
+    for index, r in enumerate(records):
+        if r.status is None:
+            continue
+        expected = r.flag("locked") and bool(r.field("duty_done"))
+        if r.flag("ready") != expected or r.field("ready") != r.outputs["ready"]:
+            wrong.append(index)
+    return wrong
+
+
+def edges_of(changes, value):
+    return [time for time, level in changes[1:] if level == value]
+
+
+def fall_lag_ps(changes):
+    """Worst delay (ps) from each fall of locked to the fall of ready that follows it."""
+    lags = []
+    for falls in edges_of(changes["locked"], 0):
+        after = [time for time in edges_of(changes["ready"], 0) if time >= falls]
+        lags.append(after[0] - falls if after else math.inf)
+    return max(lags) if lags else None
+
+
+async def ready_cold(dut, params, n, seed=1):
+    """Cold start: ready low until the trim ends, then one rise with duty_done."""
+    params = model.Params(**params)
+    bench = cosim.Bench(dut, params, seed=seed)
+    bench.watch("ready")
+    try:
+        await bench.power_up()
+        begin = await bench.cold_start(n, tail=0)
+        await bench.until(lambda r: r.flag("ready"), TRIM_CYCLES + 40)
+        await bench.run(64)
+    finally:
+        bench.dump(cosim.case_folder() / "records.json")
+    records = bench.records[begin:]
+    locked = cosim.first(records, lambda r: r.flag("locked"))
+    done = cosim.first(records, lambda r: bool(r.field("duty_done")))
+    ready = cosim.first(records, lambda r: r.flag("ready"))
+    rising = edges_of(bench.changes["ready"], 1)
+    wrong = ready_consistent(records)
+    passed = (None not in (locked, done, ready) and ready == done
+              and ready - locked == TRIM_CYCLES + 1 and len(rising) == 1 and not wrong)
+    period_us = cosim.PERIOD_PS / 1e6
+    return {"passed": passed,
+            "figures": {"locked_us": None if locked is None else
+                        cosim.edge_us(records, locked) - bench.release_us,
+                        "ready_us": None if ready is None else
+                        cosim.edge_us(records, ready) - bench.release_us,
+                        "cycles after lock": None if None in (locked, ready) else ready - locked,
+                        "ready rises": len(rising), "cycles ready disagrees": len(wrong),
+                        "trim end to ready": None if None in (done, ready) else
+                        (ready - done) * period_us}}
+
+
+async def ready_reference_stop(dut, params, n, seed=1, stop_cycles=250):
+    """Ready falls with locked when the watchdog acts on a stopped reference, stays low through
+    the stop, and rises once after the relock's trim."""
+    params = model.Params(**params)
+    bench = cosim.Bench(dut, params, seed=seed)
+    bench.watch("locked", "ready")
+    try:
+        await bench.power_up()
+        await bench.cold_start(n, tail=128)
+        was_ready = bench.records[-1].flag("ready")
+        stop_ps = bench.next_start
+        await bench.run(stop_cycles, ref_running=False)
+        back_ps = bench.next_start
+        back = len(bench.records)
+        await bench.until(lambda r: r.flag("ready") or r.flag("cal_fail"), 1500 + TRIM_CYCLES)
+        await bench.run(64)
+    finally:
+        bench.dump(cosim.case_folder() / "records.json")
+    changes = {port: cosim.changes_since(bench, port, stop_ps) for port in ("locked", "ready")}
+    lag = fall_lag_ps(changes)
+    stopped_high = [t for t in edges_of(changes["ready"], 1) if t < back_ps]
+    rising = edges_of(changes["ready"], 1)
+    ready_us = None if not rising else (rising[0] - back_ps) / 1e6
+    wrong = ready_consistent(bench.records[back:])
+    passed = (was_ready and lag is not None and lag <= cosim.PERIOD_PS and not stopped_high
+              and len(rising) == 1 and not wrong and bench.records[-1].flag("ready"))
+    return {"passed": passed,
+            "figures": {"ready before": int(was_ready),
+                        "ready fall after locked fall_ns": None if lag is None else lag / 1e3,
+                        "ready rises while stopped": len(stopped_high),
+                        "ready rises after": len(rising),
+                        "ready_us after restart": ready_us}}
+
+
+async def ready_n_change(dut, params, n, relock_n, seed=1):
+    """N change while ready: one fall with locked, low until the new trim ends, one rise."""
+    result = await cosim.start_up(dut, params, n, relock_n, seed=seed)
+    relock = result.get("relock")
+    changes = result.get("changes")
+    if relock is None or changes is None:
+        return {"passed": False, "figures": {"lock_us": result["cold"]["lock_us"]},
+                "note": "no relock"}
+    lag = fall_lag_ps(changes)
+    falls = edges_of(changes["ready"], 0)
+    rising = edges_of(changes["ready"], 1)
+    trim_end = next((b for name, a, b in relock["phases"] if name == "duty trim"), None)
+    rise_us = None if not rising else (rising[0] - result["change_ps"]) / 1e6
+    passed = (changes["ready"][0][1] == 1 and len(falls) == 1 and len(rising) == 1
+              and lag is not None and lag <= cosim.PERIOD_PS and trim_end is not None
+              and rise_us is not None and abs(rise_us - trim_end) <= cosim.PERIOD_PS / 1e6
+              and relock["lock_us"] is not None)
+    return {"passed": passed,
+            "figures": {"ready falls": len(falls), "ready rises": len(rising),
+                        "ready fall after locked fall_ns": None if lag is None else lag / 1e3,
+                        "trim end_us": trim_end, "ready_us": rise_us}}
+
+
+# timeout at the last budgeted cycle
+
+async def timeout_edge(dut, params, n, lock_at, seed=1):
+    """Lock held off until cycle lock_at after the preset step, by keeping the model's inphase
+    low for the first attempt; a lock declared in cycle SEARCH_TIMEOUT - 1 must stand, and one
+    cycle later the search must be retried and lock on the retry."""
+    params = model.Params(**params)
+    bench = cosim.Bench(dut, params, seed=seed, probes=True)
+    attempts = []
+
+    def held(probed):
+        if probed["state"] == cosim.STATES.index("preset") and probed["elapsed"] == 0:
+            attempts.append(len(bench.records))
+        return len(attempts) == 1 and probed["elapsed"] < lock_at - LOCK_LATENCY
+
+    bench.inphase_low = held
+    try:
+        await bench.power_up()
+        await bench.cold_start(n, limit=3 * SEARCH_TIMEOUT)
+    finally:
+        bench.dump(cosim.case_folder() / "records.json")
+    records = bench.records
+    starts = sorted(set(attempts))
+    locked = next(iter(cosim.rises(records, "locked")), None)
+    lock_cycle = None if locked is None else records[locked - 1].probes["elapsed"]
+    retry_cycle = None if len(starts) < 2 else records[starts[1] - 1].probes["elapsed"]
+    last = records[-1]
+    settled = last.flag("locked") and not last.flag("cal_fail")
+    if lock_at < SEARCH_TIMEOUT:
+        passed = settled and len(starts) == 1 and lock_cycle == lock_at
+    else:
+        passed = (settled and len(starts) == 2 and retry_cycle == SEARCH_TIMEOUT - 1
+                  and locked > starts[1])
+    return {"passed": passed,
+            "figures": {"lock cycle": lock_cycle, "preset steps": len(starts),
+                        "retried after cycle": retry_cycle,
+                        "locked_us": None if locked is None else
+                        cosim.edge_us(records, locked) - bench.release_us}}
 
 
 async def n_change(dut, params, n, relock_n, seed=1):
@@ -275,9 +535,25 @@ def cases():
         params = corner_params("tt", 32).replace(duty0=duty0)
         listed.append((f"duty_{label}", "duty_search", {"params": params_of(params), "n": 32},
                        f"duty search from {100 * duty0:.1f}%"))
+    listed.append(("duty_relock", "duty_relock",
+                   {"params": params_of(corner_params("tt", 32)), "n": 32},
+                   "duty code back to 16 after a lock loss, next search from 16"))
     listed.append(("n_change", "n_change",
                    {"params": params_of(corner_params("tt", 16)), "n": 16, "relock_n": 32},
                    "N from 16 to 32 while locked"))
+    listed.append(("ready_cold", "ready_cold",
+                   {"params": params_of(corner_params("tt", 32)), "n": 32},
+                   "ready after the duty trim on a cold start"))
+    listed.append(("ready_reference_stop", "ready_reference_stop",
+                   {"params": params_of(corner_params("tt", 32)), "n": 32},
+                   "ready with the reference stopped 10 us"))
+    listed.append(("ready_n_change", "ready_n_change",
+                   {"params": params_of(corner_params("tt", 16)), "n": 16, "relock_n": 32},
+                   "ready across the relock from N 16 to 32"))
+    for lock_at in (SEARCH_TIMEOUT - 1, SEARCH_TIMEOUT):
+        listed.append((f"timeout_lock_{lock_at}", "timeout_edge",
+                       {"params": params_of(corner_params("tt", 32)), "n": 32, "lock_at": lock_at},
+                       f"lock held off to cycle {lock_at} after the preset step"))
     return listed
 
 

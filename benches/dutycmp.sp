@@ -6,6 +6,7 @@
 .param fclk=25e6
 .param tdec=1020n
 .param tedge=50p
+.param lsb_ps=8.25
 
 * supplies: the block alone on vdut
 Vdut vdda 0 {vdd}
@@ -44,6 +45,8 @@ XMlp flopx cmp vdrv vdrv sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .ic v(xdut.q)={dout<0.5 ? vdd : 0} v(xdut.qb)={dout<0.5 ? 0 : vdd}
 
 .csparam tdec={tdec}
+.csparam fin={fin}
+.csparam lsb_ps={lsb_ps}
 .tran {0.02/fin} {tdec+10n} 0 {0.02/fin}
 
 .control
@@ -66,11 +69,16 @@ let duty_pct = 100*high/(tninth - tfirst)
 echo "duty_pct = $&duty_pct"
 
 * difference of the waveforms' own averages over one comparator cycle, and the part not due to duty
+* The complement is meant to stay high one trim step (lsb_ps) longer, so skew_mv is what is
+* left once that step is taken out, and complement_skew_ps is the whole skew.
 meas tran mclk avg v(clk_out) from=$&tmid to=$&tend
 meas tran mclkb avg v(xdut.clkb) from=$&tmid to=$&tend
 let wave_diff_mv = 1000*(mclk - mclkb)
 echo "wave_diff_mv = $&wave_diff_mv"
-let skew_mv = wave_diff_mv - 1000*2*half*(2*duty_pct/100 - 1)
+let skew_whole_mv = wave_diff_mv - 1000*2*half*(2*duty_pct/100 - 1)
+let complement_skew_ps = -1e12*skew_whole_mv/(1000*2*half*fin)
+echo "complement_skew_ps = $&complement_skew_ps"
+let skew_mv = skew_whole_mv + 1000*2*half*lsb_ps*1e-12*fin
 echo "skew_mv = $&skew_mv"
 
 * decision

@@ -15,7 +15,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ports
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set async_inputs [get_ports {rst_n inphase cmp}]
-set analog_outputs [get_ports {band[*] nsel[*] icp[*] duty[*] preset pump_en resetb locked cal_fail}]
+set analog_outputs [get_ports {band[*] nsel[*] icp[*] duty[*] preset pump_en resetb locked cal_fail ready}]
 set register_outputs [get_ports {reg_rdata[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
@@ -37,7 +37,7 @@ set_max_delay -ignore_clock_latency $fb_period -from $async_inputs
 set_false_path -hold -from $async_inputs
 
 # Band, pump, trim and status levels settle into the analog blocks long before they are used.
-# The preset, pump enable and lock flag also follow the fb watchdog combinationally, so the
+# The preset, pump enable, lock flag and ready also follow the fb watchdog combinationally, so the
 # bound is the fb period. The output delay of zero only gives the bound an endpoint.
 set_output_delay -clock refclk 0.0 $analog_outputs
 set_max_delay -ignore_clock_latency $fb_period -to $analog_outputs

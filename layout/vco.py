@@ -859,7 +859,7 @@ def picture(gds, png):
     top = view.cellview(0).cell
     caption = layout.layer(255, 0)
     box = top.bbox()
-    text = db.Text(f"vco, {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um, drawn by layout/vco.py --png",
+    text = db.Text(f"vco, drawn layout, {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um, layout/vco.py",
                    box.left, box.bottom - 3000)
     text.size = 2500
     top.shapes(caption).insert(text)

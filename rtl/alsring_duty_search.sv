@@ -1,8 +1,10 @@
 // Duty trim search.
 // Each time lock is declared, the search finds the 5-bit trim code by successive approximation
-// from code 0, bit 4 first. Each trial code is held for 16 cycles, and then the synchronised
-// comparator clears the bit when clk_out is above 50% or keeps it otherwise. With the override
-// set, the register's code is applied and the search does not run.
+// from code 16, bit 4 first, and holds each trial for its own window of reference cycles. At the
+// window's end the synchronised comparator clears the bit when clk_out is above 50% or keeps it
+// otherwise. The code returns to 16 whenever locked is low, so the first trial finds the
+// comparator's averagers already settled. With the override set, the register's code is applied
+// and the search does not run.
 module alsring_duty_search (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,8 +26,21 @@ module alsring_duty_search (
     logic [4:0] code_next;
     logic [4:0] step;
     logic [4:0] step_next;
-    logic [3:0] timer;
-    logic [3:0] timer_next;
+    logic [4:0] timer;
+    logic [4:0] timer_next;
+    logic [4:0] window;
+
+    // Bit 4 needs only the comparator's latency, because code 16 is already settled. The
+    // later windows cover the averagers' settling after a step of 8, 4, 2 and 1 codes.
+    always_comb begin
+        case (step)
+            5'b10000: window = 5'd6;
+            5'b01000: window = 5'd17;
+            5'b00100: window = 5'd15;
+            5'b00010: window = 5'd12;
+            default:  window = 5'd10;
+        endcase
+    end
 
     always_comb begin
         busy_next  = busy;
@@ -34,12 +49,11 @@ module alsring_duty_search (
         step_next  = step;
         timer_next = timer + 1'b1;
 
-        // The trial code stays applied when lock is lost mid-search.
+        // back to the middle code whenever lock is low
         if (!locked) begin
             busy_next = 1'b0;
             done_next = 1'b0;
-            if (busy)
-                code_next = code | step;
+            code_next = MIDDLE;
 
         // lock just declared
         end else if (!locked_last) begin
@@ -52,8 +66,8 @@ module alsring_duty_search (
                 timer_next = '0;
             end
 
-        // decision at the end of the 16-cycle hold
-        end else if (busy && timer == 4'd15) begin
+        // decision at the end of the trial's window
+        end else if (busy && timer == window - 1'b1) begin
             timer_next = '0;
             if (!cmp)
                 code_next = code | step;

@@ -1,7 +1,7 @@
 // Calibration logic of alsring.
 // Everything runs on refclk except the fb edge counter and the reference watchdog, which run on
-// fb. The watchdog's flag forces the preset, the pump enable and locked combinationally, because
-// it must act while refclk is stopped and every refclk flop is frozen.
+// fb. The watchdog's flag forces the preset, the pump enable, locked and ready combinationally,
+// because it must act while refclk is stopped and every refclk flop is frozen.
 module alsring_logic (
     input  logic        refclk,
     input  logic        fb,
@@ -22,7 +22,8 @@ module alsring_logic (
     output logic        pump_en,
     output logic        resetb,
     output logic        locked,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        ready
 );
 
     logic       ref_rst_n;
@@ -113,6 +114,7 @@ module alsring_logic (
         .cal_fail     (cal_fail),
         .band_done    (band_done),
         .duty_done    (duty_done),
+        .ready        (ready),
         .band         (band),
         .duty         (duty),
         .enable       (enable),
@@ -175,5 +177,10 @@ module alsring_logic (
     assign preset  = preset_held || lost_fb;
     assign pump_en = pump_on && !lost_fb;
     assign locked  = lock_held && !lost_fb;
+
+    // Ready is not registered, so that it falls with locked, also when the watchdog clears
+    // locked while refclk is stopped. Both flops change on refclk but never at the same edge
+    // in opposite directions, because duty_done clears a cycle after lock_held falls.
+    assign ready = locked && duty_done;
 
 endmodule

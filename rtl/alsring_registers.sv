@@ -17,6 +17,7 @@ module alsring_registers (
     input  logic        cal_fail,
     input  logic        band_done,
     input  logic        duty_done,
+    input  logic        ready,
     input  logic [3:0]  band,
     input  logic [4:0]  duty,
 
@@ -118,7 +119,7 @@ module alsring_registers (
             ADDR_BAND:   reg_rdata = {11'd0, band_code, band_override};
             ADDR_PUMP:   reg_rdata = {11'd0, icp, pump_override};
             ADDR_DUTY:   reg_rdata = {10'd0, duty, duty_override};
-            ADDR_STATUS: reg_rdata = {2'd0, duty, band, duty_done, band_done, cal_fail,
+            ADDR_STATUS: reg_rdata = {1'b0, ready, duty, band, duty_done, band_done, cal_fail,
                                       lost || lost_fb, locked};
             default:     reg_rdata = '0;
         endcase

@@ -2,7 +2,7 @@
 // After the bias wait and each preset step, the sequencer searches the four band bits one at a
 // time on 32-cycle fb counts, then counts the result and both its neighbours over 64 cycles and
 // keeps the one nearest 64. It then releases the preset and enables the pump until the lock
-// detector declares lock. A search not locked 750 cycles after its preset step began is retried
+// detector declares lock. A search not locked 875 cycles after its preset step began is retried
 // once, and the second timeout stops it with cal_fail set and the preset applied.
 module alsring_sequencer (
     input  logic       clk,
@@ -34,7 +34,7 @@ module alsring_sequencer (
     localparam logic [6:0] SETTLE_CYCLES  = 7'd4;
     localparam logic [7:0] SEARCH_COUNT   = 8'd32;
     localparam logic [7:0] CHECK_COUNT    = 8'd64;
-    localparam logic [9:0] TIMEOUT_CYCLES = 10'd750;
+    localparam logic [9:0] TIMEOUT_CYCLES = 10'd875;
 
     typedef enum logic [3:0] {
         OFF,

@@ -18,12 +18,12 @@ XMWR4 ramp_rise vdda load_rise4 vssa sky130_fd_pr__nfet_01v8 w=5.9 l=0.75 ad=1.7
 XMCR4 vdda load_rise4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25.02 l=0.4 ad=7.256 as=7.256 pd=50.62 ps=50.62 $ copy of trim load 4
 XMWR3 ramp_rise vssa load_rise3 vssa sky130_fd_pr__nfet_01v8 w=2.99 l=0.75 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ copy of trim switch 3
 XMCR3 vdda load_rise3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.19 l=0.4 ad=3.535 as=3.535 pd=24.96 ps=24.96 $ copy of trim load 3
-XMWR2 ramp_rise vssa load_rise2 vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.75 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ copy of trim switch 2
-XMCR2 vdda load_rise2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.98 l=0.4 ad=1.734 as=1.734 pd=12.54 ps=12.54 $ copy of trim load 2
-XMWR1 ramp_rise vssa load_rise1 vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.75 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ copy of trim switch 1
-XMCR1 vdda load_rise1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ copy of trim load 1
-XMWR0 ramp_rise vssa load_rise0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of trim switch 0
-XMCR0 vdda load_rise0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ copy of trim load 0
+XMWR2 ramp_rise vssa load_rise2 vssa sky130_fd_pr__nfet_01v8 w=1.61 l=0.75 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 $ copy of trim switch 2
+XMCR2 vdda load_rise2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.16 l=0.4 ad=1.786 as=1.786 pd=12.9 ps=12.9 $ copy of trim load 2
+XMWR1 ramp_rise vssa load_rise1 vssa sky130_fd_pr__nfet_01v8 w=0.87 l=0.75 ad=0.2523 as=0.2523 pd=2.32 ps=2.32 $ copy of trim switch 1
+XMCR1 vdda load_rise1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.97 l=0.4 ad=0.8613 as=0.8613 pd=6.52 ps=6.52 $ copy of trim load 1
+XMWR0 ramp_rise vssa load_rise0 vssa sky130_fd_pr__nfet_01v8 w=0.47 l=0.75 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ copy of trim switch 0
+XMCR0 vdda load_rise0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.23 l=0.4 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ copy of trim load 0
 
 * fall ramp and trim array
 * The loads are lvt PMOS in inversion, flat to about 1 V. Their widths are not binary
@@ -32,6 +32,9 @@ XMCR0 vdda load_rise0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.4 ad=0.319
 * The switches are 0.75 um long on purpose. Their lag grows at ss and shrinks at ff, which
 * hides part of each load from the slower ramp at ss and holds the step within 7.5 to 9 ps.
 * Bit 4 is 5% above its share because the low bits weigh more at ff.
+* Bits 0, 1 and 2 carry 12%, 8% and 3% more than that. The low codes run on a light ramp, from
+* which the switch lag hides more of each load, and without the extra the carries into codes 8
+* and 16 came out at 1.4 and 1.6 steps.
 XMRFp ramp_fall in vdda vdda sky130_fd_pr__pfet_01v8 w=3.83 l=0.15 ad=1.111 as=1.111 pd=8.24 ps=8.24 $ ramp slope sets the 8 ps step
 XMRFn ramp_fall in vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears ramp and loads in half a period
 XMSFp fall_b ramp_fall vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold inside the loads' linear range
@@ -42,12 +45,12 @@ XMWF4 ramp_fall duty4 load_fall4 vssa sky130_fd_pr__nfet_01v8 w=5.9 l=0.75 ad=1.
 XMCF4 vdda load_fall4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25.02 l=0.4 ad=7.256 as=7.256 pd=50.62 ps=50.62 $ 16 steps including its node wiring
 XMWF3 ramp_fall duty3 load_fall3 vssa sky130_fd_pr__nfet_01v8 w=2.99 l=0.75 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 $ same RC lag as the other bits
 XMCF3 vdda load_fall3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.19 l=0.4 ad=3.535 as=3.535 pd=24.96 ps=24.96 $ 8 steps including its node wiring
-XMWF2 ramp_fall duty2 load_fall2 vssa sky130_fd_pr__nfet_01v8 w=1.56 l=0.75 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ same RC lag as the other bits
-XMCF2 vdda load_fall2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.98 l=0.4 ad=1.734 as=1.734 pd=12.54 ps=12.54 $ 4 steps including its node wiring
-XMWF1 ramp_fall duty1 load_fall1 vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.75 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 $ same RC lag as the other bits
-XMCF1 vdda load_fall1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.75 l=0.4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ 2 steps including its node wiring
-XMWF0 ramp_fall duty0 load_fall0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same RC lag as the other bits
-XMCF0 vdda load_fall0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.4 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1 step including its node wiring
+XMWF2 ramp_fall duty2 load_fall2 vssa sky130_fd_pr__nfet_01v8 w=1.61 l=0.75 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 $ same RC lag as the other bits, scaled with its load
+XMCF2 vdda load_fall2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6.16 l=0.4 ad=1.786 as=1.786 pd=12.9 ps=12.9 $ 4 steps including its node wiring, 3% over
+XMWF1 ramp_fall duty1 load_fall1 vssa sky130_fd_pr__nfet_01v8 w=0.87 l=0.75 ad=0.2523 as=0.2523 pd=2.32 ps=2.32 $ same RC lag as the other bits, scaled with its load
+XMCF1 vdda load_fall1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.97 l=0.4 ad=0.8613 as=0.8613 pd=6.52 ps=6.52 $ 2 steps including its node wiring, 8% over
+XMWF0 ramp_fall duty0 load_fall0 vssa sky130_fd_pr__nfet_01v8 w=0.47 l=0.75 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ same RC lag as the other bits, scaled with its load
+XMCF0 vdda load_fall0 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.23 l=0.4 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 $ 1 step including its node wiring, 12% over
 
 * split-gate stage
 * Each side is armed by the input phase, so a slow ramp reset never fights the other side.

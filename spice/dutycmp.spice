@@ -2,8 +2,11 @@
 .subckt dutycmp clk_out clk cmp vdda vssa
 
 * complement at the load
-XMcn clkb clk_out vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short delay keeps rise-fall skew small
-XMcp clkb clk_out vdda vdda sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ ratio centres the averaged skew over corners
+* The complement stays high about one trim step longer than clk_out stays low, which puts the trip
+* point about half a step above 50%, so the search keeps the code nearest 50% and not the last one
+* below it.
+XMcn clkb clk_out vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ kept at 3 um, a narrower one spreads the skew more over corners
+XMcp clkb clk_out vdda vdda sky130_fd_pr__pfet_01v8 w=9.3 l=0.15 ad=2.697 as=2.697 pd=19.18 ps=19.18 $ threshold above mid-supply, 5 to 11 ps of skew over the corners
 
 * averager of clk_out, two 40 kohm 1 pF sections, slow pole near 100 ns
 XRp1 clk_out midp vssa sky130_fd_pr__res_high_po w=1 l=120 $ 40 kohm keeps clk_out load light

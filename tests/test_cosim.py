@@ -27,6 +27,48 @@ def test_pump_table_matches_the_logic():
     assert rtl_pump_table() == model.PUMP_TABLE
 
 
+def rtl_duty_windows():
+    """The duty search's window for each trial, bit 4 first, read from its case statement on
+    the one-hot step, the default taking the bit left over."""
+    source = (ROOT / "rtl" / "alsring_duty_search.sv").read_text()
+    entries = re.findall(r"(?:5'b([01]{5})|default)\s*:\s*window\s*=\s*\d+'d(\d+)\s*;", source)
+    windows, default = {}, None
+    for pattern, value in entries:
+        if not pattern:
+            default = int(value)
+        elif pattern.count("1") == 1:
+            windows[4 - pattern.index("1")] = int(value)
+        else:
+            pytest.fail(f"alsring_duty_search.sv: step {pattern} is not one-hot")
+    left = [bit for bit in range(5) if bit not in windows]
+    if default is not None and len(left) == 1:
+        windows[left[0]] = default
+    if sorted(windows) != list(range(5)):
+        pytest.fail(f"alsring_duty_search.sv: cannot read the windows from {entries}")
+    return tuple(windows[bit] for bit in (4, 3, 2, 1, 0))
+
+
+def test_duty_windows_match_the_logic():
+    assert rtl_duty_windows() == model.DUTY_WINDOWS == (6, 17, 15, 12, 10)
+
+
+def test_python_trim_holds_each_window_from_code_16():
+    params = model.Params.load(CASES / "loop_nominal.toml")
+    sequencer = model.Sequencer(params)
+    codes = []
+    run = sequencer.run
+
+    def logged(n, count, preset, enable):
+        codes.append((sequencer.duty, count))
+        return run(n, count, preset, enable)
+
+    sequencer.run = logged
+    sequencer.trim(32)
+    assert codes[0] == (16, 1)
+    assert all(code == 16 for code, _ in codes[:2])
+    assert tuple(count for _, count in codes[1:]) == model.DUTY_WINDOWS
+
+
 # register port
 
 def test_ctrl_word_packs_enable_restart_and_nsel():
@@ -40,8 +82,31 @@ def test_status_word_is_read_field_by_field():
     word = 1 | 1 << 2 | 1 << 3 | 11 << 5 | 21 << 9
     fields = cosim.status_fields(word)
     assert fields == {"locked": 1, "lost": 0, "cal_fail": 1, "band_done": 1, "duty_done": 0,
-                      "band": 11, "duty": 21}
+                      "band": 11, "duty": 21, "ready": 0}
+    assert cosim.status_fields(1 << 14 | 1 << 4 | 1)["ready"] == 1
     assert cosim.status_fields(None) is None
+
+
+def test_status_fields_match_the_register_block():
+    source = (ROOT / "rtl" / "alsring_registers.sv").read_text()
+    found = re.search(r"ADDR_STATUS:\s*reg_rdata\s*=\s*\{([^}]*)\}", source)
+    widths = {"duty": 5, "band": 4}
+    low, fields = 0, {}
+    for part in reversed([item.strip() for item in found.group(1).split(",")]):
+        zeros = re.fullmatch(r"(\d+)'[bd]0", part)
+        name = "lost" if part == "lost || lost_fb" else part
+        width = int(zeros.group(1)) if zeros else widths.get(name, 1)
+        if not zeros:
+            fields[name] = (low, width)
+        low += width
+    assert low == 16
+    assert fields == cosim.STATUS_FIELDS
+
+
+def test_model_stands_without_the_cosimulation():
+    source = (ROOT / "alsring" / "model.py").read_text()
+    assert not re.search(r"^\s*(from alsring import .*\bcosim\b|import alsring\.cosim|"
+                         r"from alsring\.cosim)", source, re.MULTILINE)
 
 
 def test_counter_codes_above_four_divide_by_32():
@@ -187,14 +252,14 @@ module alsring_logic (
   input logic [2:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_write,
   output logic [15:0] reg_rdata, output logic [3:0] band, output logic [2:0] nsel,
   output logic [3:0] icp, output logic [4:0] duty,
-  output logic preset, pump_en, resetb, locked, cal_fail);
+  output logic preset, pump_en, resetb, locked, cal_fail, ready);
   logic [7:0] fb_rises, ref_rises;
   always_ff @(posedge fb or negedge rst_n) if (!rst_n) fb_rises <= 0; else fb_rises <= fb_rises + 1;
   always_ff @(posedge refclk or negedge rst_n) if (!rst_n) ref_rises <= 0; else ref_rises <= ref_rises + 1;
   assign reg_rdata = reg_addr == 0 ? {8'd0, fb_rises} : {8'd0, ref_rises};
   assign band = 4'd2; assign nsel = 3'd4; assign icp = 4'd14; assign duty = 5'd16;
   assign preset = 1'b1; assign pump_en = 1'b0; assign resetb = rst_n;
-  assign locked = 1'b0; assign cal_fail = 1'b0;
+  assign locked = 1'b0; assign cal_fail = 1'b0; assign ready = 1'b0;
 endmodule
 """
 
@@ -233,3 +298,23 @@ def test_bridge_in_icarus(tmp_path, monkeypatch):
 
     # refclk rises after release: 4 synchroniser cycles, 10, none stopped, 2, and the first read
     assert result["ref_seen"] == 4 + 10 + 2 + 1
+
+
+# the start-up from the command line
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corner", "sf"], "no model figures for corner sf"),
+    (["--params", "SHORT"], "SHORT: missing keys"),
+    (["--bands", "NOWHERE"], ""),
+])
+def test_start_up_refuses_before_writing_anything(tmp_path, capsys, arguments, message):
+    short = tmp_path / "short.toml"
+    short.write_text("n = 32\n")
+    swapped = {"SHORT": str(short), "NOWHERE": str(tmp_path / "no-bands.log")}
+    arguments = [swapped.get(word, word) for word in arguments]
+    log, folder = tmp_path / "model.log", tmp_path / "run"
+    status = cosim.main(["--n", "16", "--log", str(log), "--dir", str(folder)] + arguments)
+    assert status != 0
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(message.replace("SHORT", str(short)))
+    assert not log.exists() and not folder.exists()

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from alsring import cycles
 from alsring.cycles import count_figure, edge_count, power_mw, pull
 from alsring.measure import MeasureError
 
@@ -99,3 +100,44 @@ def test_count_figure_is_n_only_when_every_period_is():
 def test_count_figure_needs_counts():
     with pytest.raises(MeasureError):
         count_figure([], 32)
+
+
+# output grade
+
+def test_grades_run_at_their_own_n():
+    assert {mhz: 4 * (nsel + 4) * 25 for mhz, nsel in cycles.NSEL.items()} == {800: 800, 400: 400}
+
+
+class Chosen(Exception):
+    pass
+
+
+@pytest.mark.parametrize("mhz, target, nsel", [(400, 400.0, 0), (800, 800.0, 4)])
+def test_preset_follows_the_grade(monkeypatch, tmp_path, mhz, target, nsel):
+    def choose_preset(corner, target_mhz, workdir):
+        raise Chosen(corner, target_mhz)
+
+    def start_in_lock(band, nsel, vtune, gain, corner, workdir):
+        raise Chosen(nsel)
+
+    monkeypatch.setattr(cycles.pll, "choose_preset", choose_preset)
+    with pytest.raises(Chosen) as chosen:
+        cycles.cycles("ss", tmp_path, mhz)
+    assert chosen.value.args == ("ss", target)
+
+    monkeypatch.setattr(cycles.pll, "choose_preset", lambda *args: (3, 0.8, None, None, 0.35))
+    monkeypatch.setattr(cycles.pll, "start_in_lock", start_in_lock)
+    with pytest.raises(Chosen) as chosen:
+        cycles.cycles("tt", tmp_path, mhz)
+    assert chosen.value.args == (nsel,)
+
+
+def test_mhz_option_and_its_default(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(cycles, "cycles", lambda corner, workdir, mhz: runs.append((corner, workdir.name, mhz)))
+    monkeypatch.setattr(cycles.spice, "bench_folder", lambda given, name: tmp_path / name)
+    cycles.main(["--corner", "ff"])
+    cycles.main(["--corner", "tt", "--mhz", "400"])
+    assert runs == [("ff", "cycles-ff", 800), ("tt", "cycles400-tt", 400)]
+    with pytest.raises(SystemExit):
+        cycles.main(["--mhz", "600"])

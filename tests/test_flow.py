@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -136,3 +137,21 @@ def test_unreadable_cell_usage_row_fails():
     broken = text("final_report.log").replace("211    5293.83", "two hundred")
     with pytest.raises(flow.FlowError, match="cannot read"):
         flow.stdcell_count(broken, "broken")
+
+
+# constraints against the logic's ports
+
+def port_names(pattern):
+    """Port names of every get_ports list assigned to pattern in the constraints."""
+    sdc = (flow.ROOT / "flow" / "alsring_logic.sdc").read_text()
+    found = re.search(rf"set {pattern} \[get_ports {{([^}}]*)}}\]", sdc)
+    assert found, f"no {pattern} list in the constraints"
+    return {name.removesuffix("[*]") for name in found.group(1).split()}
+
+
+def test_every_output_port_is_constrained():
+    source = (flow.ROOT / "rtl" / "alsring_logic.sv").read_text()
+    header = source[source.index("module alsring_logic"):source.index(");")]
+    outputs = set(re.findall(r"output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", header))
+    assert "ready" in outputs
+    assert port_names("analog_outputs") | port_names("register_outputs") == outputs

@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,6 @@ import pytest
 from alsring import model
 from alsring.model import Loop, ModelError, Params
 
-CASES = Path(__file__).parent / "cases"
 CASES = Path(__file__).parent / "cases"
 
 
@@ -240,19 +240,100 @@ def test_case_files_meet_the_loop_limits(name):
         assert figures[f"pm{n}_deg"] >= 55
 
 
-@pytest.mark.parametrize("text", [
-    "n = 32\nrogue = 1\n",
-    "icp = nan\n",
-    "n = 32.0\n",
-    "r2 = -35e3\n",
-    "icp = \"20u\"\n",
-    "bands = [[1, 2, 3]]\n",
-])
-def test_bad_parameter_file_fails(tmp_path, text):
+def nominal_with(tmp_path, key, line):
+    """The nominal case file with one key's line replaced, or dropped when line is None."""
+    text = (CASES / "loop_nominal.toml").read_text().splitlines()
+    kept = [line if row.startswith(f"{key} =") else row for row in text]
     path = tmp_path / "bad.toml"
-    path.write_text(text)
-    with pytest.raises(ModelError):
+    path.write_text("\n".join(row for row in kept if row is not None) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("key, line, message", [
+    ("icp", "icp = nan", "icp is nan"),
+    ("n", "n = 32.0", "n must be an integer"),
+    ("r2", "r2 = -35e3", "r2 must be positive"),
+    ("icp", "icp = \"20u\"", "icp must be a number, not '20u'"),
+    ("kvco", None, "missing key kvco"),
+    ("n", "n = 32\nrogue = 1", "unknown key rogue"),
+])
+def test_bad_parameter_file_fails_on_one_line_naming_the_file(tmp_path, key, line, message):
+    path = nominal_with(tmp_path, key, line)
+    with pytest.raises(ModelError) as caught:
         Params.load(path)
+    assert str(caught.value) == f"{path}: {message}"
+
+
+def test_file_holding_only_the_ratio_fails(tmp_path):
+    path = tmp_path / "short.toml"
+    path.write_text("n = 32\n")
+    with pytest.raises(ModelError) as caught:
+        Params.load(path)
+    assert str(caught.value) == (f"{path}: missing keys fref, icp, mismatch, leak, r2, c1, c2, r3, c3, "
+                                 "kvco, f0, vtune0, overlap, delay, trim_lsb, duty0, cmp_offset, vdd")
+
+
+def test_band_table_is_optional(tmp_path):
+    text = (CASES / "loop_nominal.toml").read_text()
+    path = tmp_path / "no_bands.toml"
+    path.write_text(text[:text.index("bands = [")])
+    assert Params.load(path).bands is None
+
+
+def test_bad_band_table_fails(tmp_path):
+    text = (CASES / "loop_nominal.toml").read_text()
+    path = tmp_path / "bad_bands.toml"
+    path.write_text(text[:text.index("bands = [")] + "bands = [[1, 2, 3]]\n")
+    with pytest.raises(ModelError, match="band table must be 16 rows"):
+        Params.load(path)
+
+
+def test_syntax_error_fails_on_one_line(tmp_path):
+    path = tmp_path / "broken.toml"
+    path.write_text("n = 32\nicp = \n")
+    with pytest.raises(ModelError) as caught:
+        Params.load(path)
+    assert str(caught.value).startswith(f"{path}: ")
+    assert "\n" not in str(caught.value)
+
+
+def test_saved_file_holds_every_key(tmp_path):
+    model.Params(bands=ladder(900.0)).save(tmp_path / "p.toml")
+    saved = tomllib.loads((tmp_path / "p.toml").read_text())
+    assert set(saved) == {item.name for item in model.dataclasses.fields(Params)}
+
+
+@pytest.mark.parametrize("corner, name", [("tt", "loop_nominal"), ("ss", "loop_ss"), ("ff", "loop_ff")])
+def test_corner_parameter_files(corner, name):
+    path = model.corner_params_path(corner)
+    assert path == CASES.resolve() / f"{name}.toml"
+    assert Params.load(path).n == 32
+
+
+def test_corner_without_figures_fails():
+    with pytest.raises(ModelError, match="no model figures for corner sf"):
+        model.corner_params_path("sf")
+
+
+@pytest.mark.parametrize("entry", ["model", "cosim"])
+@pytest.mark.parametrize("arguments, message", [
+    (["--corner", "sf"], "no model figures for corner sf"),
+    (["--params", "SHORT"], "SHORT: missing keys fref, icp"),
+])
+def test_model_refuses_before_writing_anything(tmp_path, capsys, entry, arguments, message):
+    short = tmp_path / "short.toml"
+    short.write_text("n = 32\n")
+    arguments = [str(short) if word == "SHORT" else word for word in arguments]
+    log, folder = tmp_path / "model.log", tmp_path / "run"
+    if entry == "model":
+        status = model.main(["--sweep", "--log", str(log)] + arguments)
+    else:
+        from alsring import cosim
+        status = cosim.main(["--n", "16", "--log", str(log), "--dir", str(folder)] + arguments)
+    assert status != 0
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith(message.replace("SHORT", str(short)))
+    assert not log.exists() and not folder.exists()
 
 
 def test_missing_parameter_file_fails(tmp_path):

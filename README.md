@@ -246,16 +246,21 @@ counting fb edges over 32 reference cycles for each. A count above 32 keeps the 
 a count near 32 can misread at any bit, the result and both its neighbours are then counted over 64
 cycles each, and the one nearest 64 is kept. The preset is released and the pump enabled, and lock
 is declared after 128 cycles in a row with `inphase` high and every 32-cycle count within one of 32.
-The duty trim then runs a 5-bit successive approximation with one comparator decision every 16
-cycles.
+The duty trim then runs a 5-bit successive approximation, bit 4 first, with a decision window for
+each bit of 6, 17, 15, 12 and 10 cycles. The duty code sits at 16 whenever `locked` is low, so the
+first trial (code 16) finds the comparator's averagers settled and needs only the synchroniser's
+latency, while each later window covers the averagers' settling to a quarter step after a step of
+8, 4, 2 or 1 codes at ss with high resistors and capacitors (the `averager` bench and its row
+`duty_window_margin`). `ready` rises when the loop is locked and the trim is done, 61 cycles after
+`locked`, and falls with `locked`, so the PHY starts its lanes on a trimmed clock.
 
 Lock is lost on two low `inphase` samples within 16 cycles or a count off by two. That sets `lost`
-and restarts the search from the preset. A search that has not locked 750 cycles (30 µs) after its
-preset began is retried once, and then `cal_fail` is set and the logic stops with the preset
+and restarts the search from the preset. A search that has not locked 875 cycles (35 µs) after its
+preset began is retried once, since the cold-start budget already spends 751 cycles from that step, and then `cal_fail` is set and the logic stops with the preset
 applied. Writing a new `nsel` restarts the search without setting `lost`. The edge counter and a
 reference watchdog run on fb, which can be almost three times faster than refclk during the search.
 The count crosses to refclk in Gray code. When refclk stops for four fb cycles, the watchdog drops
-`locked` and `pump_en` and applies the preset at once, since every refclk flop is frozen, and the
+`locked`, `ready` and `pump_en` and applies the preset at once, since every refclk flop is frozen, and the
 logic searches again when refclk returns. `inphase` and `cmp` pass through two-flop synchronisers.
 
 | pin | direction | width | function |
@@ -272,7 +277,7 @@ logic searches again when refclk returns. `inphase` and `cmp` pass through two-f
 | `icp` | out | 4 | pump code, Icp = (icp + 1)·Iunit, 20 µA at code 12 |
 | `duty` | out | 5 | trim code, a higher code raises the duty cycle |
 | `preset`, `pump_en`, `resetb` | out | 1 each | control-voltage preset, pump enable, divider reset (low holds) |
-| `locked`, `cal_fail` | out | 1 each | copies of the status bits |
+| `locked`, `ready`, `cal_fail` | out | 1 each | copies of the status bits |
 
 | address | register | fields | after reset |
 |---|---|---|---|
@@ -280,7 +285,7 @@ logic searches again when refclk returns. `inphase` and `cmp` pass through two-f
 | 1 | band | [0] override, [4:1] band, used in place of the search | 0 |
 | 2 | pump | [0] override, [4:1] code; reads the code applied | code 12 |
 | 3 | duty | [0] override, [5:1] code; reads the code applied | code 16 |
-| 4 | status | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [3] band_done, [4] duty_done, [8:5] band, [13:9] duty | 0 |
+| 4 | status | [0] locked, [1] lost (sticky, write 1 to clear), [2] cal_fail, [3] band_done, [4] duty_done, [8:5] band, [13:9] duty, [14] ready | duty code 16 (0x2000) |
 
 `make flow` takes the logic through the stock OpenROAD-flow-scripts flow on sky130_fd_sc_hd
 (`flow/run.sh` and `flow/config.mk`). It times the slow corner against the kit's ss view at 1.60 V
@@ -304,7 +309,7 @@ are these:
 
 | command | what it does |
 |---|---|
-| `make test` | draws the ring (`make ring-gds`), runs pytest on the measurement and model code, then `signoff run` on every configuration in `signoff/` |
+| `make test` | draws and checks the ring (`make ring-gds`), runs pytest on the measurement and model code, then `signoff run` on every configuration in `signoff/` |
 | `make loop CORNER=tt N=32` | the whole PLL on transistors in ngspice from a preset band and control voltage with a 1 ns phase error; prints lock, static phase error and duty cycle |
 
 Other targets:
@@ -312,12 +317,13 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make fit CORNER=ff` | oscillator, pump, filter, detector and divider benches at a corner, the model fitted from them, bandwidth, margin, reachable grades, the reference spur, and at tt the jitter estimate |
-| `make ring-gds` | draws the ring with `layout/vco.py` into `build/gds/vco.gds` |
+| `make ring-gds` | draws the ring, then runs DRC in Magic, LVS in netgen and the extraction (`signoff run signoff/ring.toml --only drc,lvs,pex`), prints each verdict and fails unless all three pass. On a fresh drawing it takes about 11 s |
+| `make ring-draw` | only draws the ring with `layout/vco.py` into `build/gds/vco.gds`, as the circuit faults' builds need |
 | `make extract` | draws the ring and extracts it with `signoff extract`, into `build/extracted/vco.spice`, which every bench outside signoff then simulates |
 | `make drift CORNER=ss` | the bands that the search can return at the preset's own control voltage at one end of the temperature range, held at the other at 1.71 and 1.89 V, and across supply and temperature together, with the ring's supply term |
 | `make startup CORNER=ss` | vdda ramped from 0 in 100 µs and in 1 µs with `preset` high, at the corner's process and its crossing's temperature and supply, with the floor current's settling time and the start-up device's final current |
 | `make jitter` | the phase noise and jitter estimate at tt from the tt fit's parameters, each source's share, the bias path's devices, and the period and cycle-to-cycle jitter |
-| `make model N=16` | the model closed around the logic in Icarus Verilog through a cold start, the band search, lock, an N change and the relock, with each phase's time (`python3 -m alsring.model --n 16 --python` runs the Python sequencer instead) |
+| `make model N=16` | the model closed around the logic in Icarus Verilog through a cold start, the band search, lock, an N change and the relock, with each phase's time. `CORNER=ss` takes that corner's loop figures and bands from `tests/cases/`, and `PARAMS=FILE` another parameter file (`python3 -m alsring.model --n 16 --python` runs the Python sequencer instead) |
 | `make rtl` | the logic's self-checking cases around the model, printing `cases`, `failures` and `x_outputs` |
 | `make model-sweep` | the model over the corners of the gain spread |
 | `make settle CORNER=ss` | detector, pump and filter on transistors with the oscillator and dividers fitted at the corner |
@@ -332,13 +338,27 @@ Other targets:
 
 The
 `fit`, `loop`, `settle`, `cycles`, `drift`, `startup`, `trim`, `converter`, `crossings`, `flow`, `rtl` and `model` commands and the deck runner take
-`--log runs/NAME.log`, which writes a new log headed by the commit, command and corner, and refuses
-to overwrite one. `python3 -m alsring.spice DECK --seed N` runs a deck with
-mismatch sample N.
+`--log runs/NAME.log`, which writes a log headed by the commit, command and corner. Everything the
+run prints goes into it, and the last line is `exit status N`. A log that ends in a failure or a stop
+(SIGINT or SIGTERM, status 130 or 143) is replaced by the next run under its name, and the new header
+says so. Any other log is never rewritten, and that includes the older logs that end without a status
+line. `python3 -m alsring.spice DECK --seed N` runs a deck with mismatch sample N.
+
+The long runs (`loop`, `fit`, `corrector` and `flow`) print their plan first, for example
+`plan: bench loop, corner tt, n 32, stop 4.0 us, last recorded run 8.3 CPU-min (runs/loop-tt-n32.log)`,
+and then a line at the end of each stage with the wall and CPU time so far.
 
 The model also runs from a parameter file, so another loop can be tried without simulation:
-`python3 -m alsring.model --n 32 --params tests/cases/loop_nominal.toml`. A `fit` run writes such a
-file for each grade into its run folder (`params-n16.toml` and so on).
+`make model N=32 PARAMS=tests/cases/loop_nominal.toml`. A `fit` run writes such a
+file for each grade into its run folder (`params-n16.toml` and so on). Every key but the band table
+must be given, because a default would quietly stand in for a measured figure. A missing key, a value
+that is not a number or a TOML syntax error stops the run with one line that names the file, and
+nothing is written:
+
+```
+$ python3 -m alsring.cosim --n 32 --params short.toml
+short.toml: missing keys fref, icp, mismatch, leak, r2, c1, c2, r3, c3, kvco, f0, vtune0, overlap, delay, trim_lsb, duty0, cmp_offset, vdd
+```
 
 The project needs these tools on the machine. `.ci/run` installs the Python packages and Icarus Verilog, and expects the rest:
 

@@ -9,7 +9,7 @@ base die of a stacked-memory PHY. An integer-N charge-pump PLL locks a four-stag
 differential ring with 16 switched-capacitor bands to a 25 MHz reference, in five speed grades
 (N = 16, 20, 24, 28, 32). A converter and a 5-bit one-edge trim drive clk_out, and a clocked
 comparator on the output lets the logic trim the duty cycle to 50%. The logic at 25 MHz picks the
-band, trims the duty cycle and reports lock.
+band, trims the duty cycle and reports lock and ready.
 
 ```
 ref (50 ohm) -> refin --+--> pfd -> pump -> filter -> vco (4 stages, 16 bands) -+-> d2s -> clkout -> clk_out (100 fF)
@@ -18,6 +18,9 @@ ref (50 ohm) -> refin --+--> pfd -> pump -> filter -> vco (4 stages, 16 bands) -
                         v                                                                       | cmp
                       logic (25 MHz): registers, sequencer, band search, duty trim, lock <------+
 ```
+
+Each figure below names the run that made it (a log in runs/, headed by its commit and command) and
+says whether it comes from the model, the schematic or the extracted layout.
 
 ## Pins
 
@@ -31,6 +34,7 @@ ref (50 ohm) -> refin --+--> pfd -> pump -> filter -> vco (4 stages, 16 bands) -
 | reg_write | input | 0 to VDD | register write strobe, one refclk cycle |
 | reg_rdata[15:0] | output | 0 to VDD | register read data, combinational |
 | locked | output | 0 to VDD | lock flag |
+| ready | output | 0 to VDD | high when the loop is locked and the duty trim is done |
 | cal_fail | output | 0 to VDD | calibration could not find a band |
 | vctrl | analog | 0 to VDD | the loop filter's control node, brought out for measurement |
 | vdda | supply | 1.71 to 1.89 V | analog blocks |
@@ -38,102 +42,198 @@ ref (50 ohm) -> refin --+--> pfd -> pump -> filter -> vco (4 stages, 16 bands) -
 | VDD | supply | 1.71 to 1.89 V | routed logic, the flow's power net |
 | VSS | supply | 0 V | routed logic, the flow's ground net |
 
-## Registers
-
-Registers are written on refclk through reg_addr, reg_wdata and reg_write, and read combinationally.
-
-| address | register | fields |
-|---|---|---|
-| 0 | ctrl | enable [0], restart [1], nsel [4:2] (N = 4 (nsel + 4); codes 5 to 7 read as 4) |
-| 1 | band | override [0], band [4:1] |
-| 2 | pump | override [0], icp [4:1] (default from the table against nsel) |
-| 3 | duty | override [0], duty [5:1] |
-| 4 | status | locked [0], lost [1] (sticky, write 1 to clear), cal_fail [2], band_done [3], duty_done [4], band [8:5], duty [13:9] |
-
 ## Operating conditions
 
 | condition | value |
 |---|---|
-| supply VDD | 1.8 V ± 5% (1.71 to 1.89 V) |
+| supply vdda and VDD | 1.8 V ± 5% (1.71 to 1.89 V) |
 | temperature | −20 to 105 °C |
 | reference | 25 MHz through 50 ohm |
 | output | 400, 500, 600, 700 or 800 MHz into 100 fF |
 
-Sign-off corners: tt (tt, 1.80 V, 25 °C, typical resistors and capacitors), ss (ss, 1.71 V, 105 °C,
-high resistors and capacitors) and ff (ff, 1.89 V, −20 °C, low resistors and capacitors).
+Unless a figure says otherwise, it is taken at tt, 1.80 V and 25 °C, at 800 MHz (N = 32). The
+sign-off corners are tt (tt, 1.80 V, 25 °C, typical resistors and capacitors), ss (ss, 1.71 V,
+105 °C, high resistors and capacitors) and ff (ff, 1.89 V, −20 °C, low resistors and capacitors).
+
+## Registers
+
+Registers are written on refclk through reg_addr, reg_wdata and reg_write, and read combinationally.
+The reset value is the word read back while rst_n is low.
+
+| address | register | fields | reset value |
+|---|---|---|---|
+| 0 | ctrl | enable [0], restart [1] (written with enable, reads 0), nsel [4:2] (N = 4 (nsel + 4); codes 5 to 7 are stored as 4) | 0x0000 |
+| 1 | band | override [0], band [4:1] (used in place of the search's band) | 0x0000 |
+| 2 | pump | override [0], icp [4:1] (reads the code applied, from the pump table unless overridden) | 0x0018 |
+| 3 | duty | override [0], duty [5:1] (reads the code applied) | 0x0020 |
+| 4 | status | locked [0], lost [1] (sticky, write 1 to clear), cal_fail [2], band_done [3], duty_done [4], band [8:5], duty [13:9], ready [14] | 0x2000 |
+
+Band 0 is the fastest band and band 15 the slowest. A higher duty code lengthens the high time of
+clk_out, so it raises the duty cycle, and code 16 is the middle of the trim's range, where the
+search starts. Unless the pump register is overridden, the pump code follows nsel through the table
+below. Icp is (icp + 1) units, and the currents are scaled from the up current at code 12 that the
+fit bench measured on the schematic pump (runs/fit-CORNER.log).
+
+| N | output | nsel | icp | Icp tt (µA) | Icp ss (µA) | Icp ff (µA) |
+|---|---|---|---|---|---|---|
+| 16 | 400 MHz | 0 | 12 | 20.3 | 16.4 | 25.2 |
+| 20 | 500 MHz | 1 | 13 | 21.8 | 17.7 | 27.2 |
+| 24 | 600 MHz | 2 | 13 | 21.8 | 17.7 | 27.2 |
+| 28 | 700 MHz | 3 | 13 | 21.8 | 17.7 | 27.2 |
+| 32 | 800 MHz | 4 | 14 | 23.4 | 18.9 | 29.1 |
+
+## Start-up and status
+
+After rst_n is released and ctrl.enable is written, the sequencer releases the dividers, waits 2 µs
+for the bias, presets the control voltage and searches the four band bits on 32-cycle counts of fb.
+It then counts the result and both its neighbours over 64 cycles and keeps the one nearest the target,
+releases the preset and enables the pump. Lock is declared after 128 reference cycles in a row in
+phase, the duty trim then runs, and ready rises when both are done. The times below come from the
+loop model closed around the logic in Icarus, with the model fitted at each corner.
+
+No start-up run is recorded: runs/model-tt-n32.log is missing (made by `python3 -m alsring.cosim --n 32 --corner tt --log runs/model-tt-n32.log`); runs/model-ss-n32.log is missing (made by `python3 -m alsring.cosim --n 32 --corner ss --log runs/model-ss-n32.log`); runs/model-ff-n32.log is missing (made by `python3 -m alsring.cosim --n 32 --corner ff --log runs/model-ff-n32.log`).
+
+After lock the logic keeps checking the loop. Two low inphase samples within 16 reference
+cycles, or a 32-cycle count off by 2, clear locked and ready, set lost and start the search again
+from the preset step. When refclk stops toggling for four fb cycles, the fb-clocked watchdog clears
+locked and ready, sets lost, drops the pump enable and applies the preset at once, because every
+refclk flop is frozen then. The search starts again by itself once refclk returns. A search that has
+not locked 875 reference cycles (35 µs) after its preset step is tried once more, and after the
+second timeout cal_fail is asserted and the sequencer stops with the preset applied, whatever band it
+reached. It stays stopped until it is restarted.
+
+The PHY should start its lanes on ready rather than locked, since locked rises before the duty trim
+has run. When lost or cal_fail is asserted, the PHY holds its lanes and restarts the IP, either by
+writing ctrl with enable and restart both set or by pulsing rst_n, and then waits for ready again.
+lost is sticky and is cleared by writing 1 to status bit 1. Writing a new nsel relocks at the new N
+without setting lost, and ready stays low until that relock and its duty trim are done.
 
 ## Results
 
-Sign-off: alsring OPEN (recorded at commit ed584e4), ring PASS (recorded at commit ed584e4). Each figure below is the value at each corner as the sign-off run printed it;
-a row with mismatch samples lists its samples' statistic. The view says whether the figure comes
+Sign-off ran for alsring at commit ed584e4 with the verdict OPEN and for ring at commit ed584e4 with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
+and a row with mismatch samples lists its samples' statistic. The view says whether the figure comes
 from the model, the schematic or the extracted ring.
 
-| row | limit | tt | ss | ff | status | view, bench |
-|---|---|---|---|---|---|---|
-| lock_typical: lock_typical | 1 flag or more | 1 |  |  | met | extracted ring, schematic blocks, `loop` |
-| static_phase_typical: static_phase_typical | -80 to 80 ps | -14.01 |  |  | met | extracted ring, schematic blocks, `loop` |
-| agreement_typical: agreement_typical | 20 % or less | 12.67 |  |  | met | extracted ring, schematic blocks, `loop` |
-| band_low: lowest frequency of the slowest band inside the control window | 400 MHz or less | 267.9 | 199 | 374.1 | met | extracted ring, schematic blocks, `fit` |
-| band_high: highest frequency of the fastest band inside the control window | 800 MHz or more | 1097 | 882.2 | 1384 | met | extracted ring, schematic blocks, `fit` |
-| band_overlap: least overlap of two adjacent bands, as a share of the narrower span | 10 % or more | 64.41 | 63.33 | 62.53 | met | extracted ring, schematic blocks, `fit` |
-| n_reachable: N of 16, 20, 24, 28, 32 for which the search, on the fitted bands, ends in a band whose control window holds N x 25 MHz, divided correctly by the transistor dividers | 5 count | 5 | 5 | 5 | met | model search on the extracted ring's bands, `fit` |
-| drift: least distance from the nearer window edge (0.45 or 1.20 V) of the control voltage that any grade needs once the band that the search chose at -20 C is held at 105 C, or the reverse, at 1.71 V and at 1.89 V | 0 V or more | 0.1671 | 0.0837 | 0.0184 | met | extracted ring, schematic pump and filter, `drift` |
-| bandwidth_n16: bandwidth_n16 | 0.6 to 1.8 MHz | 0.964 | 0.917 | 0.964 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| bandwidth_n32: bandwidth_n32 | 0.6 to 1.8 MHz | 1.038 | 0.948 | 1.061 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| phase_margin_n16: phase_margin_n16 | 55 deg or more | 61.9 | 59.41 | 63.28 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| phase_margin_n32: phase_margin_n32 | 55 deg or more | 61.15 | 58.93 | 62.89 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| cold_start: model closed around the logic: reset release to lock, band search included | 40 us or less | 23.34 | 23.66 | 23.5 | met | model closed around the logic, `fit` |
-| reference_spur: reference_spur | -35 dBc or less |  | -90.19 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
-| jitter: jitter | 15 ps or less | 8.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| jitter_stretch: jitter_stretch | 12 ps or less | 8.29 |  |  | stretch, met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| duty_cycle: duty_cycle | 48 to 52 % | 48.79 to 50.07 | 49.08 to 50.35 | 48.84 to 50.11 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
-| lock_corners: lock_corners | 1 flag or more | 1 | 1 | 1 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| static_phase: before any trim; detector, pump and filter as transistors | -80 to 80 ps | -3.32 | -17.5 | -4.92 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| agreement: peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.23 | 1.61 | 1.16 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| cycles_count: divider edges in ten reference cycles, all blocks as transistors, started in lock | 10 count | 10 | 10 | 10 | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lead: reduction of a leading phase error over ten reference cycles | 1 ps or more | 207 | 156.1 | 208 | met | extracted ring, schematic blocks, `cycles` |
-| power: every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.62 |  |  | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lag: reduction of a lagging phase error over ten reference cycles | 1 ps or more | 177.3 | 187.8 | 196.4 | met | extracted ring, schematic blocks, `cycles` |
-| logic_failures: logic_failures | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
-| logic_cases: logic_cases | 6 count or more | 22 |  |  | met | logic with the model, `rtl` |
-| logic_unknown_outputs: logic_unknown_outputs | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
-| flow_violations: flow_violations | 0 count or less | 0 |  |  | met | routed logic, `flow` |
-| slack_setup_slow: slack_setup_slow | 0 ns or more | 4.85 |  |  | met | routed logic, `flow` |
-| slack_hold_slow: slack_hold_slow | 0 ns or more | 0.3624 |  |  | met | routed logic, `flow` |
-| slack_setup_fast: slack_setup_fast | 0 ns or more | 6.774 |  |  | met | routed logic, `flow` |
-| slack_hold_fast: slack_hold_fast | 0 ns or more | 0.1226 |  |  | met | routed logic, `flow` |
-| pump_mismatch: worst up/down mismatch over 0.45 to 1.20 V, share of Icp | 5 % or less | 1.508 | 1.484 | 2.092 | met | schematic pump, `fit` |
-| pump_leakage: worst current into vctrl with up and down off, over 0.45 to 1.20 V | 5 nA or less | 0.00324 | 0.0291 | 0.003581 | met | schematic pump, `fit` |
-| pump_window_low: lowest vctrl at which up and down still match within 5% of Icp | 0.45 V or less | 0.218 | 0.2398 | 0.2274 | met | schematic pump, `fit` |
-| pump_window_high: highest vctrl at which up and down still match within 5% of Icp | 1.2 V or more | 1.585 | 1.496 | 1.671 | met | schematic pump, `fit` |
-| tail_margin: least tail voltage above the tail's Vdsat, band 0 at vtune 1.20 V, extracted ring | 0.05 V or more | 0.1444 | 0.0842 | 0.2161 | met | extracted ring, schematic blocks, `fit` |
-| static_phase_edge: settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | -45.03 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| pfd_overlap: time both up and down are high at the end of a comparison | 250 to 350 ps | 273.9 | 376.6 | 208.3 | missed, pending | schematic, `pfd` |
-| pfd_skew: up against dn rising edge for equal refclk and fb edges | -10 to 10 ps | 6 | 5.5 | 6.6 | met | schematic, `pfd` |
-| pfd_stop_skew: end of the down current minus end of the up current, on the pump's outputs | -5 to 5 ps | -3.219 | 1.357 | -3.508 | met | schematic, `pfd` |
-| pfd_inphase_p1ns: inphase with fb 1 ns late | 1 flag | 1 | 1 | 1 | met | schematic, `pfd` |
-| pfd_inphase_p3ns: inphase with fb 3 ns late | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
-| pfd_inphase_p10ns: inphase with fb 10 ns late | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
-| pfd_inphase_m1ns: inphase with fb 1 ns early | 1 flag | 1 | 1 | 1 | met | schematic, `pfd` |
-| pfd_inphase_m3ns: inphase with fb 3 ns early | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
-| pfd_inphase_m10ns: inphase with fb 10 ns early | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
-| pump_icp_r2: up current at code 12 times one unit of R2, vctrl at 0.825 V; 0.6 to 1.5 of the nominal 0.70 V, the loop gain's budget | 0.42 to 1.05 V | 0.7051 | 0.6732 | 0.742 | met | schematic pump, `pump_current` |
-| jitter_bias: ring bias path with the floor filter's resistor, through the loop, 10 kHz to 12.5 MHz at 800 MHz, model estimate | 7.4 ps or less | 6.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| period_jitter: rms period jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.531 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| cycle_jitter: rms cycle-to-cycle jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.58 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| free_ring_noise: free-running ring's phase noise at 1 MHz offset, ring devices and bias path, model estimate | none, printed only | -94.4 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| drift_supply: least distance from the window's edge of the vtune a grade needs when the band the search chose at one supply and temperature is held at the other supply and the other temperature | 0 V or more | 0.1212 | 0.0499 | 0.0104 | met | extracted ring, schematic pump and filter, `drift` |
-| startup_settle: floor current within 2% of its final value after vdda settles, worse of a 100 us and a 1 us ramp from 0 with preset high | 2 us or less | 0.653 | 0.903 | 0.575 | met | extracted ring, schematic pump and filter, `startup` |
-| startup_kick_off: start-up device's current at the end of either ramp, share of the reference current | 10000 ppm or less | 1.64e-17 | 2.09e-17 | 2.42e-12 | met | extracted ring, schematic pump and filter, `startup` |
-| divider_codes: N of 16, 20, 24, 28, 32 that div4 and the counter divide exactly, driven at N x 25 MHz | 5 count | 5 | 5 | 5 | met | extracted ring, schematic blocks, `fit` |
-| divider_top: div4 and the counter divide by 32 at 1.2 times the fastest band's top frequency | 1 flag or more | 1 | 1 | 1 | met | extracted ring, schematic blocks, `fit` |
-| divider_ratio: clk periods in one fb period with nsel = 4 (M = 8, N = 32) | 8 count | 8 | 8 | 8 | met | schematic, `count` |
-| fb_edge: largest difference of the 20 to 80% rise and fall times of fb and refclk at the detector | 30 ps or less | 11.17 | 9.995 | 14.6 | met | schematic, `count` |
-| cycles_output_count: clk_out rising edges in every fb period of the ten cycles, N = 32 | 32 count | 32 | 32 | 32 | met | extracted ring, schematic blocks, `cycles` |
-| trim_lsb: mean step of the 5-bit trim at 800 MHz | 7.5 to 9 ps | 8.71 | 8.16 | 7.86 | met | schematic, `trim` |
-| trim_range_up: high time gained from code 16 to code 31 at 800 MHz | 115 to 140 ps | 132.6 | 120.3 | 124.7 | met | schematic, `trim` |
-| trim_range_down: high time lost from code 16 to code 0 at 800 MHz | 115 to 140 ps | 137.3 | 132.6 | 119 | met | schematic, `trim` |
-| ring_top: fastest band at the top of the control window (1.20 V), extracted ring with every tap loaded by its converter or an equal dummy | 800 MHz or more | 1091 | 877 | 1383 | met | extracted ring, `ring` |
+| row | description | limit | tt | ss | ff | status | view, bench |
+|---|---|---|---|---|---|---|---|
+| lock_typical | whole loop on transistors at N = 32 reaches and holds lock from a preset band and vtune with a 1 ns phase error | 1 flag or more | 1 |  |  | met | extracted ring, schematic blocks, `loop` |
+| static_phase_typical | static phase error of that whole-transistor run, before any trim | -80 to 80 ps | -14.01 |  |  | met | extracted ring, schematic blocks, `loop` |
+| agreement_typical | peak difference of the model's and the whole-transistor run's phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 12.67 |  |  | met | extracted ring, schematic blocks, `loop` |
+| band_low | lowest frequency of the slowest band inside the control window | 400 MHz or less | 267.9 | 199 | 374.1 | met | extracted ring, schematic blocks, `fit` |
+| band_high | highest frequency of the fastest band inside the control window | 800 MHz or more | 1097 | 882.2 | 1384 | met | extracted ring, schematic blocks, `fit` |
+| band_overlap | least overlap of two adjacent bands, as a share of the narrower span | 10 % or more | 64.41 | 63.33 | 62.53 | met | extracted ring, schematic blocks, `fit` |
+| n_reachable | N of 16, 20, 24, 28, 32 for which the search, on the fitted bands, ends in a band whose control window holds N x 25 MHz, divided correctly by the transistor dividers | 5 count | 5 | 5 | 5 | met | model search on the extracted ring's bands, `fit` |
+| drift | least distance from the nearer window edge (0.45 or 1.20 V) of the control voltage that any grade needs once the band that the search chose at -20 C is held at 105 C, or the reverse, at 1.71 V and at 1.89 V | 0 V or more | 0.1671 | 0.0837 | 0.0184 | met | extracted ring, schematic pump and filter, `drift` |
+| bandwidth_n16 | unity-gain frequency of the sampled open loop at N = 16 | 0.6 to 1.8 MHz | 0.964 | 0.917 | 0.964 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| bandwidth_n32 | unity-gain frequency of the sampled open loop at N = 32 | 0.6 to 1.8 MHz | 1.038 | 0.948 | 1.061 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| phase_margin_n16 | phase margin of the sampled open loop at N = 16 | 55 deg or more | 61.9 | 59.41 | 63.28 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| phase_margin_n32 | phase margin of the sampled open loop at N = 32 | 55 deg or more | 61.15 | 58.93 | 62.89 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| cold_start | model closed around the logic: reset release to lock, band search included | 40 us or less | 23.34 | 23.66 | 23.5 | met | model closed around the logic, `fit` |
+| reference_spur | reference spur on clk_out at 800 MHz | -35 dBc or less |  | -90.19 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
+| jitter | rms jitter integrated from 10 kHz to 12.5 MHz at 800 MHz | 15 ps or less | 8.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| jitter_stretch | the same integrated jitter against the stretch goal | 12 ps or less | 8.29 |  |  | stretch, met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| duty_cycle | clk_out duty cycle after trim at 800 MHz into 100 fF, mean and 3 sigma of ten mismatch samples | 48 to 52 % | 48.79 to 50.07 | 49.08 to 50.35 | 48.84 to 50.11 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
+| lock_corners | settling run locks, oscillator and dividers fitted at the corner | 1 flag or more | 1 | 1 | 1 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| static_phase | before any trim; detector, pump and filter as transistors | -80 to 80 ps | -3.32 | -17.5 | -4.92 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| agreement | peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.23 | 1.61 | 1.16 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| cycles_count | divider edges in ten reference cycles, all blocks as transistors, started in lock | 10 count | 10 | 10 | 10 | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lead | reduction of a leading phase error over ten reference cycles | 1 ps or more | 207 | 156.1 | 208 | met | extracted ring, schematic blocks, `cycles` |
+| power | every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.62 |  |  | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lag | reduction of a lagging phase error over ten reference cycles | 1 ps or more | 177.3 | 187.8 | 196.4 | met | extracted ring, schematic blocks, `cycles` |
+| logic_failures | failed cases of the logic's self-checking bench around the model | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
+| logic_cases | cases of that bench, a calibration that cannot succeed among them | 6 count or more | 22 |  |  | met | logic with the model, `rtl` |
+| logic_unknown_outputs | outputs still unknown after reset in Icarus | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
+| flow_violations | routing and design-rule violations after the stock OpenROAD flow | 0 count or less | 0 |  |  | met | routed logic, `flow` |
+| slack_setup_slow | worst setup slack at the slow corner with a 5% derate | 0 ns or more | 4.85 |  |  | met | routed logic, `flow` |
+| slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0 ns or more | 0.3624 |  |  | met | routed logic, `flow` |
+| slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 0 ns or more | 6.774 |  |  | met | routed logic, `flow` |
+| slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0 ns or more | 0.1226 |  |  | met | routed logic, `flow` |
+| pump_mismatch | worst up/down mismatch over 0.45 to 1.20 V, share of Icp | 5 % or less | 1.508 | 1.484 | 2.092 | met | schematic pump, `fit` |
+| pump_leakage | worst current into vctrl with up and down off, over 0.45 to 1.20 V | 5 nA or less | 0.00324 | 0.0291 | 0.003581 | met | schematic pump, `fit` |
+| pump_window_low | lowest vctrl at which up and down still match within 5% of Icp | 0.45 V or less | 0.218 | 0.2398 | 0.2274 | met | schematic pump, `fit` |
+| pump_window_high | highest vctrl at which up and down still match within 5% of Icp | 1.2 V or more | 1.585 | 1.496 | 1.671 | met | schematic pump, `fit` |
+| tail_margin | least tail voltage above the tail's Vdsat, band 0 at vtune 1.20 V, extracted ring | 0.05 V or more | 0.1444 | 0.0842 | 0.2161 | met | extracted ring, schematic blocks, `fit` |
+| static_phase_edge | settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | -45.03 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| pfd_overlap | time both up and down are high at the end of a comparison | 250 to 350 ps | 273.9 | 376.6 | 208.3 | missed, pending | schematic, `pfd` |
+| pfd_skew | up against dn rising edge for equal refclk and fb edges | -10 to 10 ps | 6 | 5.5 | 6.6 | met | schematic, `pfd` |
+| pfd_stop_skew | end of the down current minus end of the up current, on the pump's outputs | -5 to 5 ps | -3.219 | 1.357 | -3.508 | met | schematic, `pfd` |
+| pfd_inphase_p1ns | inphase with fb 1 ns late | 1 flag | 1 | 1 | 1 | met | schematic, `pfd` |
+| pfd_inphase_p3ns | inphase with fb 3 ns late | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
+| pfd_inphase_p10ns | inphase with fb 10 ns late | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
+| pfd_inphase_m1ns | inphase with fb 1 ns early | 1 flag | 1 | 1 | 1 | met | schematic, `pfd` |
+| pfd_inphase_m3ns | inphase with fb 3 ns early | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
+| pfd_inphase_m10ns | inphase with fb 10 ns early | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
+| pump_icp_r2 | up current at code 12 times one unit of R2, vctrl at 0.825 V; 0.6 to 1.5 of the nominal 0.70 V, the loop gain's budget | 0.42 to 1.05 V | 0.7051 | 0.6732 | 0.742 | met | schematic pump, `pump_current` |
+| jitter_bias | ring bias path with the floor filter's resistor, through the loop, 10 kHz to 12.5 MHz at 800 MHz, model estimate | 7.4 ps or less | 6.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| period_jitter | rms period jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.531 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| cycle_jitter | rms cycle-to-cycle jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.58 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| free_ring_noise | free-running ring's phase noise at 1 MHz offset, ring devices and bias path, model estimate | none, printed only | -94.4 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| drift_supply | least distance from the window's edge of the vtune a grade needs when the band the search chose at one supply and temperature is held at the other supply and the other temperature | 0 V or more | 0.1212 | 0.0499 | 0.0104 | met | extracted ring, schematic pump and filter, `drift` |
+| startup_settle | floor current within 2% of its final value after vdda settles, worse of a 100 us and a 1 us ramp from 0 with preset high | 2 us or less | 0.653 | 0.903 | 0.575 | met | extracted ring, schematic pump and filter, `startup` |
+| startup_kick_off | start-up device's current at the end of either ramp, share of the reference current | 10000 ppm or less | 1.64e-17 | 2.09e-17 | 2.42e-12 | met | extracted ring, schematic pump and filter, `startup` |
+| divider_codes | N of 16, 20, 24, 28, 32 that div4 and the counter divide exactly, driven at N x 25 MHz | 5 count | 5 | 5 | 5 | met | extracted ring, schematic blocks, `fit` |
+| divider_top | div4 and the counter divide by 32 at 1.2 times the fastest band's top frequency | 1 flag or more | 1 | 1 | 1 | met | extracted ring, schematic blocks, `fit` |
+| divider_ratio | clk periods in one fb period with nsel = 4 (M = 8, N = 32) | 8 count | 8 | 8 | 8 | met | schematic, `count` |
+| fb_edge | largest difference of the 20 to 80% rise and fall times of fb and refclk at the detector | 30 ps or less | 11.17 | 9.995 | 14.6 | met | schematic, `count` |
+| cycles_output_count | clk_out rising edges in every fb period of the ten cycles, N = 32 | 32 count | 32 | 32 | 32 | met | extracted ring, schematic blocks, `cycles` |
+| trim_lsb | mean step of the 5-bit trim at 800 MHz | 7.5 to 9 ps | 8.71 | 8.16 | 7.86 | met | schematic, `trim` |
+| trim_range_up | high time gained from code 16 to code 31 at 800 MHz | 115 to 140 ps | 132.6 | 120.3 | 124.7 | met | schematic, `trim` |
+| trim_range_down | high time lost from code 16 to code 0 at 800 MHz | 115 to 140 ps | 137.3 | 132.6 | 119 | met | schematic, `trim` |
+| ring_top | fastest band at the top of the control window (1.20 V), extracted ring with every tap loaded by its converter or an equal dummy | 800 MHz or more | 1091 | 877 | 1383 | met | extracted ring, `ring` |
+
+## Power
+
+Supply power in mW of every block as transistors in lock over ten reference cycles, corrector included with the trim at code 16, and clk_out into 100 fF. The specification's limit is 28 mW at 800 MHz and tt, and the architecture's budget there is 10 mW. The other cells carry no limit.
+
+| output | N | tt | ss | ff |
+|---|---|---|---|---|
+| 800 MHz | 32 | 11.62 | 9.98 | 14.95 |
+| 400 MHz | 16 | no run | no run | no run |
+
+Runs: runs/cycles-tt.log (commit 687e083, schematic blocks and the extracted ring); runs/cycles-ss.log (commit 687e083, schematic blocks and the extracted ring); runs/cycles-ff.log (commit 687e083, schematic blocks and the extracted ring).
+
+Cells that read no run: runs/cycles400-tt.log is missing (made by `python3 -m alsring.cycles --corner tt --mhz 400 --log runs/cycles400-tt.log`); runs/cycles400-ss.log is missing (made by `python3 -m alsring.cycles --corner ss --mhz 400 --log runs/cycles400-ss.log`); runs/cycles400-ff.log is missing (made by `python3 -m alsring.cycles --corner ff --mhz 400 --log runs/cycles400-ff.log`).
+
+## Jitter
+
+Jitter of clk_out at 800 MHz and tt, N = 32. ngspice has no periodic noise analysis, so these are model estimates from the extracted ring's impulse sensitivity and the devices' .noise, carried through the sampled loop. The period and cycle-to-cycle figures leave out the converters, dividers and output stage.
+
+| figure | ps | limit (ps) |
+|---|---|---|
+| integrated 10 kHz to 12.5 MHz | 8.29 | 15 (stretch 12) |
+| of which the ring's bias path | 6.29 | 7.4 |
+| period jitter, rms | 0.53 | none |
+| cycle-to-cycle jitter, rms | 0.58 | none |
+
+Integrated jitter by source:
+
+| source | what it holds | ps | share of the variance (%) |
+|---|---|---|---|
+| ring |  | 5.00 | 36 |
+| bias | reference, V-to-I, replica, amplifier and mirror | 6.19 | 56 |
+| floor_res | floor filter's resistor | 1.11 | 2 |
+| R2 |  | 1.60 | 4 |
+| R3 |  | 0.88 | 1 |
+| pump |  | 0.91 | 1 |
+| refin |  | 0.05 | 0 |
+
+Run: runs/fit-tt.log (commit 687e083, schematic blocks and the extracted ring, model from their figures).
+
+## Supply sensitivity of the ring
+
+The ring runs faster as vdda rises at a fixed vtune. Each figure is the worst grade and band at the corner, at either end of the temperature range, so a supply that sags inside its tolerance is taken up by vtune.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| extra vtune a held band needs at 1.71 V against 1.89 V (mV) | 128.9 | 179.6 | 61.4 |
+| the same as a share of frequency (%) | 4.80 | 7.23 | 2.08 |
+| frequency against vdda at fixed vtune (ppm/mV) | 210 | 297 | 101 |
+
+Runs: runs/drift-tt.log (commit 687e083, extracted ring, supply and temperature set by the bench); runs/drift-ss.log (commit 687e083, extracted ring, supply and temperature set by the bench); runs/drift-ff.log (commit 687e083, extracted ring, supply and temperature set by the bench).
+
+## Layout
+
+Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit ed584e4).
 
 ## Recorded runs outside CI
 
@@ -162,25 +262,25 @@ section says which.
 
 The plots are committed with the README, which names the run behind each.
 
-![Oscillator bands at tt, ss and ff, extracted ring](img/tuning.png)
+![Oscillator bands at tt, ss and ff, extracted ring (fit bench)](img/tuning.png)
 
-Oscillator bands at tt, ss and ff, extracted ring.
+Oscillator bands at tt, ss and ff, extracted ring (fit bench).
 
-![Phase error and vtune in the whole-transistor loop at tt, N = 32, extracted ring](img/lock.png)
+![Phase error and vtune in the whole-transistor loop at tt, N = 32, extracted ring and schematic blocks (loop bench)](img/lock.png)
 
-Phase error and vtune in the whole-transistor loop at tt, N = 32, extracted ring.
+Phase error and vtune in the whole-transistor loop at tt, N = 32, extracted ring and schematic blocks (loop bench).
 
-![Sampled open loop at N = 16 and 32, each corner's fitted model](img/loop_gain.png)
+![Sampled open loop at N = 16 and 32, model fitted at each corner on the extracted ring and schematic blocks](img/loop_gain.png)
 
-Sampled open loop at N = 16 and 32, each corner's fitted model.
+Sampled open loop at N = 16 and 32, model fitted at each corner on the extracted ring and schematic blocks.
 
-![Phase noise by source at 800 MHz, model estimate at tt](img/phase_noise.png)
+![Phase noise by source at 800 MHz and tt, model estimate from the extracted ring's sensitivity and .noise](img/phase_noise.png)
 
-Phase noise by source at 800 MHz, model estimate at tt.
+Phase noise by source at 800 MHz and tt, model estimate from the extracted ring's sensitivity and .noise.
 
-![Layout of the drawn ring (layout/vco.py)](img/layout.png)
+![Drawn layout of the ring, as layout/vco.py writes it](img/layout.png)
 
-Layout of the drawn ring (layout/vco.py).
+Drawn layout of the ring, as layout/vco.py writes it.
 
 ## Open items
 

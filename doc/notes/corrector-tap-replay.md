@@ -6,7 +6,7 @@ clkout and dutycmp in one transient over the five 640 ns trials. At tt it took 4
 against a budget of two. Without the ring the same deck took 7 s for each 100 ns.
 
 We now run the ring in a short deck of its own for each sample, with the converters, the divider, the
-dummies and clkout at code 16 on it, and the sample's mismatch. After 35 ns four periods of tap 3 are
+dummies and clkout at code 16 on it, and the sample's mismatch. After 24 ns four periods of tap 3 are
 taken, and then 20 uA drawn from both tap nodes moves their averages by the ring's output resistance
 (about 730 ohm at tt). The search deck drives its clock converter from each tap side's Thevenin
 source, the tap voltage plus that resistance times the current the converter drew, so the converter
