@@ -57,6 +57,7 @@ HELD_CODE = 16
 # the start instead. START_FROM comes before the comparator's first clock edge.
 START_FROM = 4e-9
 START_STOP = 14e-9
+START_PERIODS = 5.5
 # The converters start a cycle late from the operating point, and the comparator's kickback
 # moves the averages apart by about 0.4 LSB once it is clocked. Neither is in the means, so the
 # search deck holds code 16 for 200 ns before the search, as the product holds it for 10 us.
@@ -356,6 +357,12 @@ def deck(sources, resistance, vdd, mhz, max_step, averages, forced=None):
     return "\n".join(lines) + "\n", edges, reads, stop
 
 
+def start_stop(mhz):
+    """End of the start run: 14 ns, or longer where the grade's clock needs it for four whole
+    periods after START_FROM (400 MHz)."""
+    return max(START_STOP, START_FROM + START_PERIODS / (mhz * 1e6))
+
+
 def start_deck(sources, resistance, vdd, mhz, max_step):
     """The search deck's circuit at code 16 for a few nanoseconds, for clk_out's and its
     complement's means.
@@ -365,17 +372,18 @@ def start_deck(sources, resistance, vdd, mhz, max_step):
     body = deck(sources, resistance, vdd, mhz, max_step, (vdd / 2, vdd / 2))[0]
     lines = body.split("\n.ic ")[0].splitlines()
     vectors = "v(clk_out) v(xcmp.clkb)"
-    lines += [f".tran 5p {START_STOP:.6e} 0 {max_step:.3e}", f".save {vectors}",
+    lines += [f".tran 5p {start_stop(mhz):.6e} 0 {max_step:.3e}", f".save {vectors}",
               ".control", "run", f"wrdata start.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_means(path, vdd):
+def start_means(path, vdd, mhz=800):
     """Means of clk_out and its complement over clk_out's whole periods in the start window."""
     t, (clock, complement) = pll.read_columns(path, 2)
-    if t[-1] < START_STOP * 0.999:
+    stop = start_stop(mhz)
+    if t[-1] < stop * 0.999:
         raise CorrectorError(f"the start run ended at {t[-1] * 1e9:.1f} ns, "
-                             f"before {START_STOP * 1e9:.1f} ns")
+                             f"before {stop * 1e9:.1f} ns")
     rises = measure.crossings(t, clock, vdd / 2, "rise")
     rises = rises[rises >= START_FROM]
     if rises.size < 4:
@@ -449,7 +457,7 @@ def averager_start(corner, mhz, sources, taps, seed, workdir, vdd, step, conditi
     """clk_out's and its complement's means at code 16, from the search deck's own devices."""
     spice.run(start_deck(sources, taps["tap_ohm"], vdd, mhz, step), corner, CELLS, workdir,
               name="start", seed=seed, timeout=3600, **(conditions or {}))
-    return start_means(Path(workdir) / "start.txt", vdd)
+    return start_means(Path(workdir) / "start.txt", vdd, mhz)
 
 
 def search(corner, mhz, sources, taps, averages, seed, workdir, vdd, step, forced=None,

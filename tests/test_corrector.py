@@ -413,3 +413,11 @@ def test_forced_decisions_must_be_five():
     tap = corrector.series(1.3, [0.3], [0.0], 800e6)
     with pytest.raises(corrector.CorrectorError):
         corrector.deck([tap, tap], 700.0, 1.8, 800, 25e-12, (0.9, 0.9), forced=[1, 0])
+
+
+def test_start_run_holds_four_periods_at_either_grade():
+    assert corrector.start_stop(800) == corrector.START_STOP
+    assert corrector.start_stop(400) == pytest.approx(corrector.START_FROM + 5.5 / 400e6)
+    tap = corrector.series(1.3, [0.3], [0.0], 400e6)
+    start = corrector.start_deck([tap, tap], 700.0, 1.8, 400, 25e-12)
+    assert f".tran 5p {corrector.start_stop(400):.6e} 0 {25e-12:.3e}" in start
