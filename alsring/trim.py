@@ -17,6 +17,9 @@ LEAD = 4
 # code edges fall in the middle of the input's high phase, while both ramps are cleared
 CODE_EDGE = 100e-12
 
+# crossings at which the all-code trim is recorded
+CROSSINGS = ("ss-cold", "ff-hot-low")
+
 
 def high_time(duty_pct, fin=FIN):
     """High time in ps of a clock at fin with the given duty cycle."""
@@ -329,17 +332,30 @@ def main(argv=None):
                         help="averager settling against the search windows instead (--temp sets the temperature)")
     parser.add_argument("--temp", type=float, default=None, help="temperature for --settle")
     parser.add_argument("--max-step", type=float, default=3e-12, help="largest time step in s")
+    parser.add_argument("--crossing", choices=CROSSINGS, default=None,
+                        help="every code at this crossing of supply, temperature and passives; "
+                             "its transistor corner replaces --corner")
     args = parser.parse_args(argv)
+    if args.crossing and (args.trip or args.settle):
+        parser.error("--crossing runs the all-code trim only")
     if args.trip:
         return trip_main(args)
     if args.settle:
         return settle_main(args)
-    workdir = spice.bench_folder(args.dir, f"trim-{args.corner}")
+    conditions, view = {}, "schematic"
+    if args.crossing:
+        # imported here, since the crossings import this module
+        from alsring import crossings
+        case = crossings.CASES[args.crossing]
+        args.corner = case.corner
+        conditions = {"vdd": case.vdd, "temp": case.temp, "res": case.res, "cap": case.cap}
+        view = f"schematic, {case.about}"
+    workdir = spice.bench_folder(args.dir, f"trim-{args.crossing or args.corner}")
     began = time.monotonic()
 
-    with record.log(args.log, args.corner, "schematic"):
+    with record.log(args.log, args.corner, view):
         figures, _ = spice.run(deck(FIN, args.max_step), args.corner, [], workdir,
-                               {"fin": FIN}, name="trim")
+                               {"fin": FIN}, name="trim", **conditions)
         missing = [code for code in ALL_CODES if f"duty_code{code}_pct" not in figures]
         if missing:
             print(f"trim bench gave no duty at codes {missing}", file=sys.stderr)

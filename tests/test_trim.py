@@ -165,3 +165,9 @@ def test_steps_older_than_the_run_count_as_settled():
 def test_window_within_the_latency_fails():
     with pytest.raises(ValueError, match="latency"):
         decision_residuals(halving(), (3, 16, 14, 11, 9))
+
+
+def test_trim_crossings_are_known_cases():
+    from alsring import crossings
+    from alsring import trim
+    assert set(trim.CROSSINGS) <= set(crossings.CASES)
