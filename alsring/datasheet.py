@@ -629,16 +629,22 @@ RUN_FIGURES = {
     "corrector400": ("duty_mean_pct", "duty_sigma_pct", "duty_low_3sigma_pct", "duty_high_3sigma_pct",
                      "cpu_min"),
     "crossings": ("failures", "cpu_min"),
+    "corrector": ("duty_mean_pct", "duty_sigma_pct", "duty_low_3sigma_pct", "duty_high_3sigma_pct",
+                  "grid_move_max_pct", "grid_latch_agreement", "cpu_min"),
+    "trim": ("lsb_ps", "range_up_ps", "range_down_ps", "step_max_lsb", "step_max_code", "step_min_lsb",
+             "cpu_min"),
+    "ring-gds": ("cpu_min",),
 }
 MISSED = re.compile(r"^# missed: (.*)$")
 
 
 def runs_table(runs):
-    """Recorded runs outside CI: whole loops, converters, the corrector at 400 MHz and the crossings."""
+    """Recorded runs outside CI: whole loops, converters, the corrector at 400 MHz and at the
+    crossings, the trim at the crossings, the crossings and the ring's checks from a clean clone."""
     lines = ["| run | commit | corner | figures |", "|---|---|---|---|"]
     for path in runs:
         head, figures = read_run(path)
-        kind = path.stem.split("-")[0]
+        kind = path.stem if path.stem in RUN_FIGURES else path.stem.split("-")[0]
         if kind not in RUN_FIGURES:
             raise DatasheetError(f"{path}: no figures are chosen for runs named {kind}")
         listed = [f"{name} {number(figures[name][-1])}" for name in RUN_FIGURES[kind] if name in figures]
@@ -824,7 +830,8 @@ def main(argv=None):
                            ROOT / "runs" / f"signoff-{args.record}.log")
             return 0
         signoff = {name: read_signoff(ROOT / "runs" / f"signoff-{name}.log") for name in CONFIGS}
-        runs = sorted(path for pattern in ("loop-*.log", "converter-*.log", "corrector*.log", "crossings*.log")
+        runs = sorted(path for pattern in ("loop-*.log", "converter-*.log", "corrector*.log", "crossings*.log",
+                                           "trim-ss-cold.log", "trim-ff-hot-low.log", "ring-gds.log")
                       for path in (ROOT / "runs").glob(pattern))
         text = render(signoff, load_rows(), load_pending(), runs)
     except (DatasheetError, record.RecordError, OSError, KeyError, ValueError) as exc:

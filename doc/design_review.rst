@@ -290,8 +290,8 @@ Review of the drawn ring and the whole loop
 The landed tree with the drawn ring, the logic, the flow and the corrector was reviewed by reading its
 netlists, benches, logic and logs, by calculation on the project's own model, by short runs at single
 corners and by one clean-clone CI run, and a later reading of the revised plan added R34 to R36. The
-rows below are those that the ring's bias, the preset and the drift bench answer. R28, R30 to R32,
-R37 and R38 belong to the duty trim, the logic and the entry points, and are not answered here.
+rows below answer R25 to R38: the ring's bias, the preset and the drift bench, and then the duty
+trim, the logic and the entry points.
 
 .. list-table::
    :header-rows: 1
@@ -329,12 +329,50 @@ R37 and R38 belong to the duty trim, the logic and the entry points, and are not
      - ``fit`` at tt: jitter 8.29 ps, bias path 6.29 ps (rows ``jitter`` and ``jitter_bias``), and
        the fault ``floor_bypass_reversed``, caught by the row ``jitter_bias`` (13.9 ps). The whole
        estimate under the fault reads 14.9 ps, just inside the row ``jitter``.
+   * - R28
+     - The search kept the last code at or below 50%, so every result lay up to one step low, the
+       carry into code 16 was 14.3 ps against an 8.71 ps mean, and the bench decided on a grid of a
+       fiftieth of a period.
+     - medium
+     - The complement in dutycmp is skewed by about one step, bits 0 to 2 of the trim are 12%, 8%
+       and 3% heavier so that the carries stay even, and the search transient runs at 70 steps a
+       period.
+     - The ``trim`` bench reads all 32 codes (rows ``trim_step_max`` and ``trim_step_min``: largest
+       step 1.20, 1.18 and 1.14 steps at tt, ss and ff), runs/corrector-grid-tt.log (readings move
+       0.083% of duty at most when the step is halved), and the corrector at ss, -20 °C and at ff,
+       105 °C, 1.71 V with ten samples at 800 and 400 MHz (runs/corrector-CROSSING-MHZ.log). At
+       ss and -20 °C the carry is still 1.65 steps and at 400 MHz the converter stalls in five
+       samples, both listed in ``signoff/pending``.
    * - R29
      - No bench ramped vdda, so the self-biased reference's start was shown by no run.
      - medium
      - The ``startup`` bench ramps vdda in 100 µs and in 1 µs with preset high, at ss and −20 °C,
        at ff, 105 °C and 1.71 V, and at tt.
      - Rows ``startup_settle`` and ``startup_kick_off``, runs/startup-CORNER.log.
+   * - R30
+     - locked rose about 3 µs before the duty trim was done.
+     - medium
+     - ``ready`` (pin and status bit 14) is locked and duty_done together and falls with locked,
+       the watchdog's override included. The trim's windows shrink with the bit (6, 17, 15, 12 and
+       10 cycles), with code 16 held whenever locked is low, so ready comes 61 cycles after lock.
+     - rtl cases ``ready_cold``, ``ready_reference_stop``, ``ready_n_change`` and
+       ``duty_relock``, the ``averager`` bench (row ``duty_window_margin``), and the start-up in
+       runs/model-CORNER-n32.log (ready at 25.84, 23.16 and 25.92 µs at tt, ss and ff).
+   * - R31
+     - A parameter file without icp, c1 and kvco ran typical values with no word.
+     - medium
+     - Every key but the band table is required, and a missing key, a value that is not a number
+       or a syntax error stops the run with one line naming the file. ``make model`` takes
+       ``PARAMS=`` and ``CORNER=`` and refuses a corner without figures. The model no longer
+       imports the co-simulation.
+     - tests/test_model.py (``test_file_holding_only_the_ratio_fails`` and the cases beside it).
+   * - R32
+     - ``make ring-gds`` only drew the ring.
+     - low
+     - The target draws, runs the ring configuration's drc, lvs and pex checks, fails unless all
+       three pass, and writes the extraction that the loop's benches read. The two layout faults
+       build with ``make ring-draw``.
+     - CI's ``make test`` runs it, and runs/ring-gds.log records a clean clone's run.
    * - R33
      - CI was timed on the development shell's faster ngspice.
      - high
@@ -361,3 +399,16 @@ R37 and R38 belong to the duty trim, the logic and the entry points, and are not
      - 25 pF or less with the corner at 13.6 to 19 kHz over the corners and crossings, on the
        floor's own diode branch, and the resistor listed as a source.
      - The ``startup`` bench and the estimate's ``floor_res`` source (about 1 ps).
+   * - R37
+     - A skew of half a step on the complement moved the trip point by only a quarter step.
+     - medium
+     - The complement's PMOS is widened to 9.3 µm, which skews it by 5 to 11 ps over the corners,
+       about one step, and puts the trip near half a step above 50%.
+     - The ``trip`` bench sweeps a duty with real edges through clkout and reads the flip (row
+       ``dutycmp_trip``: 0.40, 0.66 and 0.38 steps at tt, ss and ff, runs/trip-CORNER.log).
+   * - R38
+     - The 750-cycle timeout expired one cycle inside the 751-cycle budget.
+     - medium
+     - The timeout is 875 cycles (35 µs) from the preset step.
+     - rtl cases ``timeout_lock_874`` (lock in the budget's last cycle, no retry) and
+       ``timeout_lock_875`` (retried).

@@ -26,7 +26,10 @@ Figures marked "model" come from the sampled z-domain loop model (`alsring/model
 parameters `fit` measures on the blocks at the same corner, and "logic" from the SystemVerilog in
 Icarus Verilog with that model closed around it. The ring's bias and the pump's preset changed at
 commit 687e083, and every bench of those circuits was recorded again there (runs/, settle at
-9caa44e, whose change touched only that bench's own pump deck). Figures marked "sign-off" come from
+9caa44e, whose change touched only that bench's own pump deck). The trim, the comparator and the
+logic changed at commit e414434, and every bench that simulates them was recorded again there or at
+the two commits after it, which touch only the corrector's start run at 400 MHz and add the trim's
+crossing option (runs/). Figures marked "sign-off" come from
 the clean-clone `signoff run` at commit ed584e4, recorded in `runs/signoff-alsring.log`. The
 [datasheet](doc/datasheet.md) lists every row at every corner.
 
@@ -47,31 +50,42 @@ the clean-clone `signoff run` at commit ed584e4, recorded in `runs/signoff-alsri
 | free-running ring at 1 MHz offset, bias path included | −94.4 dBc/Hz | | | none | model estimate, runs/fit-tt.log |
 | bias start-up: floor current within 2% after vdda settles | 0.65 µs | 0.90 µs (−20 °C) | 0.58 µs (105 °C, 1.71 V) | 2 µs (project row) | extracted, runs/startup-CORNER.log |
 | settling run from a 1 ns step: static phase error | −3.3 ps | −17.5 ps | −4.9 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
-| whole loop on transistors, N = 32: static phase error, model agreement | −14.0 ps, 12.7% | | | ±80 ps, 20% | extracted, runs/loop-tt-n32.log |
-| power at 800 MHz, corrector included | 11.6 mW | 10.0 mW | 14.9 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
+| whole loop on transistors, N = 32: static phase error, model agreement | −11.3 ps, 11.9% | | | ±80 ps, 20% | extracted, runs/loop-tt-n32.log |
+| power at 800 MHz, corrector included | 11.6 mW | 10.0 mW | 15.0 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
+| power at 400 MHz, corrector included | 10.6 mW | 8.4 mW | 13.3 mW | none | extracted, runs/cycles400-CORNER.log |
 | duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 48.8 to 50.1 % | 49.1 to 50.4 % | 48.8 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
-| duty trim step | 8.71 ps | 8.16 ps | 7.86 ps | 7.5 to 9 ps | schematic, runs/trim-CORNER.log |
+| duty cycle after trim, 400 MHz, ten mismatch samples (mean ± 3σ) | 49.5 to 50.1 % | 49.4 to 50.6 % | 49.4 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, runs/corrector400-CORNER.log |
+| duty trim step | 8.83 ps | 8.27 ps | 7.97 ps | 7.5 to 9 ps | schematic, runs/trim-CORNER.log |
+| largest and smallest step between adjacent codes, in mean steps | 1.20, 0.62 | 1.18, 0.70 | 1.14, 0.60 | 1.5 or less, 0.5 or more (project rows) | schematic, runs/trim-CORNER.log |
+| comparator trip point above 50%, in steps of 8.25 ps | 0.40 | 0.66 | 0.38 | 0.2 to 0.8 (project row) | schematic, runs/trip-CORNER.log |
+| least settling margin of the averagers in the trim's decision windows | 2 cycles | 0 cycles | 3 cycles | 0 or more (project row) | schematic, runs/averager-CORNER.log |
+| ready after reset, N = 32 | 25.8 µs | 23.2 µs | 25.9 µs | none | logic and model, runs/model-CORNER-n32.log |
 | logic flow: DRC violations, worst setup / hold slack slow, fast | 0, 4.85 / 0.362 ns, 6.77 / 0.123 ns | | | 0, no negative slack | routed logic, sign-off `flow` |
 | logic cases failed, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and model, sign-off `rtl` |
 
 Rows of the specification that are missed stand in `signoff/pending` with their reasons, and CI
 prints that list. Every row of the specification is met. The detector's overlap budget, some
-crossings of the corners, the ring's and the corrector's power budgets and the CI time are listed.
+crossings of the corners, the ring's power budget and the CI time are listed. clkout and dutycmp
+draw 1.26 mW at tt with the trim at code 16 and 1.59 mW at ff at code 31 against their 1.6 mW
+(clkout with its load and dutycmp's input, runs/clkout-tt.log and clkout-ff-code31.log, plus
+dutycmp's own supply, runs/dutycmp-CORNER.log, schematic).
 
 The whole-transistor `loop` starts in lock from a preset band and control voltage, found by a short
 open-loop run that measures the ring and corrects vtune by the frequency error, then moves the
 reference by 1 ns at the first compared edge (994 ps there). The loop pulls in within about 0.5 µs
 and then settles on the filter's zero. The static error is judged only once vtune moves less than
 0.05 mV/µs over the last 1.5 µs of the 4 µs run, and the lock flag also requires clk_out at
-N × 25 MHz within 0.1%. At tt it locks with −14.0 ps and the output at 48.1% duty before trim, in
-8.3 CPU-minutes on the development shell's ngspice (runs/loop-tt-n32.log, extracted). The detector
+N × 25 MHz within 0.1%. At tt it locks with −11.3 ps and the output at 48.2% duty before trim, in
+5.5 CPU-minutes on the development shell's ngspice (runs/loop-tt-n32.log, extracted). The detector
 and pump alone, fed by the real refin and counter, balance with fb 1.9 ps late
 (runs/pfd-offset-tt.log, schematic). The whole deck has not been run at ss, at ff or at N = 16 on
 the current ring and pump, and the logs of those runs on earlier circuits were removed.
 
-Closed around the logic, the model starts cold at N = 16 on the typical bands and locks in 24.2 µs,
-then relocks 21.0 µs after N is changed to 32 (runs/model-n16.log, logic and model). The phases of
-the cold start are below, against the architecture's budget.
+Closed around the logic, the model starts cold at N = 16 on the typical bands, locks in 24.2 µs and
+raises `ready` at 26.6 µs, then relocks 21.0 µs after N is changed to 32, with `ready` again at
+23.5 µs (runs/model-n16.log, logic and model). The phases of the cold start are below, against the
+architecture's budget. `python3 -m alsring.cosim` runs it (`make model N=16`), and the datasheet gives
+the same sequence at N = 32 for tt, ss and ff (runs/model-CORNER-n32.log).
 
 | phase of the cold start, N = 16 | logic and model | budget |
 |---|---|---|
@@ -81,6 +95,7 @@ the cold start are below, against the architecture's budget.
 | pull-in | 1.9 µs | 10 µs |
 | lock declaration | 5.1 µs | 5.1 µs |
 | lock (later of the flag and the phase error within 50 ps) | 24.2 µs | 32.4 µs, limit 40 µs |
+| duty trim, then `ready` | 2.4 µs, 26.6 µs | none |
 
 Over the four corners of the gain spread (Kvco/f 0.30 and 0.45 per volt, pump current ±5% in four
 terms), the model gives 0.65 to 1.35 MHz with 57.6° of margin or more (runs/model-sweep.log,
@@ -223,20 +238,33 @@ These come from runs/converter-CORNER.log at commit 687e083 (schematic converter
 
 clkout moves the falling edge only. A PMOS ramp charges a bank of lvt PMOS loads behind 0.75 µm
 switches, and the rising edge runs through a copy of the bank fixed at code 16. The long switches
-hide part of each load when the ramp is slow, so the step tracks the corners: 8.71, 8.16 and 7.86 ps
-at tt, ss and ff, with 120 to 137 ps of reach either side of code 16 (runs/trim-CORNER.log,
-schematic). dutycmp averages clk_out and its complement, made by an inverter at the load, in two RC
-sections each, and a StrongARM latch compares them on refclk.
+hide part of each load when the ramp is slow, so the step tracks the corners: 8.83, 8.27 and 7.97 ps
+at tt, ss and ff, with 119 to 138 ps of reach either side of code 16. Bits 0 to 2 are 12%, 8% and 3%
+heavier than their share, because the light ramp of the low codes hides more of each load, and so
+every step between adjacent codes, carries included, lies within 0.60 to 1.20 mean steps at the
+three corners (runs/trim-CORNER.log, all 32 codes in one transient, schematic). dutycmp averages
+clk_out and its complement, made by an inverter at the load, in two RC sections each, and a
+StrongARM latch compares them on refclk. The complement's PMOS is wide enough to keep it high about
+one trim step longer than clk_out stays low, so the comparator trips about half a step above 50%
+(0.40, 0.66 and 0.38 steps, runs/trip-CORNER.log), and the search keeps the code nearest 50% rather
+than the last one below it.
 
-The `corrector` bench runs the logic's trim search inside one mismatch sample. It runs the
-extracted ring at the grade's band with every tap loaded, records tap 3 and its output resistance,
-and replays the tap as a Fourier series through that resistance into d2s, clkout with 100 fF and
-dutycmp, with the averagers started at VDD/2. The five decisions, one every 16 reference cycles with
-the synchroniser's two-cycle latency, run in one transient that stops before each decision to set
-the next trial code. The search keeps the largest code that still reads below 50%, so the result
-lands up to one step low. Sign-off runs ten samples at each corner at 800 MHz. The 400 MHz grade
-runs as `make corrector MHZ=400 SAMPLES=10`. It was recorded on the earlier ring bias, and its logs
-were removed with that bias, since it has not been run again on the current ring.
+The `corrector` bench runs the logic's trim search inside one mismatch sample. It sweeps the
+extracted ring only in the bands that the model's search can read for the grade at the corner, and
+sweeps any other band the search asks for on its own (`preset_bands_added`). It records tap 3 and
+its output resistance with every tap loaded, and replays the tap as a Fourier series through that
+resistance into d2s, clkout with 100 fF and dutycmp. A short run of the same circuit at code 16
+gives the averagers' starting levels, as the product holds code 16 before every search, and the
+search deck holds code 16 for a further 200 ns. The five decisions, in windows of 6, 17, 15, 12 and
+10 reference cycles with the synchroniser's latency, run in one transient at 70 steps a period that
+stops before each decision to set the next trial code. Halving that step moves no decision's reading
+by more than 0.083% of duty (runs/corrector-grid-tt.log). Every sample prints the CPU time of the
+preset, the tap record, the start run and the search. Sign-off runs ten samples at each corner at
+800 MHz. The 400 MHz grade runs as `make corrector MHZ=400 SAMPLES=10` (runs/corrector400-CORNER.log),
+and `--crossing ss-cold` or `--crossing ff-hot-low` runs the sample at those crossings
+(runs/corrector-CROSSING-MHZ.log). At 800 MHz both crossings trim to 48.5 to 50.8%, and so does ff,
+105 °C, 1.71 V at 400 MHz. At 400 MHz at ss and −20 °C the clock converter stops in five samples of
+ten (`signoff/pending`, doc/notes/crossings-converter-400-cold.md).
 
 ## Calibration logic
 

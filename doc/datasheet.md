@@ -91,7 +91,43 @@ releases the preset and enables the pump. Lock is declared after 128 reference c
 phase, the duty trim then runs, and ready rises when both are done. The times below come from the
 loop model closed around the logic in Icarus, with the model fitted at each corner.
 
-No start-up run is recorded: runs/model-tt-n32.log is missing (made by `python3 -m alsring.cosim --n 32 --corner tt --log runs/model-tt-n32.log`); runs/model-ss-n32.log is missing (made by `python3 -m alsring.cosim --n 32 --corner ss --log runs/model-ss-n32.log`); runs/model-ff-n32.log is missing (made by `python3 -m alsring.cosim --n 32 --corner ff --log runs/model-ff-n32.log`).
+Cold start at N = 32, from the release of rst_n, in µs:
+
+| phase | tt | ss | ff |
+|---|---|---|---|
+| reset | -0.18 to 0.24 | -0.18 to 0.24 | -0.18 to 0.24 |
+| bias wait | 0.24 to 2.24 | 0.24 to 2.24 | 0.24 to 2.24 |
+| preset | 2.24 to 3.24 | 2.24 to 3.24 | 2.24 to 3.24 |
+| band search | 3.24 to 9.00 | 3.24 to 9.00 | 3.24 to 9.00 |
+| neighbour check | 9.00 to 17.16 | 9.00 to 14.44 | 9.00 to 17.16 |
+| pull-in | 17.16 to 18.28 | 14.44 to 15.60 | 17.16 to 18.36 |
+| lock declaration | 18.28 to 23.40 | 15.60 to 20.72 | 18.36 to 23.48 |
+| duty trim | 23.40 to 25.84 | 20.72 to 23.16 | 23.48 to 25.92 |
+| ready | 25.84 to 33.66 | 23.16 to 30.98 | 25.92 to 33.74 |
+
+Relock after nsel is written from N = 32 to N = 16, from the write, in µs:
+
+| phase | tt | ss | ff |
+|---|---|---|---|
+| lock loss | 0.00 to 0.06 | 0.00 to 0.06 | 0.00 to 0.06 |
+| preset | 0.06 to 1.06 | 0.06 to 1.06 | 0.06 to 1.06 |
+| band search | 1.06 to 6.82 | 1.06 to 6.82 | 1.06 to 6.82 |
+| neighbour check | 6.82 to 14.98 | 6.82 to 14.98 | 6.82 to 14.98 |
+| pull-in | 14.98 to 16.30 | 14.98 to 15.42 | 14.98 to 15.74 |
+| lock declaration | 16.30 to 21.42 | 15.42 to 20.54 | 15.74 to 20.86 |
+| duty trim | 21.42 to 23.86 | 20.54 to 22.98 | 20.86 to 23.30 |
+| ready | 23.86 to 31.68 | 22.98 to 30.80 | 23.30 to 31.12 |
+
+Totals in µs (the specification's limit on cold start to lock is 40 µs, and the architecture's budget is 32.4 µs):
+
+| time | tt | ss | ff |
+|---|---|---|---|
+| cold start, reset release to locked | 23.42 | 20.74 | 23.50 |
+| cold start, reset release to ready | 25.84 | 23.16 | 25.92 |
+| N change, write to locked again | 21.44 | 20.56 | 20.88 |
+| N change, write to ready again | 23.86 | 22.98 | 23.30 |
+
+Runs: runs/model-tt-n32.log (commit 11a53f5, model closed around the logic); runs/model-ss-n32.log (commit 11a53f5, model closed around the logic); runs/model-ff-n32.log (commit 11a53f5, model closed around the logic).
 
 After lock the logic keeps checking the loop. Two low inphase samples within 16 reference
 cycles, or a 32-cycle count off by 2, clear locked and ready, set lost and start the search again
@@ -179,6 +215,10 @@ from the model, the schematic or the extracted ring.
 | trim_lsb | mean step of the 5-bit trim at 800 MHz | 7.5 to 9 ps | 8.71 | 8.16 | 7.86 | met | schematic, `trim` |
 | trim_range_up | high time gained from code 16 to code 31 at 800 MHz | 115 to 140 ps | 132.6 | 120.3 | 124.7 | met | schematic, `trim` |
 | trim_range_down | high time lost from code 16 to code 0 at 800 MHz | 115 to 140 ps | 137.3 | 132.6 | 119 | met | schematic, `trim` |
+| trim_step_max | largest step between adjacent codes over all 32, carries included, in mean steps at 800 MHz | 1.5 lsb or less |  |  |  | not run | schematic, `trim` |
+| trim_step_min | smallest step between adjacent codes over all 32, in mean steps at 800 MHz | 0.5 lsb or more |  |  |  | not run | schematic, `trim` |
+| dutycmp_trip | clk_out duty at which cmp flips, less 50 %, in steps of 8.25 ps at 800 MHz. The complement's one-step skew puts it at +0.5, and the comparator's 2.5 ps allowance (0.2 % of duty, 0.3 step) gives 0.2 to 0.8 | 0.2 to 0.8 lsb |  |  |  | not run | schematic, `trip` |
+| duty_window_margin | least over the five trials of the window, less the 3-cycle decision latency and the cycles the averagers need to settle within a quarter LSB of the trial's code step. The architecture requires the averagers to settle to a quarter step inside each decision window | 0 cycles or more |  |  |  | not run | schematic, `averager` |
 | ring_top | fastest band at the top of the control window (1.20 V), extracted ring with every tap loaded by its converter or an equal dummy | 800 MHz or more | 1091 | 877 | 1383 | met | extracted ring, `ring` |
 
 ## Power
@@ -187,12 +227,10 @@ Supply power in mW of every block as transistors in lock over ten reference cycl
 
 | output | N | tt | ss | ff |
 |---|---|---|---|---|
-| 800 MHz | 32 | 11.62 | 9.98 | 14.95 |
-| 400 MHz | 16 | no run | no run | no run |
+| 800 MHz | 32 | 11.63 | 9.99 | 14.96 |
+| 400 MHz | 16 | 10.58 | 8.42 | 13.26 |
 
-Runs: runs/cycles-tt.log (commit 687e083, schematic blocks and the extracted ring); runs/cycles-ss.log (commit 687e083, schematic blocks and the extracted ring); runs/cycles-ff.log (commit 687e083, schematic blocks and the extracted ring).
-
-Cells that read no run: runs/cycles400-tt.log is missing (made by `python3 -m alsring.cycles --corner tt --mhz 400 --log runs/cycles400-tt.log`); runs/cycles400-ss.log is missing (made by `python3 -m alsring.cycles --corner ss --mhz 400 --log runs/cycles400-ss.log`); runs/cycles400-ff.log is missing (made by `python3 -m alsring.cycles --corner ff --mhz 400 --log runs/cycles400-ff.log`).
+Runs: runs/cycles-tt.log (commit e414434, schematic blocks and the extracted ring); runs/cycles-ss.log (commit 7dcfdff, schematic blocks and the extracted ring); runs/cycles-ff.log (commit 7dcfdff, schematic blocks and the extracted ring); runs/cycles400-tt.log (commit 11a53f5, schematic blocks and the extracted ring); runs/cycles400-ss.log (commit 11a53f5, schematic blocks and the extracted ring); runs/cycles400-ff.log (commit 11a53f5, schematic blocks and the extracted ring).
 
 ## Jitter
 
@@ -243,20 +281,31 @@ section says which.
 
 | run | commit | corner | figures |
 |---|---|---|---|
-| runs/converter-ff.log | 687e083 | ff | clkd_duty_err_ps_800 -0.4994, clkd_duty_err_ps_400 -3.327, divin_duty_err_ps_800 16.32, divin_duty_err_ps_400 12.35 |
-| runs/converter-ss.log | 687e083 | ss | clkd_duty_err_ps_800 -3.544, clkd_duty_err_ps_400 1.91, divin_duty_err_ps_800 13.51, divin_duty_err_ps_400 20.66 |
-| runs/converter-tt.log | 687e083 | tt | clkd_duty_err_ps_800 -2.193, clkd_duty_err_ps_400 2.792, divin_duty_err_ps_800 15.27, divin_duty_err_ps_400 19.32 |
-| runs/crossings-clkout.log | 1f8830d | crossings | failures 2, cpu_min 1.77, missed: clkout at ss-cold; clkout at ff-hot-low |
-| runs/crossings-count.log | 1f8830d | crossings | failures 0, cpu_min 5.96 |
+| runs/converter-ff.log | 11a53f5 | ff | clkd_duty_err_ps_800 -0.5821, clkd_duty_err_ps_400 -4.701, divin_duty_err_ps_800 16.16, divin_duty_err_ps_400 11.73 |
+| runs/converter-ss.log | 11a53f5 | ss | clkd_duty_err_ps_800 -3.532, clkd_duty_err_ps_400 1.832, divin_duty_err_ps_800 13.53, divin_duty_err_ps_400 20.7 |
+| runs/converter-tt.log | 11a53f5 | tt | clkd_duty_err_ps_800 -2.168, clkd_duty_err_ps_400 2.274, divin_duty_err_ps_800 15.28, divin_duty_err_ps_400 20.67 |
+| runs/corrector-ff-hot-low-400.log | 7dcfdff | ff | duty_mean_pct 49.97, duty_sigma_pct 0.085, duty_low_3sigma_pct 49.71, duty_high_3sigma_pct 50.22, cpu_min 6.09 |
+| runs/corrector-ff-hot-low-800.log | e414434 | ff | duty_mean_pct 50.1, duty_sigma_pct 0.228, duty_low_3sigma_pct 49.42, duty_high_3sigma_pct 50.79, cpu_min 6.55 |
+| runs/corrector-grid-tt.log | 11a53f5 | tt | grid_move_max_pct 0.0834, grid_latch_agreement 5, cpu_min 2.99 |
+| runs/corrector-ss-cold-400.log | 7dcfdff | ss | cpu_min 3.47, ended with exit status 1 |
+| runs/corrector-ss-cold-800.log | e414434 | ss | duty_mean_pct 49.53, duty_sigma_pct 0.35, duty_low_3sigma_pct 48.48, duty_high_3sigma_pct 50.58, cpu_min 6.64 |
+| runs/corrector400-ff.log | 7dcfdff | ff | duty_mean_pct 49.78, duty_sigma_pct 0.11, duty_low_3sigma_pct 49.45, duty_high_3sigma_pct 50.11, cpu_min 8.01 |
+| runs/corrector400-ss.log | 7dcfdff | ss | duty_mean_pct 49.98, duty_sigma_pct 0.203, duty_low_3sigma_pct 49.37, duty_high_3sigma_pct 50.59, cpu_min 5.8 |
+| runs/corrector400-tt.log | 7dcfdff | tt | duty_mean_pct 49.82, duty_sigma_pct 0.095, duty_low_3sigma_pct 49.54, duty_high_3sigma_pct 50.11, cpu_min 6.5 |
+| runs/crossings-clkout.log | e414434 | crossings | failures 2, cpu_min 0.28, missed: clkout at ss-cold; clkout at ff-hot-low, ended with exit status 1 |
+| runs/crossings-count.log | e414434 | crossings | failures 0, cpu_min 0.89 |
 | runs/crossings-d2s.log | 1f8830d | crossings | failures 0, cpu_min 0.08 |
 | runs/crossings-div4.log | 1f8830d | crossings | failures 1, cpu_min 3.01, missed: div4 at ff-hot-low |
-| runs/crossings-dutycmp.log | 1f8830d | crossings | failures 0, cpu_min 1.72 |
+| runs/crossings-dutycmp.log | e414434 | crossings | failures 0, cpu_min 0.31 |
 | runs/crossings-filter.log | 1f8830d | crossings | failures 0, cpu_min 0.02 |
 | runs/crossings-pfd.log | 687e083 | crossings | failures 4, cpu_min 1.5, missed: pfd at ss-cold; pfd at ff-hot-low; pfd at ss-passives-low; pfd at ff-passives-high |
 | runs/crossings-pump.log | 687e083 | crossings | failures 0, cpu_min 0.56 |
 | runs/crossings-refin.log | 1f8830d | crossings | failures 0, cpu_min 0.09 |
 | runs/crossings-vco.log | 687e083 | crossings | failures 0, cpu_min 0.53 |
-| runs/loop-tt-n32.log | 687e083 | tt | locked 1, spe_ps -14.01, agree_pct 12.67, duty_pct 48.1, clk_mhz 800, power_mw 11.6, cpu_min 8.29 |
+| runs/loop-tt-n32.log | e414434 | tt | locked 1, spe_ps -11.29, agree_pct 11.93, duty_pct 48.15, clk_mhz 800, power_mw 11.62, cpu_min 5.49 |
+| runs/ring-gds.log | e414434 | none | cpu_min 0.34 |
+| runs/trim-ff-hot-low.log | 11a53f5 | ff | lsb_ps 7.08, range_up_ps 115.1, range_down_ps 104.4, step_max_lsb 1.254, step_max_code 17, step_min_lsb 0.583, cpu_min 0.15 |
+| runs/trim-ss-cold.log | 11a53f5 | ss | lsb_ps 12.19, range_up_ps 176.8, range_down_ps 200.9, step_max_lsb 1.647, step_max_code 16, step_min_lsb 0.672, cpu_min 0.17 |
 
 ## Plots
 
@@ -291,7 +340,7 @@ Rows not met yet, and parts not built, as listed in signoff/pending.
 | alsring:spec:pfd_overlap | missed at ss and ff: 273.9 ps at tt, 376.0 ps at ss, 208.2 ps at ff against 250 to 350 ps (runs/pfd-CORNER.log, schematic). Taking gate delay out of the reset path met it, but moved the pump's stop skew by 13 to 15 ps between tt and ss, so it was not kept (doc/notes/pfd-overlap-subtraction.md) |
 | crossing_pfd | the detector misses its budgets at every crossing: overlap 355.6 ps at ss and -20 C and 235.3 ps at ff with high resistors and capacitors, up/down skew 13.8 ps at ss with low resistors and capacitors and 10.4 ps at ff, 105 C and 1.71 V, stop skew -11.8 ps at ss and -20 C and +8.6 ps at ff, 105 C and 1.71 V, against 250 to 350, 10 and 5 ps (doc/notes/crossings-pfd-edges.md) |
 | crossing_converter | at ff, 105 C and 1.71 V the re-centred d2s stops switching above about 1.33 GHz, so div4 gets no clock at 1.2 times the ring's top there (1.517 GHz); it still divides at 1.264 GHz, the ring's own top, and at 1.2 times the top at tt, ss and ff (doc/notes/crossings-converter-top-speed.md) |
-| crossing_trim | the trim step follows temperature against process: 12.0 ps (range +172/-200 ps) at ss and -20 C, 6.97 ps (+112/-104 ps) at ff, 105 C and 1.71 V, against 7.5 to 9 ps and 115 to 140 ps (doc/notes/crossings-clkout-trim-temperature.md) |
+| crossing_trim | the trim step follows temperature against process: at ss, -20 C and high passives 12.19 ps (range +176.9/-200.9 ps) with the carry into code 16 at 1.647 steps, at ff, 105 C, 1.71 V and low passives 7.08 ps (+115.1/-104.4 ps), against 7.5 to 9 ps, 115 to 140 ps and 1.5 steps (runs/trim-ss-cold.log, runs/trim-ff-hot-low.log, schematic; doc/notes/crossings-clkout-trim-temperature.md). The duty after trim stays inside 48 to 52% at both crossings at 800 MHz (48.48 to 50.58% and 49.42 to 50.79%, mean +- 3 sigma of ten samples) and at ff, 105 C, 1.71 V at 400 MHz (49.71 to 50.22%), so the step was not changed (runs/corrector-CROSSING-MHZ.log) |
+| crossing_converter_cold | at 400 MHz at ss, -20 C, 1.71 V and high passives the clock converter stops switching in five of ten mismatch samples (taps at 0.72 to 1.45 V in band 7), and the other five leave 38.9 to 62.1% after trim, beyond the trim's reach (runs/corrector-ss-cold-400.log, extracted ring into schematic blocks; doc/notes/crossings-converter-400-cold.md) |
 | vco_power | the drawn ring draws well over the architecture's 6 mW at 800 MHz at tt: about 7.9 mW before its replica was made a whole stage's copy for the bias path's noise, which added about 1.8 mW (the whole IP went from 9.81 to 11.62 mW at tt, runs/cycles-tt.log; doc/notes/vco-bias-filter.md), after its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
-| corrector_power | clkout and dutycmp draw 1.67 mW at ff with the trim at code 31 against the architecture's 1.6 mW, after the trim's loads grew 2.2 times for its 7.5 to 9 ps step (doc/notes/clkout-step-spread.md); 1.36 mW at tt |
 | bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes. The clean-clone CI run of commit ed584e4 on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 312.1 CPU-minutes and 49.0 minutes, 303.2 CPU-minutes of it in 50 command runs, the longest the loop at 29.5. Against the architecture's budgets a run: fit 6.3 to 10.2 min against 8, drift 8.8 to 10.7 against 8, settle 4.2 to 5.2 against 5, cycles 8.9 to 10.3 against 8, corrector 4.5 to 5.8 a sample against 3 (152 CPU-minutes for the thirty, about half of the whole); loop 29.5 against 30, flow 5.8 and rtl 0.9 are inside theirs |
