@@ -30,7 +30,7 @@ commit 687e083, and every bench of those circuits was recorded again there (runs
 logic changed at commit e414434, and every bench that simulates them was recorded again there or at
 the two commits after it, which touch only the corrector's start run at 400 MHz and add the trim's
 crossing option (runs/). Figures marked "sign-off" come from
-the clean-clone `signoff run` at commit ed584e4, recorded in `runs/signoff-alsring.log`. The
+the clean-clone `signoff run` at commit 0398a61, recorded in `runs/signoff-alsring.log`. The
 [datasheet](doc/datasheet.md) lists every row at every corner.
 
 | figure | tt | ss | ff | limit | view, run |
@@ -53,14 +53,14 @@ the clean-clone `signoff run` at commit ed584e4, recorded in `runs/signoff-alsri
 | whole loop on transistors, N = 32: static phase error, model agreement | −11.3 ps, 11.9% | | | ±80 ps, 20% | extracted, runs/loop-tt-n32.log |
 | power at 800 MHz, corrector included | 11.6 mW | 10.0 mW | 15.0 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
 | power at 400 MHz, corrector included | 10.6 mW | 8.4 mW | 13.3 mW | none | extracted, runs/cycles400-CORNER.log |
-| duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 48.8 to 50.1 % | 49.1 to 50.4 % | 48.8 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
+| duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 49.1 to 50.8 % | 49.4 to 50.8 % | 48.8 to 50.5 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
 | duty cycle after trim, 400 MHz, ten mismatch samples (mean ± 3σ) | 49.5 to 50.1 % | 49.4 to 50.6 % | 49.4 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, runs/corrector400-CORNER.log |
 | duty trim step | 8.83 ps | 8.27 ps | 7.97 ps | 7.5 to 9 ps | schematic, runs/trim-CORNER.log |
 | largest and smallest step between adjacent codes, in mean steps | 1.20, 0.62 | 1.18, 0.70 | 1.14, 0.60 | 1.5 or less, 0.5 or more (project rows) | schematic, runs/trim-CORNER.log |
 | comparator trip point above 50%, in steps of 8.25 ps | 0.40 | 0.66 | 0.38 | 0.2 to 0.8 (project row) | schematic, runs/trip-CORNER.log |
 | least settling margin of the averagers in the trim's decision windows | 2 cycles | 0 cycles | 3 cycles | 0 or more (project row) | schematic, runs/averager-CORNER.log |
 | ready after reset, N = 32 | 25.8 µs | 23.2 µs | 25.9 µs | none | logic and model, runs/model-CORNER-n32.log |
-| logic flow: DRC violations, worst setup / hold slack slow, fast | 0, 4.85 / 0.362 ns, 6.77 / 0.123 ns | | | 0, no negative slack | routed logic, sign-off `flow` |
+| logic flow: DRC violations, worst setup / hold slack slow, fast | 0, 4.53 / 0.321 ns, 6.66 / 0.123 ns | | | 0, no negative slack | routed logic, sign-off `flow` |
 | logic cases failed, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and model, sign-off `rtl` |
 
 Rows of the specification that are missed stand in `signoff/pending` with their reasons, and CI
@@ -114,27 +114,34 @@ from the `fit` runs, and the loop gain from the parameter files that the `fit` r
 from the tt fit's parameters (`python3 -m alsring.jitter --plot`) and the layout plot
 (`layout/vco.py --png`).
 
-CI runs the stock ngspice build. A clean clone of commit ed584e4, run as CI runs it (`.ci/run` with
-an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 49.0 minutes and
-312.1 CPU-minutes, and its longest run was the `loop` at 29.5 CPU-minutes (29.9 minutes). CPU time of
-each bench on one thread in that run, as the benches printed it (the bench logs under
-`build/signoff/alsring/` of that run, which are not kept; `runs/signoff-alsring.log` records its
-figures):
+CI runs the stock ngspice build. A clean clone of commit 0398a61, run as CI runs it (`.ci/run` with
+an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 49.3 minutes and
+298.0 CPU-minutes, 289.9 of them in 59 command runs, and its longest run was the `loop` at
+32.1 CPU-minutes (35.3 minutes). CPU time of each bench on one thread in that run, as the benches
+printed it (the bench logs under `build/signoff/alsring/` of that run, which are not kept;
+`runs/signoff-alsring.log` records its figures):
 
 | bench | tt | ss | ff | runs in CI | budget a run |
 |---|---|---|---|---|---|
-| `fit` | 10.2 min (with the jitter estimate) | 6.3 min | 7.3 min | 3, and 1 more at tt for its fault | 8 min |
-| `drift` | 10.7 min | 8.8 min | 10.7 min | 3 | 8 min |
-| `loop` | 29.5 min | | | 1 | 30 min |
-| `settle` | 4.2 min | 4.9 min | 5.2 min | 3 | 5 min |
-| `cycles` | 9.8 min | 8.9 min | 10.3 min | 3 | 8 min |
-| `startup` | 3.8 min | 3.4 min | 3.7 min | 3 | none given |
-| `corrector` | 5.0 to 5.2 min a sample | 4.5 to 4.8 min | 5.1 to 5.8 min | 30 | 3 min a sample |
-| `flow` | 5.8 min | | | 1 | 10 min |
+| `fit` | 11.7 min (with the jitter estimate) | 7.4 min | 8.5 min | 3, and 1 more at tt for its fault | 8 min |
+| `drift` | 12.2 min | 10.0 min | 12.3 min | 3 | 8 min |
+| `loop` | 32.1 min | | | 1 | 30 min |
+| `settle` | 4.1 min | 4.4 min | 4.3 min | 3 | 5 min |
+| `cycles` | 8.7 min | 8.2 min | 10.1 min | 3 | 8 min |
+| `startup` | 3.5 min | 3.2 min | 3.5 min | 3 | none given |
+| `corrector` | 4.0 min a sample, 119.4 min for the thirty | | | 30 | 3 min a sample |
+| `trim`, `trip`, `averager` | 0.5, 2.4, 1.2 min | 0.5, 2.4, 1.1 min | 0.5, 2.5, 1.2 min | 3 each | none given |
+| `flow` | 5.0 min | | | 1 | 10 min |
 | `rtl` | 0.9 min | | | 1, and 1 more for its fault | 3 min |
 
-The corrector's thirty samples take 152 CPU-minutes, about half of the whole. The run is still over
-the 180 CPU-minutes that would let a two-core CI finish inside its 120 minutes, which stands in
+The corrector's thirty samples took 119.4 CPU-minutes, against 152 in the run before and 90 asked
+of them. A sample now sweeps only the bands the search can read, and its search is 60 cycles rather
+than 80, but CI's eight parallel runs make each part dearer than alone: with eight runs at once a
+sample spent 50 to 60 s in the preset, 23 to 25 s on the tap record and 155 to 172 s in the search,
+against 28 to 43, 14 to 16 and 91 to 114 s with one or two runs at once on the same build
+(doc/notes/corrector-cost.md).
+The whole run is still over the 180 CPU-minutes that would let a two-core CI finish inside its
+120 minutes, and the loop ran 35.3 minutes, over the 30 allowed a run. Both stand in
 `signoff/pending` (`bench_runtime`).
 
 ## Oscillator
@@ -213,8 +220,8 @@ there. They leave out the converters, dividers and output stage.
 The planted fault `tests/faults/floor_bypass_reversed.patch` drives the bypass switch from `preset`
 instead of its complement, in the netlist and in the drawing, so the switch shorts the filter's
 resistor in lock. The bias path's share then reads 13.9 ps and the whole estimate 14.9 ps, just
-inside the 15 ps row, so the fault is aimed at the row `jitter_bias`, which catches it (sign-off
-run at ed584e4). The pump's own fault, its reference string drawn at 0.35 µm, is caught at every
+inside the 15 ps row, so the fault is aimed at the row `jitter_bias`, which catches it (13.93 ps in
+the sign-off run at 0398a61). The pump's own fault, its reference string drawn at 0.35 µm, is caught at every
 corner by the short `pump_current` deck, whose Icp·R2 falls from 0.67 to 0.74 V to about 0.23 V
 against the loop gain's 0.42 to 1.05 V.
 

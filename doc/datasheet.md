@@ -146,15 +146,15 @@ without setting lost, and ready stays low until that relock and its duty trim ar
 
 ## Results
 
-Sign-off ran for alsring at commit ed584e4 with the verdict OPEN and for ring at commit ed584e4 with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
+Sign-off ran for alsring at commit 0398a61 with the verdict OPEN and for ring at commit 0398a61 with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
 and a row with mismatch samples lists its samples' statistic. The view says whether the figure comes
 from the model, the schematic or the extracted ring.
 
 | row | description | limit | tt | ss | ff | status | view, bench |
 |---|---|---|---|---|---|---|---|
 | lock_typical | whole loop on transistors at N = 32 reaches and holds lock from a preset band and vtune with a 1 ns phase error | 1 flag or more | 1 |  |  | met | extracted ring, schematic blocks, `loop` |
-| static_phase_typical | static phase error of that whole-transistor run, before any trim | -80 to 80 ps | -14.01 |  |  | met | extracted ring, schematic blocks, `loop` |
-| agreement_typical | peak difference of the model's and the whole-transistor run's phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 12.67 |  |  | met | extracted ring, schematic blocks, `loop` |
+| static_phase_typical | static phase error of that whole-transistor run, before any trim | -80 to 80 ps | -11.29 |  |  | met | extracted ring, schematic blocks, `loop` |
+| agreement_typical | peak difference of the model's and the whole-transistor run's phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 11.93 |  |  | met | extracted ring, schematic blocks, `loop` |
 | band_low | lowest frequency of the slowest band inside the control window | 400 MHz or less | 267.9 | 199 | 374.1 | met | extracted ring, schematic blocks, `fit` |
 | band_high | highest frequency of the fastest band inside the control window | 800 MHz or more | 1097 | 882.2 | 1384 | met | extracted ring, schematic blocks, `fit` |
 | band_overlap | least overlap of two adjacent bands, as a share of the narrower span | 10 % or more | 64.41 | 63.33 | 62.53 | met | extracted ring, schematic blocks, `fit` |
@@ -168,22 +168,22 @@ from the model, the schematic or the extracted ring.
 | reference_spur | reference spur on clk_out at 800 MHz | -35 dBc or less |  | -90.19 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
 | jitter | rms jitter integrated from 10 kHz to 12.5 MHz at 800 MHz | 15 ps or less | 8.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
 | jitter_stretch | the same integrated jitter against the stretch goal | 12 ps or less | 8.29 |  |  | stretch, met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| duty_cycle | clk_out duty cycle after trim at 800 MHz into 100 fF, mean and 3 sigma of ten mismatch samples | 48 to 52 % | 48.79 to 50.07 | 49.08 to 50.35 | 48.84 to 50.11 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
+| duty_cycle | clk_out duty cycle after trim at 800 MHz into 100 fF, mean and 3 sigma of ten mismatch samples | 48 to 52 % | 49.12 to 50.78 | 49.37 to 50.82 | 48.8 to 50.47 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
 | lock_corners | settling run locks, oscillator and dividers fitted at the corner | 1 flag or more | 1 | 1 | 1 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | static_phase | before any trim; detector, pump and filter as transistors | -80 to 80 ps | -3.32 | -17.5 | -4.92 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | agreement | peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.23 | 1.61 | 1.16 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | cycles_count | divider edges in ten reference cycles, all blocks as transistors, started in lock | 10 count | 10 | 10 | 10 | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lead | reduction of a leading phase error over ten reference cycles | 1 ps or more | 207 | 156.1 | 208 | met | extracted ring, schematic blocks, `cycles` |
-| power | every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.62 |  |  | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lag | reduction of a lagging phase error over ten reference cycles | 1 ps or more | 177.3 | 187.8 | 196.4 | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lead | reduction of a leading phase error over ten reference cycles | 1 ps or more | 208.4 | 159.7 | 217.5 | met | extracted ring, schematic blocks, `cycles` |
+| power | every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.63 |  |  | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lag | reduction of a lagging phase error over ten reference cycles | 1 ps or more | 181 | 188.3 | 204 | met | extracted ring, schematic blocks, `cycles` |
 | logic_failures | failed cases of the logic's self-checking bench around the model | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
-| logic_cases | cases of that bench, a calibration that cannot succeed among them | 6 count or more | 22 |  |  | met | logic with the model, `rtl` |
+| logic_cases | cases of that bench, a calibration that cannot succeed among them | 6 count or more | 28 |  |  | met | logic with the model, `rtl` |
 | logic_unknown_outputs | outputs still unknown after reset in Icarus | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
 | flow_violations | routing and design-rule violations after the stock OpenROAD flow | 0 count or less | 0 |  |  | met | routed logic, `flow` |
-| slack_setup_slow | worst setup slack at the slow corner with a 5% derate | 0 ns or more | 4.85 |  |  | met | routed logic, `flow` |
-| slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0 ns or more | 0.3624 |  |  | met | routed logic, `flow` |
-| slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 0 ns or more | 6.774 |  |  | met | routed logic, `flow` |
-| slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0 ns or more | 0.1226 |  |  | met | routed logic, `flow` |
+| slack_setup_slow | worst setup slack at the slow corner with a 5% derate | 0 ns or more | 4.528 |  |  | met | routed logic, `flow` |
+| slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0 ns or more | 0.3208 |  |  | met | routed logic, `flow` |
+| slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 0 ns or more | 6.663 |  |  | met | routed logic, `flow` |
+| slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0 ns or more | 0.1229 |  |  | met | routed logic, `flow` |
 | pump_mismatch | worst up/down mismatch over 0.45 to 1.20 V, share of Icp | 5 % or less | 1.508 | 1.484 | 2.092 | met | schematic pump, `fit` |
 | pump_leakage | worst current into vctrl with up and down off, over 0.45 to 1.20 V | 5 nA or less | 0.00324 | 0.0291 | 0.003581 | met | schematic pump, `fit` |
 | pump_window_low | lowest vctrl at which up and down still match within 5% of Icp | 0.45 V or less | 0.218 | 0.2398 | 0.2274 | met | schematic pump, `fit` |
@@ -210,15 +210,15 @@ from the model, the schematic or the extracted ring.
 | divider_codes | N of 16, 20, 24, 28, 32 that div4 and the counter divide exactly, driven at N x 25 MHz | 5 count | 5 | 5 | 5 | met | extracted ring, schematic blocks, `fit` |
 | divider_top | div4 and the counter divide by 32 at 1.2 times the fastest band's top frequency | 1 flag or more | 1 | 1 | 1 | met | extracted ring, schematic blocks, `fit` |
 | divider_ratio | clk periods in one fb period with nsel = 4 (M = 8, N = 32) | 8 count | 8 | 8 | 8 | met | schematic, `count` |
-| fb_edge | largest difference of the 20 to 80% rise and fall times of fb and refclk at the detector | 30 ps or less | 11.17 | 9.995 | 14.6 | met | schematic, `count` |
+| fb_edge | largest difference of the 20 to 80% rise and fall times of fb and refclk at the detector | 30 ps or less | 12.87 | 9.995 | 14.6 | met | schematic, `count` |
 | cycles_output_count | clk_out rising edges in every fb period of the ten cycles, N = 32 | 32 count | 32 | 32 | 32 | met | extracted ring, schematic blocks, `cycles` |
-| trim_lsb | mean step of the 5-bit trim at 800 MHz | 7.5 to 9 ps | 8.71 | 8.16 | 7.86 | met | schematic, `trim` |
-| trim_range_up | high time gained from code 16 to code 31 at 800 MHz | 115 to 140 ps | 132.6 | 120.3 | 124.7 | met | schematic, `trim` |
-| trim_range_down | high time lost from code 16 to code 0 at 800 MHz | 115 to 140 ps | 137.3 | 132.6 | 119 | met | schematic, `trim` |
-| trim_step_max | largest step between adjacent codes over all 32, carries included, in mean steps at 800 MHz | 1.5 lsb or less |  |  |  | not run | schematic, `trim` |
-| trim_step_min | smallest step between adjacent codes over all 32, in mean steps at 800 MHz | 0.5 lsb or more |  |  |  | not run | schematic, `trim` |
-| dutycmp_trip | clk_out duty at which cmp flips, less 50 %, in steps of 8.25 ps at 800 MHz. The complement's one-step skew puts it at +0.5, and the comparator's 2.5 ps allowance (0.2 % of duty, 0.3 step) gives 0.2 to 0.8 | 0.2 to 0.8 lsb |  |  |  | not run | schematic, `trip` |
-| duty_window_margin | least over the five trials of the window, less the 3-cycle decision latency and the cycles the averagers need to settle within a quarter LSB of the trial's code step. The architecture requires the averagers to settle to a quarter step inside each decision window | 0 cycles or more |  |  |  | not run | schematic, `averager` |
+| trim_lsb | mean step of the 5-bit trim at 800 MHz | 7.5 to 9 ps | 8.83 | 8.27 | 7.97 | met | schematic, `trim` |
+| trim_range_up | high time gained from code 16 to code 31 at 800 MHz | 115 to 140 ps | 135.9 | 123.3 | 127.8 | met | schematic, `trim` |
+| trim_range_down | high time lost from code 16 to code 0 at 800 MHz | 115 to 140 ps | 137.8 | 133.1 | 119.3 | met | schematic, `trim` |
+| trim_step_max | largest step between adjacent codes over all 32, carries included, in mean steps at 800 MHz | 1.5 lsb or less | 1.201 | 1.182 | 1.143 | met | schematic, `trim` |
+| trim_step_min | smallest step between adjacent codes over all 32, in mean steps at 800 MHz | 0.5 lsb or more | 0.619 | 0.704 | 0.6 | met | schematic, `trim` |
+| dutycmp_trip | clk_out duty at which cmp flips, less 50 %, in steps of 8.25 ps at 800 MHz. The complement's one-step skew puts it at +0.5, and the comparator's 2.5 ps allowance (0.2 % of duty, 0.3 step) gives 0.2 to 0.8 | 0.2 to 0.8 lsb | 0.398 | 0.66 | 0.375 | met | schematic, `trip` |
+| duty_window_margin | least over the five trials of the window, less the 3-cycle decision latency and the cycles the averagers need to settle within a quarter LSB of the trial's code step. The architecture requires the averagers to settle to a quarter step inside each decision window | 0 cycles or more | 2 | 0 | 3 | met | schematic, `averager` |
 | ring_top | fastest band at the top of the control window (1.20 V), extracted ring with every tap loaded by its converter or an equal dummy | 800 MHz or more | 1091 | 877 | 1383 | met | extracted ring, `ring` |
 
 ## Power
@@ -271,7 +271,7 @@ Runs: runs/drift-tt.log (commit 687e083, extracted ring, supply and temperature 
 
 ## Layout
 
-Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit ed584e4).
+Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit 0398a61).
 
 ## Recorded runs outside CI
 
@@ -343,4 +343,4 @@ Rows not met yet, and parts not built, as listed in signoff/pending.
 | crossing_trim | the trim step follows temperature against process: at ss, -20 C and high passives 12.19 ps (range +176.9/-200.9 ps) with the carry into code 16 at 1.647 steps, at ff, 105 C, 1.71 V and low passives 7.08 ps (+115.1/-104.4 ps), against 7.5 to 9 ps, 115 to 140 ps and 1.5 steps (runs/trim-ss-cold.log, runs/trim-ff-hot-low.log, schematic; doc/notes/crossings-clkout-trim-temperature.md). The duty after trim stays inside 48 to 52% at both crossings at 800 MHz (48.48 to 50.58% and 49.42 to 50.79%, mean +- 3 sigma of ten samples) and at ff, 105 C, 1.71 V at 400 MHz (49.71 to 50.22%), so the step was not changed (runs/corrector-CROSSING-MHZ.log) |
 | crossing_converter_cold | at 400 MHz at ss, -20 C, 1.71 V and high passives the clock converter stops switching in five of ten mismatch samples (taps at 0.72 to 1.45 V in band 7), and the other five leave 38.9 to 62.1% after trim, beyond the trim's reach (runs/corrector-ss-cold-400.log, extracted ring into schematic blocks; doc/notes/crossings-converter-400-cold.md) |
 | vco_power | the drawn ring draws well over the architecture's 6 mW at 800 MHz at tt: about 7.9 mW before its replica was made a whole stage's copy for the bias path's noise, which added about 1.8 mW (the whole IP went from 9.81 to 11.62 mW at tt, runs/cycles-tt.log; doc/notes/vco-bias-filter.md), after its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
-| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes. The clean-clone CI run of commit ed584e4 on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 312.1 CPU-minutes and 49.0 minutes, 303.2 CPU-minutes of it in 50 command runs, the longest the loop at 29.5. Against the architecture's budgets a run: fit 6.3 to 10.2 min against 8, drift 8.8 to 10.7 against 8, settle 4.2 to 5.2 against 5, cycles 8.9 to 10.3 against 8, corrector 4.5 to 5.8 a sample against 3 (152 CPU-minutes for the thirty, about half of the whole); loop 29.5 against 30, flow 5.8 and rtl 0.9 are inside theirs |
+| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes, and one run is over 30 minutes. The clean-clone CI run of commit 0398a61 on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 298.0 CPU-minutes and 49.3 minutes, 289.9 CPU-minutes of it in 59 command runs; the loop took 32.1 CPU-minutes and 35.3 minutes against its 30. Against the architecture's budgets a run: fit 7.4 to 11.7 min against 8, drift 10.0 to 12.3 against 8, cycles 8.2 to 10.1 against 8, corrector 4.0 a sample against 3 (119.4 CPU-minutes for the thirty against the 90 asked, after two recorded attempts: the preset over the bands the search reads, and decision windows of 60 cycles with settled averagers; doc/notes/corrector-cost.md); settle 4.1 to 4.4, flow 5.0 and rtl 0.9 are inside theirs |

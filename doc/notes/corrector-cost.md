@@ -92,8 +92,8 @@ side by side and ff alone, with other work on the machine (load average 0.6 to 1
 | ss | 0, 1, 2, 4, 8 | 27.7 | 15.8 | 1.0 | 91.3 | 0.5 | 136.3 |
 | ff | 2 to 6, 8 | 42.7 | 16.2 | 1.1 | 113.5 | 0.4 | 173.8 |
 
-A sample averages 154 s, so the thirty come to about 77 CPU-minutes, or 85 with the tenth that
-CI's load adds, against the 90 allowed. The search is two thirds of a sample, and the 200 ns hold
+A sample averages 154 s here, so we expected the thirty at about 77 CPU-minutes, or 85 with the
+tenth that CI's load was thought to add, against the 90 allowed. The search is two thirds of a sample, and the 200 ns hold
 before it costs about 8 s. The narrower band margin sweeps six bands at ff where it swept nine,
 and an earlier ff run with it spent 34.8 s on the preset against 67.2 s. On the fast simulator the
 tt sample took 53.8 s (11.3, 5.1, 0.6, 36.5 and 0.3 s).
@@ -105,7 +105,21 @@ tt sample took 53.8 s (11.3, 5.1, 0.6, 36.5 and 0.3 s).
 | ff | 14 | 49.442 | 50.482 | -0.132 |
 
 At tt the code and duty are the ones the 16-cycle windows gave (code 15, 50.234%). An ff run beside
-the grid check took 238.7 s, 1.6 times as long in every part, and is not used here. Starting the tap record from the fine sweep's end state was not tried.
+the grid check took 238.7 s, 1.6 times as long in every part, and is not used here. Starting the
+tap record from the fine sweep's end state was not tried.
+
+## In CI
+
+The clean-clone CI run of commit 0398a61 (`.ci/run`, stock simulator, eight runs at once on eight
+idle cores) took 119.4 CPU-minutes for the thirty samples, 4.0 a sample, against 152 in the run of
+ed584e4. Every part cost about 1.6 times what it costs with one or two runs on the machine, as the
+ff run beside the grid check had shown: preset 50 to 61 s, tap record 23 to 25 s, start run 1.6 to
+2.1 s and search 155 to 172 s (tt_sample_1, ss_sample_1, ff_sample_1 and two more, read from the
+samples' logs under build/signoff/alsring/spec/corrector/). The row duty_cycle was met at every
+corner (49.1 to 50.8% at tt, 49.4 to 50.8% at ss, 48.8 to 50.5% at ff). The 90 CPU-minutes are not
+met, and the search, at 60 cycles on a 70-step grid, is most of what is left. A shorter averager
+time constant would shorten its windows at the cost of ripple, and the tap record from the fine
+sweep's end state would save about a tenth of a sample. This is the second recorded attempt.
 
 Command: `FARM_NGSPICE=0 python3 -m alsring.corrector --corner CORNER --seed 1`. The log prints
 `cpu_preset_s`, `cpu_tap_s`, `cpu_start_s`, `cpu_search_s`, `cpu_read_s` and `run_s`.
