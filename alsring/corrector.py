@@ -80,10 +80,6 @@ SAVED = ["clk_out", "cmp", "refclk", "xcmp.avgp", "xcmp.avgn", "xcmp.clkb",
          "duty4", "duty3", "duty2", "duty1", "duty0"]
 
 
-# crossings the corrector is recorded at
-CROSSINGS = ("ss-cold", "ff-hot-low")
-
-
 class CorrectorError(RuntimeError):
     pass
 
@@ -639,7 +635,7 @@ def main(argv=None):
     parser.add_argument("--grid", type=int, default=GRID, help="search steps a clock period")
     parser.add_argument("--grid-check", action="store_true",
                         help="run one sample's search at the grid and at half its step")
-    parser.add_argument("--crossing", choices=CROSSINGS, default=None,
+    parser.add_argument("--crossing", choices=crossings.DUTY_CASES, default=None,
                         help="run at this crossing of supply, temperature and passives; "
                              "its transistor corner replaces --corner")
     args = parser.parse_args(argv)

@@ -73,6 +73,9 @@ CASES = {
                               ("count",)),
 }
 
+# crossings at which the duty trim and the corrector are recorded as well
+DUTY_CASES = ("ss-cold", "ff-hot-low")
+
 # The counter holds state on nodes that leak when hot and slowly clocked. Its slowest clock is the
 # slowest band's lowest frequency at ss (209.5 MHz at 0.45 V in the ss fit) after div4, and no grade
 # locks below that, so every code runs at 50 MHz.

@@ -195,13 +195,8 @@ def choose_preset(corner, target_mhz, workdir):
     """The band the model's search picks for the target, and the control voltage for it."""
     # Short windows are enough here, because the open runs that follow correct the preset.
     # The coarse window still holds three periods of the slowest band at ss (188 MHz).
-    coarse = sweep([(b, MIDDLE) for b in range(16)], corner, Path(workdir) / "coarse", "coarse",
-                   settle=10e-9, measure_time=16e-9)
-    band = preset_band(coarse, target_mhz)
-    fine = sweep([(band, v) for v in PRESET_LEVELS], corner, Path(workdir) / "fine", "fine",
-                 settle=10e-9, measure_time=10e-9)
-    vtune, gain = preset_vtune(PRESET_LEVELS, fine, target_mhz, band)
-    return band, vtune, coarse, fine, gain
+    band, vtune, swept, fine, gain, _ = choose_preset_over(corner, target_mhz, workdir, range(model.BANDS))
+    return band, vtune, np.array([swept[b] for b in range(model.BANDS)]), fine, gain
 
 
 def choose_preset_over(corner, target_mhz, workdir, bands, settle=10e-9, measure_time=16e-9,

@@ -528,28 +528,16 @@ def cases():
     listed.append(("pump_zero", "no_lock",
                    {"params": params_of(corner_params("tt", 28)), "n": 28, "icp_zero": True},
                    "pump current zero at N 28"))
-    listed.append(("reference_stop", "reference_stop",
-                   {"params": params_of(corner_params("tt", 32)), "n": 32},
-                   "reference stopped 10 us while locked"))
+    listed.append(nominal("reference_stop", 32, "reference stopped 10 us while locked"))
     for label, duty0 in (("above", 0.536), ("below", 0.464)):
         params = corner_params("tt", 32).replace(duty0=duty0)
         listed.append((f"duty_{label}", "duty_search", {"params": params_of(params), "n": 32},
                        f"duty search from {100 * duty0:.1f}%"))
-    listed.append(("duty_relock", "duty_relock",
-                   {"params": params_of(corner_params("tt", 32)), "n": 32},
-                   "duty code back to 16 after a lock loss, next search from 16"))
-    listed.append(("n_change", "n_change",
-                   {"params": params_of(corner_params("tt", 16)), "n": 16, "relock_n": 32},
-                   "N from 16 to 32 while locked"))
-    listed.append(("ready_cold", "ready_cold",
-                   {"params": params_of(corner_params("tt", 32)), "n": 32},
-                   "ready after the duty trim on a cold start"))
-    listed.append(("ready_reference_stop", "ready_reference_stop",
-                   {"params": params_of(corner_params("tt", 32)), "n": 32},
-                   "ready with the reference stopped 10 us"))
-    listed.append(("ready_n_change", "ready_n_change",
-                   {"params": params_of(corner_params("tt", 16)), "n": 16, "relock_n": 32},
-                   "ready across the relock from N 16 to 32"))
+    listed.append(nominal("duty_relock", 32, "duty code back to 16 after a lock loss, next search from 16"))
+    listed.append(nominal("n_change", 16, "N from 16 to 32 while locked", relock_n=32))
+    listed.append(nominal("ready_cold", 32, "ready after the duty trim on a cold start"))
+    listed.append(nominal("ready_reference_stop", 32, "ready with the reference stopped 10 us"))
+    listed.append(nominal("ready_n_change", 16, "ready across the relock from N 16 to 32", relock_n=32))
     for lock_at in (SEARCH_TIMEOUT - 1, SEARCH_TIMEOUT):
         listed.append((f"timeout_lock_{lock_at}", "timeout_edge",
                        {"params": params_of(corner_params("tt", 32)), "n": 32, "lock_at": lock_at},
@@ -559,6 +547,14 @@ def cases():
 
 def params_of(params):
     return asdict(params)
+
+
+def nominal(name, n, about, relock_n=None):
+    """A case of the scenario of the same name on the typical model at N = n."""
+    args = {"params": params_of(corner_params("tt", n)), "n": n}
+    if relock_n is not None:
+        args["relock_n"] = relock_n
+    return name, name, args, about
 
 
 def show(value):

@@ -17,8 +17,6 @@ LEAD = 4
 # code edges fall in the middle of the input's high phase, while both ramps are cleared
 CODE_EDGE = 100e-12
 
-# crossings at which the all-code trim is recorded
-CROSSINGS = ("ss-cold", "ff-hot-low")
 
 
 def high_time(duty_pct, fin=FIN):
@@ -326,13 +324,16 @@ def settle_main(args):
 
 
 def main(argv=None):
+    # imported here, since the crossings import this module
+    from alsring import crossings
+
     parser = spice.bench_parser("duty trim at every code, or the comparator's trip point, at one corner")
     parser.add_argument("--trip", action="store_true", help="the trip point of dutycmp instead")
     parser.add_argument("--settle", action="store_true",
                         help="averager settling against the search windows instead (--temp sets the temperature)")
     parser.add_argument("--temp", type=float, default=None, help="temperature for --settle")
     parser.add_argument("--max-step", type=float, default=3e-12, help="largest time step in s")
-    parser.add_argument("--crossing", choices=CROSSINGS, default=None,
+    parser.add_argument("--crossing", choices=crossings.DUTY_CASES, default=None,
                         help="every code at this crossing of supply, temperature and passives; "
                              "its transistor corner replaces --corner")
     args = parser.parse_args(argv)
@@ -344,8 +345,6 @@ def main(argv=None):
         return settle_main(args)
     conditions, view = {}, "schematic"
     if args.crossing:
-        # imported here, since the crossings import this module
-        from alsring import crossings
         case = crossings.CASES[args.crossing]
         args.corner = case.corner
         conditions = {"vdd": case.vdd, "temp": case.temp, "res": case.res, "cap": case.cap}

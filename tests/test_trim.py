@@ -167,7 +167,6 @@ def test_window_within_the_latency_fails():
         decision_residuals(halving(), (3, 16, 14, 11, 9))
 
 
-def test_trim_crossings_are_known_cases():
+def test_duty_crossings_are_known_cases():
     from alsring import crossings
-    from alsring import trim
-    assert set(trim.CROSSINGS) <= set(crossings.CASES)
+    assert set(crossings.DUTY_CASES) <= set(crossings.CASES)
