@@ -29,8 +29,9 @@ commit 687e083, and every bench of those circuits was recorded again there (runs
 9caa44e, whose change touched only that bench's own pump deck). The trim, the comparator and the
 logic changed at commit e414434, and every bench that simulates them was recorded again there or at
 the two commits after it, which touch only the corrector's start run at 400 MHz and add the trim's
-crossing option (runs/). Figures marked "sign-off" come from
-the clean-clone `signoff run` at commit 0398a61, recorded in `runs/signoff-alsring.log`. The
+crossing option (runs/). The fit, drift, settle and ring benches simulate neither clkout nor dutycmp,
+so their runs at 687e083 stand. Figures marked "sign-off" come from
+the clean-clone `signoff run` at commit 0074cdf, recorded in `runs/signoff-alsring.log`. The
 [datasheet](doc/datasheet.md) lists every row at every corner.
 
 | figure | tt | ss | ff | limit | view, run |
@@ -114,35 +115,35 @@ from the `fit` runs, and the loop gain from the parameter files that the `fit` r
 from the tt fit's parameters (`python3 -m alsring.jitter --plot`) and the layout plot
 (`layout/vco.py --png`).
 
-CI runs the stock ngspice build. A clean clone of commit 0398a61, run as CI runs it (`.ci/run` with
-an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 49.3 minutes and
-298.0 CPU-minutes, 289.9 of them in 59 command runs, and its longest run was the `loop` at
-32.1 CPU-minutes (35.3 minutes). CPU time of each bench on one thread in that run, as the benches
+CI runs the stock ngspice build. A clean clone of commit 0074cdf, run as CI runs it (`.ci/run` with
+an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 41.2 minutes and
+260.6 CPU-minutes, 254.5 of them in 59 command runs, and its longest run was the `loop` at
+28.2 CPU-minutes (28.6 minutes). CPU time of each bench on one thread in that run, as the benches
 printed it (the bench logs under `build/signoff/alsring/` of that run, which are not kept;
 `runs/signoff-alsring.log` records its figures):
 
 | bench | tt | ss | ff | runs in CI | budget a run |
 |---|---|---|---|---|---|
-| `fit` | 11.7 min (with the jitter estimate) | 7.4 min | 8.5 min | 3, and 1 more at tt for its fault | 8 min |
-| `drift` | 12.2 min | 10.0 min | 12.3 min | 3 | 8 min |
-| `loop` | 32.1 min | | | 1 | 30 min |
-| `settle` | 4.1 min | 4.4 min | 4.3 min | 3 | 5 min |
-| `cycles` | 8.7 min | 8.2 min | 10.1 min | 3 | 8 min |
-| `startup` | 3.5 min | 3.2 min | 3.5 min | 3 | none given |
-| `corrector` | 4.0 min a sample, 119.4 min for the thirty | | | 30 | 3 min a sample |
-| `trim`, `trip`, `averager` | 0.5, 2.4, 1.2 min | 0.5, 2.4, 1.1 min | 0.5, 2.5, 1.2 min | 3 each | none given |
-| `flow` | 5.0 min | | | 1 | 10 min |
-| `rtl` | 0.9 min | | | 1, and 1 more for its fault | 3 min |
+| `fit` | 10.7 min (with the jitter estimate) | 6.5 min | 7.7 min | 3, and 1 more at tt for its fault | 8 min |
+| `drift` | 11.2 min | 9.0 min | 11.2 min | 3 | 8 min |
+| `loop` | 28.2 min | | | 1 | 30 min |
+| `settle` | 3.7 min | 4.2 min | 4.1 min | 3 | 5 min |
+| `cycles` | 8.2 min | 7.5 min | 9.2 min | 3 | 8 min |
+| `startup` | 3.3 min | 3.0 min | 3.4 min | 3 | none given |
+| `corrector` | 2.5 to 4.1 min a sample, 98.4 min for the thirty | | | 30 | 3 min a sample |
+| `trim`, `trip`, `averager` | 0.5, 2.3, 1.2 min | 0.5, 2.2, 1.0 min | 0.5, 2.2, 1.1 min | 3 each | none given |
+| `flow` | 4.5 min | | | 1 | 10 min |
+| `rtl` | 0.8 min | | | 1, and 1 more for its fault | 3 min |
 
-The corrector's thirty samples took 119.4 CPU-minutes, against 152 in the run before and 90 asked
-of them. A sample now sweeps only the bands the search can read, and its search is 60 cycles rather
-than 80, but CI's eight parallel runs make each part dearer than alone: with eight runs at once a
-sample spent 50 to 60 s in the preset, 23 to 25 s on the tap record and 155 to 172 s in the search,
-against 28 to 43, 14 to 16 and 91 to 114 s with one or two runs at once on the same build
-(doc/notes/corrector-cost.md).
-The whole run is still over the 180 CPU-minutes that would let a two-core CI finish inside its
-120 minutes, and the loop ran 35.3 minutes, over the 30 allowed a run. Both stand in
-`signoff/pending` (`bench_runtime`).
+The corrector's thirty samples took 98.4 CPU-minutes, against 152 in the clean-clone run of ed584e4
+and 90 asked of them. A sample now sweeps only the bands the search can read, and its search is
+60 cycles rather than 80. CI's eight parallel runs make each part dearer than alone: a sample took
+150 to 244 s there (preset 45 to 50 s, tap record 17 to 23 s, search 107 to 155 s in the first
+sample at each corner), against 136 to 174 s with one or two runs at once on the same build
+(doc/notes/corrector-cost.md). The run before this one, at 0398a61, whose benches run the same decks, took 119.4 for the
+thirty, 298.0 CPU-minutes in all and 35.3 minutes for the loop, so these figures move by a fifth
+from run to run on this machine. The whole run is still over the 180 CPU-minutes that would let a
+two-core CI finish inside its 120 minutes, which stands in `signoff/pending` (`bench_runtime`).
 
 ## Oscillator
 
@@ -221,7 +222,7 @@ The planted fault `tests/faults/floor_bypass_reversed.patch` drives the bypass s
 instead of its complement, in the netlist and in the drawing, so the switch shorts the filter's
 resistor in lock. The bias path's share then reads 13.9 ps and the whole estimate 14.9 ps, just
 inside the 15 ps row, so the fault is aimed at the row `jitter_bias`, which catches it (13.93 ps in
-the sign-off run at 0398a61). The pump's own fault, its reference string drawn at 0.35 µm, is caught at every
+the sign-off run at 0074cdf). The pump's own fault, its reference string drawn at 0.35 µm, is caught at every
 corner by the short `pump_current` deck, whose Icp·R2 falls from 0.67 to 0.74 V to about 0.23 V
 against the loop gain's 0.42 to 1.05 V.
 

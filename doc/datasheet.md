@@ -146,7 +146,7 @@ without setting lost, and ready stays low until that relock and its duty trim ar
 
 ## Results
 
-Sign-off ran for alsring at commit 0398a61 with the verdict OPEN and for ring at commit 0398a61 with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
+Sign-off ran for alsring at commit 0074cdf with the verdict OPEN and for ring at commit 0074cdf with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
 and a row with mismatch samples lists its samples' statistic. The view says whether the figure comes
 from the model, the schematic or the extracted ring.
 
@@ -271,7 +271,7 @@ Runs: runs/drift-tt.log (commit 687e083, extracted ring, supply and temperature 
 
 ## Layout
 
-Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit 0398a61).
+Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit 0074cdf).
 
 ## Recorded runs outside CI
 
@@ -343,4 +343,4 @@ Rows not met yet, and parts not built, as listed in signoff/pending.
 | crossing_trim | the trim step follows temperature against process: at ss, -20 C and high passives 12.19 ps (range +176.9/-200.9 ps) with the carry into code 16 at 1.647 steps, at ff, 105 C, 1.71 V and low passives 7.08 ps (+115.1/-104.4 ps), against 7.5 to 9 ps, 115 to 140 ps and 1.5 steps (runs/trim-ss-cold.log, runs/trim-ff-hot-low.log, schematic; doc/notes/crossings-clkout-trim-temperature.md). The duty after trim stays inside 48 to 52% at both crossings at 800 MHz (48.48 to 50.58% and 49.42 to 50.79%, mean +- 3 sigma of ten samples) and at ff, 105 C, 1.71 V at 400 MHz (49.71 to 50.22%), so the step was not changed (runs/corrector-CROSSING-MHZ.log) |
 | crossing_converter_cold | at 400 MHz at ss, -20 C, 1.71 V and high passives the clock converter stops switching in five of ten mismatch samples (taps at 0.72 to 1.45 V in band 7), and the other five leave 38.9 to 62.1% after trim, beyond the trim's reach (runs/corrector-ss-cold-400.log, extracted ring into schematic blocks; doc/notes/crossings-converter-400-cold.md) |
 | vco_power | the drawn ring draws well over the architecture's 6 mW at 800 MHz at tt: about 7.9 mW before its replica was made a whole stage's copy for the bias path's noise, which added about 1.8 mW (the whole IP went from 9.81 to 11.62 mW at tt, runs/cycles-tt.log; doc/notes/vco-bias-filter.md), after its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
-| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes, and one run is over 30 minutes. The clean-clone CI run of commit 0398a61 on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 298.0 CPU-minutes and 49.3 minutes, 289.9 CPU-minutes of it in 59 command runs; the loop took 32.1 CPU-minutes and 35.3 minutes against its 30. Against the architecture's budgets a run: fit 7.4 to 11.7 min against 8, drift 10.0 to 12.3 against 8, cycles 8.2 to 10.1 against 8, corrector 4.0 a sample against 3 (119.4 CPU-minutes for the thirty against the 90 asked, after two recorded attempts: the preset over the bands the search reads, and decision windows of 60 cycles with settled averagers; doc/notes/corrector-cost.md); settle 4.1 to 4.4, flow 5.0 and rtl 0.9 are inside theirs |
+| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes. The clean-clone CI run of commit 0074cdf on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 260.6 CPU-minutes and 41.2 minutes, 254.5 CPU-minutes of it in 59 command runs, the longest the loop at 28.2 CPU-minutes (28.6 minutes); the run of 0398a61 before it took 298.0 CPU-minutes and its loop 35.3 minutes, over the 30 allowed a run. Against the architecture's budgets a run: fit 6.5 to 10.7 min against 8, drift 9.0 to 11.2 against 8, cycles 7.5 to 9.2 against 8, corrector 2.5 to 4.1 a sample against 3 (98.4 CPU-minutes for the thirty against the 90 asked, after two recorded attempts: the preset over the bands the search reads, and decision windows of 60 cycles with settled averagers; doc/notes/corrector-cost.md); settle 3.7 to 4.2, flow 4.5 and rtl 0.8 are inside theirs |

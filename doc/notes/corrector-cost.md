@@ -121,5 +121,11 @@ met, and the search, at 60 cycles on a 70-step grid, is most of what is left. A 
 time constant would shorten its windows at the cost of ripple, and the tap record from the fine
 sweep's end state would save about a tenth of a sample. This is the second recorded attempt.
 
+The clean-clone CI run of commit 0074cdf, whose corrector bench is the same, took 98.4 CPU-minutes
+for the thirty samples (150 to 244 s a sample; tt_sample_1 preset 49.8, tap 21.4, search 154.6 s;
+ff_sample_1 44.9, 17.2 and 107.0 s), and 260.6 CPU-minutes in all against 298.0. The same benches
+move by about a fifth between two runs on this machine, so one CI run does not settle whether the
+90 are met. In both runs they were not.
+
 Command: `FARM_NGSPICE=0 python3 -m alsring.corrector --corner CORNER --seed 1`. The log prints
 `cpu_preset_s`, `cpu_tap_s`, `cpu_start_s`, `cpu_search_s`, `cpu_read_s` and `run_s`.
