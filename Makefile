@@ -34,8 +34,9 @@ fit:
 cycles:
 	$(PYTHON) -m alsring.cycles --corner $(CORNER)
 
+# CROSSING=ss-cold, ff-hot-low, ss-passives-low or ff-passives-high runs it at that crossing instead
 settle:
-	$(PYTHON) -m alsring.settle --corner $(CORNER)
+	$(PYTHON) -m alsring.settle $(if $(CROSSING),--crossing $(CROSSING),--corner $(CORNER))
 
 drift:
 	$(PYTHON) -m alsring.drift --corner $(CORNER)

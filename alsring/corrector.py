@@ -654,10 +654,8 @@ def main(argv=None):
     seeds = [seed] if args.samples == 1 else list(range(seed, seed + args.samples))
     corner, conditions, view = args.corner, None, spice.VIEW
     if args.crossing:
-        case = crossings.CASES[args.crossing]
-        corner = case.corner
-        conditions = {"vdd": case.vdd, "temp": case.temp, "res": case.res, "cap": case.cap}
-        view = f"{view}, crossing {args.crossing} ({case.about})"
+        corner, conditions = crossings.conditions(args.crossing)
+        view = f"{view}, crossing {args.crossing} ({crossings.CASES[args.crossing].about})"
     workdir = spice.bench_folder(args.dir, f"corrector-{args.crossing or corner}-{args.mhz}")
     if seed:
         view = f"{view}, mismatch seeds {seeds[0]} to {seeds[-1]}"

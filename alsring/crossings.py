@@ -73,6 +73,13 @@ CASES = {
                               ("count",)),
 }
 
+
+def conditions(name):
+    """The transistor corner of a crossing and the supply, temperature and passives spice.run takes."""
+    case = CASES[name]
+    return case.corner, {"vdd": case.vdd, "temp": case.temp, "res": case.res, "cap": case.cap}
+
+
 # crossings at which the duty trim and the corrector are recorded as well
 DUTY_CASES = ("ss-cold", "ff-hot-low")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alsring import measure, model, pll, record, spice, spur as ripple
+from alsring import crossings, measure, model, pll, record, spice, spur as ripple
 
 VIEW = "schematic, oscillator and dividers behavioural, fitted on the extracted ring"
 CELLS = ["refin", "pfd", "pump", "filter"]
@@ -26,6 +26,8 @@ SWEEP_SPAN = 10e-9
 # tanh sharpness of the counter's flop output: about 150 ps 20-80%, which gives fb the
 # counter's own edge after the buffer
 SHARPNESS = 60
+# the four crossings of process against supply, temperature and passives
+CROSSINGS = ("ss-cold", "ff-hot-low", "ss-passives-low", "ff-passives-high")
 
 
 class SettleError(RuntimeError):
@@ -33,7 +35,7 @@ class SettleError(RuntimeError):
 
 
 # oscillator
-def band_table(corner, workdir, settle=SWEEP_SETTLE, span=SWEEP_SPAN):
+def band_table(corner, workdir, settle=SWEEP_SETTLE, span=SWEEP_SPAN, conditions=None):
     """MHz of every band at the window's bottom, middle and top, from the ring on transistors.
 
     The sweep takes every band at one level before moving vtune, so the bias settles
@@ -41,14 +43,15 @@ def band_table(corner, workdir, settle=SWEEP_SETTLE, span=SWEEP_SPAN):
     """
     workdir = Path(workdir)
     points = [(band, level) for level in LEVELS for band in range(16)]
-    freqs = sweep_points(corner, workdir, points, settle, span).reshape(len(LEVELS), 16).T
+    freqs = sweep_points(corner, workdir, points, settle, span, **(conditions or {}))
+    freqs = freqs.reshape(len(LEVELS), 16).T
     np.savetxt(workdir / "bands.txt", freqs, fmt="%.2f",
                header="band rows 0..15; MHz at vtune 0.45, 0.825, 1.20 V")
     return freqs
 
 
 def sweep_points(corner, workdir, points, settle=SWEEP_SETTLE, span=SWEEP_SPAN, vdd=None, temp=None,
-                 name="bands"):
+                 name="bands", res=None, cap=None):
     """MHz at each (band, vtune) point, from the ring on transistors.
 
     The windows are short, so the frequency is taken from both edges of the differential
@@ -58,7 +61,7 @@ def sweep_points(corner, workdir, points, settle=SWEEP_SETTLE, span=SWEEP_SPAN, 
     workdir = Path(workdir)
     points = [points[0]] + list(points)
     deck, window, settle = pll.sweep_deck(points, settle, span)
-    spice.run(deck, corner, ["vco", "d2s"], workdir, name=name, vdd=vdd, temp=temp)
+    spice.run(deck, corner, ["vco", "d2s"], workdir, name=name, vdd=vdd, temp=temp, res=res, cap=cap)
     t, (diff, _, _) = pll.read_columns(workdir / "sweep.txt", 3)
     crossings = np.sort(np.concatenate([measure.crossings(t, diff, 0.0, "rise"),
                                         measure.crossings(t, diff, 0.0, "fall")]))
@@ -174,8 +177,9 @@ def vco_input(node, tag):
             f"Cvco_input_{tag} {node} 0 5f"]
 
 
-def block_values(corner, workdir, vtune):
-    figures, _ = spice.run(values_deck(vtune), corner, ["pump", "filter"], workdir, name="values")
+def block_values(corner, workdir, vtune, conditions=None):
+    figures, _ = spice.run(values_deck(vtune), corner, ["pump", "filter"], workdir, name="values",
+                           **(conditions or {}))
     needed = ("iup", "idn", "ileak", "g_vc1", "c_vc1", "g_vctrl", "c_vctrl", "g_vtune", "c_vtune")
     missing = [k for k in needed if k not in figures]
     if missing:
@@ -264,13 +268,13 @@ def logic_input(node):
             f"Cw{node}_logic {node}_logic 0 1f"]
 
 
-def run_deck(deck, corner, workdir, name, columns):
-    spice.run(deck, corner, CELLS, workdir, name=name, timeout=3600)
+def run_deck(deck, corner, workdir, name, columns, conditions=None):
+    spice.run(deck, corner, CELLS, workdir, name=name, timeout=3600, **(conditions or {}))
     t, waves = pll.read_columns(Path(workdir) / "settle.txt", len(columns))
     return t, dict(zip(columns, waves))
 
 
-def align(curve, vtune, corner, workdir, vdd, n=N):
+def align(curve, vtune, corner, workdir, vdd, n=N, conditions=None):
     """Start phase that puts the fb edges on the refclk edges, and the fb edge rate.
 
     A short run with the pump off gives refin's delay and the counter stage's delay,
@@ -278,7 +282,8 @@ def align(curve, vtune, corner, workdir, vdd, n=N):
     """
     probe_phase, stop = -0.25, 60e-9
     t, waves = run_deck(settle_deck(curve, vtune, probe_phase, stop, 10e-9, enable=False,
-                                    max_step="10p", n=n), corner, workdir, "align", ["refclk", "fb", "vtune"])
+                                    max_step="10p", n=n), corner, workdir, "align", ["refclk", "fb", "vtune"],
+                     conditions)
     ref = pll.edges_of(t, waves["refclk"], vdd)
     fb = pll.edges_of(t, waves["fb"], vdd)
     ref, fb = ref[ref > 40e-9], fb[fb > 40e-9]
@@ -327,16 +332,18 @@ def vtune_slope(edges, means):
 
 
 def settle_run(corner, workdir, band, curve, vdd, step=STEP, length=SETTLE, tag="settle",
-               max_step=MAX_STEP, n=N):
+               max_step=MAX_STEP, n=N, conditions=None):
     """One settling run from the preset; returns its figures and waveforms."""
     target = n * pll.FREF
     vtune, kvco = lock_voltage(curve, target)
-    phase, edge = align(curve, vtune, corner, Path(workdir) / f"align_{tag}", vdd, n=n)
+    phase, edge = align(curve, vtune, corner, Path(workdir) / f"align_{tag}", vdd, n=n,
+                        conditions=conditions)
     step_at = PRE_ROLL
     stop = step_at + length
     deck = settle_deck(curve, vtune, phase, stop, 10e-9, step_at=step_at, step=-step,
                        save_pump=True, max_step=max_step, n=n)
-    t, waves = run_deck(deck, corner, Path(workdir) / tag, tag, ["refclk", "fb", "vtune", "up", "dn"])
+    t, waves = run_deck(deck, corner, Path(workdir) / tag, tag, ["refclk", "fb", "vtune", "up", "dn"],
+                        conditions)
     ref = pll.edges_of(t, waves["refclk"], vdd)
     fb = pll.edges_of(t, waves["fb"], vdd)
 
@@ -423,37 +430,48 @@ def report(result, prefix=""):
 
 def main(argv=None):
     parser = spice.bench_parser("settling run, oscillator and dividers fitted")
+    parser.add_argument("--crossing", choices=CROSSINGS, default=None,
+                        help="run at this crossing of supply, temperature and passives; "
+                             "its transistor corner replaces --corner")
     args = parser.parse_args(argv)
-    workdir = spice.bench_folder(args.dir, f"settle-{args.corner}")
+    corner, conditions, view = args.corner, None, VIEW
+    if args.crossing:
+        corner, conditions = crossings.conditions(args.crossing)
+        view = f"{view}, crossing {args.crossing} ({crossings.CASES[args.crossing].about})"
+    workdir = spice.bench_folder(args.dir, f"settle-{args.crossing or corner}")
     try:
-        with record.log(args.log, args.corner, VIEW):
-            bench(args.corner, workdir)
+        with record.log(args.log, corner, view):
+            bench(corner, workdir, conditions)
     except (spice.SpiceError, measure.MeasureError, SettleError) as exc:
         print(f"settle: {exc}", file=sys.stderr)
         return 1
     return 0
 
 
-def bench(corner, workdir):
+def bench(corner, workdir, conditions=None):
     began = time.monotonic()
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner][1])
+    conditions = dict(conditions or {})
+    if "vdd" in conditions:
+        vdd = conditions["vdd"]
+    else:
+        vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner][1])
     target_mhz = N * pll.FREF / 1e6
 
-    bands = band_table(corner, workdir / "bands")
+    bands = band_table(corner, workdir / "bands", conditions=conditions)
     band = int(model.search(bands, N))
     curve = band_curve(bands[band])
     vtune, kvco = lock_voltage(curve, target_mhz * 1e6)
     print(f"preset_vtune_v = {vtune:.4f}")
     print(f"kvco_per_v = {kvco / (target_mhz * 1e6):.4f}")
 
-    values = block_values(corner, workdir / "values", vtune)
+    values = block_values(corner, workdir / "values", vtune, conditions)
     print(f"icp_ua = {values['icp'] * 1e6:.3f}")
     print(f"mismatch_pct = {values['mismatch'] * 100:.3f}")
     print(f"leak_na = {values['leak'] * 1e9:.4f}")
     print(f"r2_kohm = {values['r2'] / 1e3:.2f}")
     print(f"c1_pf = {values['c1'] * 1e12:.3f}")
 
-    result = settle_run(corner, workdir, band, curve, vdd)
+    result = settle_run(corner, workdir, band, curve, vdd, conditions=conditions)
     params = model_params(values, result, bands, vdd)
     params.save(workdir / "params.toml")
     agree, predicted = agreement(params, result["errors"], result["spe"])
@@ -467,7 +485,7 @@ def bench(corner, workdir):
     level, offset = worst_ripple(result)
     print(f"spur_dbc = {level:.2f}")
 
-    if corner == "ss":
+    if corner == "ss" and not conditions:
         # At N = 32 the neighbour of the search's band cannot hold 800 MHz inside the window
         # at ss, so the grade whose neighbouring band locks nearest a window edge is taken.
         case = edge_case(bands, lambda table, n: int(model.search(table, n)))

@@ -166,3 +166,32 @@ def test_values_deck_gives_the_pump_every_port():
         named = dict(zip(ports, line.split()[1:-1]))
         assert len(line.split()) - 2 == len(ports)
         assert named["preset"] == "preset" and named["vpreset"] == "vpreset"
+
+
+def test_crossing_runs_every_deck_at_its_conditions(tmp_path, monkeypatch):
+    calls = []
+
+    def stop(body, corner, cells, workdir, **kwargs):
+        calls.append((corner, kwargs))
+        raise spice.SpiceError("stopped after the first deck")
+    monkeypatch.setattr(spice, "run", stop)
+    assert settle.main(["--crossing", "ff-hot-low", "--dir", str(tmp_path)]) != 0
+    corner, kwargs = calls[0]
+    assert corner == "ff"
+    assert (kwargs["vdd"], kwargs["temp"], kwargs["res"], kwargs["cap"]) == (1.71, 105, "low", "low")
+
+
+def test_crossing_reaches_the_values_and_settling_decks(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: seen.append(kwargs) or ({}, ""))
+    with pytest.raises(settle.SettleError):
+        settle.block_values("ss", tmp_path, 0.825, {"vdd": 1.71, "temp": -20, "res": "high", "cap": "high"})
+    assert seen[0]["temp"] == -20 and seen[0]["res"] == "high"
+    monkeypatch.setattr(settle.pll, "read_columns", lambda *args: (None, [None] * 3))
+    settle.run_deck("* deck\n", "ss", tmp_path, "align", ["refclk", "fb", "vtune"], {"temp": -20})
+    assert seen[-1]["temp"] == -20
+
+
+def test_unknown_crossing_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        settle.main(["--crossing", "tt-cold", "--dir", str(tmp_path)])
