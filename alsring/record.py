@@ -2,6 +2,7 @@
 
 import datetime
 import io
+import os
 import re
 import resource
 import shlex
@@ -176,6 +177,12 @@ class log:
     def close(self, status, message=None):
         if self.handle is None or self.handle.closed:
             return
+        # a stop can land between a printed line and its newline
+        self.handle.flush()
+        with open(self.path, "rb") as written:
+            written.seek(-1, os.SEEK_END)
+            if written.read(1) != b"\n":
+                self.handle.write("\n")
         if message:
             self.handle.write(message + "\n")
         self.handle.write(f"exit status {status}\n")

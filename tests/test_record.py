@@ -83,6 +83,15 @@ def test_stopped_run_records_the_signal(tmp_path, number, status):
     assert lines(path)[-2:] == [f"stopped by {signal.Signals(number).name}", f"exit status {status}"]
 
 
+def test_status_starts_its_own_line_after_a_partial_one(tmp_path):
+    path = tmp_path / "loop-tt.log"
+    with pytest.raises(record.Stopped):
+        with record.log(path, "tt", "schematic", argv=["python3", "-m", "alsring.loop"]):
+            sys.stdout.write("ready")
+            raise record.Stopped(signal.SIGTERM)
+    assert lines(path)[-3:] == ["ready", "stopped by SIGTERM", "exit status 143"]
+
+
 # reruns under the same name
 
 def test_rerun_replaces_a_failed_log(tmp_path):
