@@ -44,7 +44,7 @@ def deck(band, vtune, target_mhz, code=pll.DUTY_CODE):
 
     lines.append("* converters on taps 3 and 1, dummy input stages on 0 and 2")
     lines.append("xd2sclk outp3 outn3 clkd vconv 0 d2s")
-    lines.append("xd2sdiv outp1 outn1 divin vconv 0 d2s")
+    lines.append("xd2sdiv outp1 outn1 divin vconv 0 d2sdiv")
     for tap in (0, 2):
         lines.append(DUMMY.format(tap=tap))
 
@@ -125,8 +125,8 @@ def figures_of(t, waves, vdd):
 
 
 def run_tap(band, vtune, target_mhz, corner, workdir, name, seed=None):
-    spice.run(deck(band, vtune, target_mhz), corner, ["vco", "d2s", "clkout", "div4"], workdir,
-              name=name, seed=seed)
+    spice.run(deck(band, vtune, target_mhz), corner, ["vco", "d2s", "d2sdiv", "clkout", "div4"],
+              workdir, name=name, seed=seed)
     t, columns = pll.read_columns(Path(workdir) / "taps.txt", len(PROBES))
     return figures_of(t, dict(zip(NAMES, columns)), pll.spice_vdd(corner))
 

@@ -12,7 +12,7 @@ import numpy as np
 from alsring import crossings, measure, model, pll, record, spice
 
 GRADES = {800: 32, 400: 16}
-CELLS = ["refin", "vco", "d2s", "div4", "clkout", "dutycmp"]
+CELLS = ["refin", "vco", "d2s", "d2sdiv", "div4", "clkout", "dutycmp"]
 CASES = spice.ROOT / "tests" / "cases"
 
 # band preset
@@ -191,7 +191,7 @@ def ring_lines(band, vtune):
     lines.append("vsensep outp3 inp3 0")
     lines.append("vsensen outn3 inn3 0")
     lines.append("xd2sclk inp3 inn3 clkd vdda 0 d2s")
-    lines.append("xd2sdiv outp1 outn1 divin vdda 0 d2s")
+    lines.append("xd2sdiv outp1 outn1 divin vdda 0 d2sdiv")
     lines += dummy_loads()
     lines.append("xdiv4 divin div4q resetb vdda 0 div4")
     lines.append("Cdiv4q div4q 0 5f")

@@ -96,6 +96,11 @@ DECKS = {"vco": "ring"}
 MARGIN = 1.2
 RING_TOP_MIN = 800.0
 
+# div4 is also run from taps like the slowest band's at ss and -20 C (band 7 at 400 MHz), which swing
+# 0.72 to 1.45 V at 1.71 V with slow edges. The divider's converter must still switch there, or a part
+# could not lock.
+SLOW_TAPS = {"fclk": "400e6", "droop": "0.26", "swing": "0.73", "tedge": "1n"}
+
 # ngspice's own memory report matches the figure pattern
 NOT_FIGURES = ("stack",)
 
@@ -166,7 +171,8 @@ def plan(block, case, top_mhz):
                     count_checks(8, case.vdd))]
     if block == "div4":
         fclk = MARGIN * top_mhz * 1e6
-        return [Run(block, "div4", deck, {"fclk": f"{fclk:.6g}"}, divider_checks(4))]
+        return [Run(block, "div4", deck, {"fclk": f"{fclk:.6g}"}, divider_checks(4)),
+                Run(block, "div4-slow-taps", deck, dict(SLOW_TAPS), divider_checks(4))]
     if block == "clkout":
         runs = []
         for code in trim.CODES:

@@ -1,4 +1,4 @@
-"""Division check of d2s, div4 and count on transistors at every divider code."""
+"""Division check of d2sdiv, div4 and count on transistors at every divider code."""
 
 import argparse
 import os
@@ -91,7 +91,7 @@ def deck(ratio, frequency):
     for bit, level in zip((2, 1, 0), code):
         lines += buffered(f"nsel{bit}", f"{{{level}*vdd}}", f"nsel{bit}")
 
-    lines.append("xd2s inp inn divin vdda 0 d2s")
+    lines.append("xd2sdiv inp inn divin vdda 0 d2sdiv")
     lines.append("xdiv4 divin div4q resetb vdda 0 div4")
     lines.append("xcount div4q nsel2 nsel1 nsel0 fb resetb vdda 0 count")
 
@@ -150,7 +150,7 @@ def check(corner, workdir, top_mhz=TOP_MHZ, vdd=None, temp=None):
     figures, right_codes = {}, 0
     for name, ratio, frequency in windows(top_mhz):
         folder = workdir / name
-        spice.run(deck(ratio, frequency), corner, ["d2s", "div4", "count"], folder,
+        spice.run(deck(ratio, frequency), corner, ["d2sdiv", "div4", "count"], folder,
                   name="divide", vdd=vdd, temp=temp)
         try:
             mean, counts = measure_window(folder / "divide.txt", ratio, frequency, supply)

@@ -8,7 +8,8 @@ import numpy as np
 
 from alsring import measure, model, spice
 
-LEAVES = ["refin", "pfd", "pump", "filter", "vco", "d2s", "div4", "count", "clkout", "dutycmp"]
+LEAVES = ["refin", "pfd", "pump", "filter", "vco", "d2s", "d2sdiv", "div4", "count", "clkout",
+          "dutycmp"]
 CELLS = LEAVES + ["alsring"]
 
 FREF = 25e6

@@ -1,7 +1,7 @@
-* d2s converter bench, divider load
+* d2sdiv converter bench, divider load
 * The pulse sources stand in for the ring's taps, for delay, edges and power. Their edges are
 * symmetric, so the duty error on the ring's own taps comes from python3 -m alsring.converter.
-.include spice/d2s.spice
+.include spice/d2sdiv.spice
 .include spice/div4.spice
 .param fin=800e6 swing=0.6
 * inp offset, top-level droop below vdd and ring edge time
@@ -17,7 +17,7 @@ Cwp inp 0 5f
 Cwn inn 0 5f
 
 vdut vdda 0 {vdd}
-x1 inp inn out vdda 0 d2s
+x1 inp inn out vdda 0 d2sdiv
 
 * load: the divider it drives, held out of reset, on its own supply
 vload vddl 0 {vdd}

@@ -1,9 +1,11 @@
 * div4 testbench: divide ratio, duty, power and reset
-.include spice/d2s.spice
+.include spice/d2sdiv.spice
 .include spice/div4.spice
 .include spice/count.spice
 
 .param fclk=800e6
+* tap high level below vdd, and its swing
+.param droop=0.05 swing=0.6
 .param tclk={1/fclk}
 .param tedge={min(120p, tclk/5)}
 .param tres=5n
@@ -13,14 +15,14 @@
 vbench vbench 0 {vdd}
 vdiv vdiv 0 {vdd}
 
-* ring taps around vdd - 0.35 V, 0.6 V swing, through the 3 kohm diode loads
-vsp srcp 0 pulse({vdd-0.65} {vdd-0.05} 0.2n {tedge} {tedge} {tclk/2-tedge} {tclk})
-vsn srcn 0 pulse({vdd-0.05} {vdd-0.65} 0.2n {tedge} {tedge} {tclk/2-tedge} {tclk})
+* ring taps through the 3 kohm diode loads
+vsp srcp 0 pulse({vdd-droop-swing} {vdd-droop} 0.2n {tedge} {tedge} {tclk/2-tedge} {tclk})
+vsn srcn 0 pulse({vdd-droop} {vdd-droop-swing} 0.2n {tedge} {tedge} {tclk/2-tedge} {tclk})
 Xrp srcp inp 0 sky130_fd_pr__res_high_po w=1 l=8.2
 Xrn srcn inn 0 sky130_fd_pr__res_high_po w=1 l=8.2
 Cwinp inp 0 5f
 Cwinn inn 0 5f
-Xd2s inp inn clk vbench 0 d2s
+Xd2s inp inn clk vbench 0 d2sdiv
 
 * reset from a static CMOS level
 vrst rst 0 pwl(0 0 {tres} 0 {tres + 100p} {vdd})

@@ -15,7 +15,7 @@ xvco vtune band3 band2 band1 band0 preset outp3 outp2 outp1 outp0 outn3 outn2 ou
 
 * converters on taps 3 and 1
 xd2sclk outp3 outn3 clkd vdda vssa d2s
-xd2sdiv outp1 outn1 divin vdda vssa d2s
+xd2sdiv outp1 outn1 divin vdda vssa d2sdiv
 
 * dummy input stages keep taps 0 and 2 loaded like 1 and 3
 XNdum0p dum0p outp0 dum0t vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the d2s input pair

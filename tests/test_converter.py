@@ -55,7 +55,7 @@ def test_mean_of_a_ramp():
 def test_deck_loads_every_tap_as_the_top_level():
     text = converter.deck(2, 0.725, 800.0)
     assert "xd2sclk outp3 outn3 clkd vconv 0 d2s" in text
-    assert "xd2sdiv outp1 outn1 divin vconv 0 d2s" in text
+    assert "xd2sdiv outp1 outn1 divin vconv 0 d2sdiv" in text
     for tap in (0, 2):
         assert f"XNdum{tap}p dum{tap}p outp{tap}" in text
         assert f"XNdum{tap}n dum{tap}n outn{tap}" in text

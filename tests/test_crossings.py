@@ -86,8 +86,10 @@ def test_trim_figures_from_three_codes():
 
 def test_dividers_run_from_the_ring_top():
     case = crossings.CASES["ff-hot-low"]
-    (div4,) = crossings.plan("div4", case, 1000.0)
+    div4, slow = crossings.plan("div4", case, 1000.0)
     assert float(div4.params["fclk"]) == pytest.approx(1.2e9)
+    assert float(slow.params["fclk"]) == pytest.approx(400e6)
+    assert {c.figure for c in slow.checks} == {"ratio"}
     (count,) = crossings.plan("count", case, 1000.0)
     assert float(count.params["fclk"]) == pytest.approx(300e6)
     assert (count.params["s2"], count.params["s1"], count.params["s0"]) == (1, 0, 0)
@@ -153,7 +155,7 @@ def test_dividers_bring_the_ring(tmp_path, monkeypatch):
         return {"fmax_mhz": 900.0, "swing_v": 0.6, "ratio": 4.0}, ""
     monkeypatch.setattr(spice, "run", fake)
     crossings.main(["--case", "ss-cold", "--block", "div4", "--dir", str(tmp_path)])
-    assert decks == ["vco", "div4"]
+    assert decks == ["vco", "div4", "div4-slow-taps"]
 
 
 def test_slow_clock_case_runs_the_counter_alone(tmp_path, monkeypatch):

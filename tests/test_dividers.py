@@ -147,6 +147,12 @@ def test_deck_sets_the_code_msb_first(ratio, code):
     assert f"{1 / (ratio * 25e6) / 50:.4e}" in text
 
 
+def test_deck_drives_div4_from_its_own_converter():
+    text = dividers.deck(32, 1.2e9)
+    assert "xd2sdiv inp inn divin vdda 0 d2sdiv" in text
+    assert "xdiv4 divin div4q resetb vdda 0 div4" in text
+
+
 def test_window_file_reads_right_and_wrong_ratios(tmp_path):
     for ratio, slip, expected in [(32, 0, 32.0), (32, -1, 31.0), (32, 1, 33.0), (16, 0, 16.0)]:
         path = tmp_path / f"w{ratio}{slip}.txt"
