@@ -121,6 +121,7 @@ def block_checks(block):
                                      ("p10ns", 0), ("m10ns", 0))]
         return (Check("overlap_ps", 250, 350, "up and down overlap"),
                 Check("skew_ps", -10, 10, "up against down rise"),
+                Check("input_skew_ps", -10, 10, "refclk against fb at the detector"),
                 Check("stop_skew_ps", -5, 5, "down current stop against up")) + tuple(flags)
     if block == "pump":
         return (Check("mismatch_pct", high=5, about="up and down mismatch over 0.45 to 1.20 V"),

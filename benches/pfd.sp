@@ -83,6 +83,12 @@ echo "net_ps = $&net_ps"
 echo "overlap_ps = $&overlap_ps"
 echo "skew_ps = $&skew_ps"
 
+* the inputs at the detector, refclk against fb
+meas tran refr_s when v(refclk)=$&mid rise=1 td=120n
+meas tran fbr_s when v(fb)=$&mid rise=1 td=120n
+let input_skew_ps = 1e12 * (refr_s - fbr_s)
+echo "input_skew_ps = $&input_skew_ps"
+
 * true and complement: crossing levels and offsets at mid-rail
 meas tran upxr_v find v(up) when v(up)=v(upb) cross=1 td=120n
 meas tran upxf_v find v(up) when v(up)=v(upb) cross=2 td=120n

@@ -46,14 +46,18 @@ XPup up_steer pbias vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=3 nf=4 ad=11.6 as=1
 XNdn dn_steer nbias vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=3 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ W/L 11 for low saturation voltage
 
 * current steering
-* Pup_dummy has its source and drain on vctrl and its gate on up. It takes back the
-* charge that Pup_on's gate edge puts into vctrl at the end of a pulse, which would
-* otherwise keep the up current flowing after the down current has stopped.
+* At the end of a pulse the switches leave the up current flowing 26 to 40 ps after the
+* down current, a gap that follows the detector's edge times, so three devices on vctrl
+* take that charge back in different shares. Pup_take sits in its own n-well on vctrl and
+* takes a nearly fixed charge, Pup_dummy adds a share that grows when hot, and Nup_give on
+* upb returns a share that grows with the supply.
 XPup_on vctrl upb up_steer vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for low charge injection
 XPup_idle idle up up_steer vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as Pup_on
 XNdn_on vctrl dn dn_steer vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow for low charge injection
 XNdn_idle idle dnb dn_steer vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as Ndn_on
-XPup_dummy vctrl up vctrl vdda sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ trimmed so that up and down currents stop together
+XPup_take vctrl up vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.82 l=0.15 ad=0.2378 as=0.2378 pd=2.22 ps=2.22 $ well on vctrl, trimmed with the two below for the stop skew
+XPup_dummy vctrl up vctrl vdda sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ hot share, sets 105 C against -20 C
+XNup_give vctrl upb vctrl vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ supply share, sets 1.89 V against 1.71 V
 
 * idle follower, two five-transistor amplifiers with complementary inputs
 XNidle_tail ntail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=3 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ three quarters of Icp
@@ -98,6 +102,7 @@ Cwptail ptail vssa 1f $ short local net
 Cwpload pload vssa 1f $ short local net
 Cwidle idle vssa 5f $ crosses the block
 Cwvctrl vctrl vssa 5f $ crosses the block
+Cwtake_well vctrl vssa 1f $ Pup_take's own n-well against the substrate
 Cwvc1 vc1 vssa 5f $ crosses the block
 Cwvpreset vpreset vssa 2f $ local net, the run from the ring is the top level's
 .ends pump

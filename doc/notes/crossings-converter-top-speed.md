@@ -20,3 +20,9 @@ The converter already fails 5% above the ring's top here. We expect the cause in
 which is long and weak and so pulls its gate node down slowly, but we have not probed the gate nodes.
 The divider check of the fit runs the same chain at 1.2 times the top at ff, so it is worth
 watching after this change.
+
+## Fix
+
+The divider now has a converter of its own, d2sdiv, whose drains are compared with each other rather
+than against a fixed trip point (doc/notes/d2sdiv-top-speed.md). div4 divides behind it at 1.2 times
+the ring's top at every corner and crossing, and the clock's d2s stays as it was.

@@ -33,3 +33,11 @@ it 3.3 ps before. At mid-rail up falls about 6 ps after dn there, the other way 
 difference arises in the pump's switches rather than in the detector's outputs. We have not found
 which switch. The width skew of -20 ps at this crossing is the larger figure for the static phase
 error, and the loop has not been run there.
+
+## Fix
+
+The inputs are now loaded alike (doc/notes/pfd-input-loads.md), the reset loop's gate delay is taken
+out of the overlap by a copy of the loop in each output's rise (doc/notes/pfd-overlap-attempt-3.md),
+and the pump's take-back on vctrl is split into three devices whose shares follow temperature and
+supply differently (doc/notes/pump-stop-dummy.md, pump-stop-attempt-4.md). The skew and stop skew
+then hold at every crossing. The overlap at ss and -20 C is still over its budget.
