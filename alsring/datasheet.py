@@ -12,6 +12,7 @@ import tomllib
 from pathlib import Path
 
 from alsring import model, record, spice
+from alsring.settle import CROSSINGS as SETTLE_CROSSINGS
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -634,6 +635,7 @@ RUN_FIGURES = {
     "trim": ("lsb_ps", "range_up_ps", "range_down_ps", "step_max_lsb", "step_max_code", "step_min_lsb",
              "cpu_min"),
     "ring-gds": ("cpu_min",),
+    "settle": ("locked", "spe_ps", "agree_pct", "overlap_ps", "spur_dbc", "cpu_min"),
 }
 MISSED = re.compile(r"^# missed: (.*)$")
 
@@ -713,7 +715,7 @@ band, trims the duty cycle and reports lock and ready.
 ```
 ref (50 ohm) -> refin --+--> pfd -> pump -> filter -> vco (4 stages, 16 bands) -+-> d2s -> clkout -> clk_out (100 fF)
                         |     ^  \\ inphase                                       |              |
-                        |     +---- count (/4../8) <- div4 (TSPC /4) <- d2s <----+          dutycmp
+                        |     +---- count (/4../8) <- div4 (TSPC /4) <- d2sdiv <-+          dutycmp
                         v                                                                       | cmp
                       logic (25 MHz): registers, sequencer, band search, duty trim, lock <------+
 ```
@@ -830,9 +832,9 @@ def main(argv=None):
                            ROOT / "runs" / f"signoff-{args.record}.log")
             return 0
         signoff = {name: read_signoff(ROOT / "runs" / f"signoff-{name}.log") for name in CONFIGS}
-        runs = sorted(path for pattern in ("loop-*.log", "converter-*.log", "corrector*.log", "crossings*.log",
-                                           "trim-ss-cold.log", "trim-ff-hot-low.log", "ring-gds.log")
-                      for path in (ROOT / "runs").glob(pattern))
+        patterns = ("loop-*.log", "converter-*.log", "corrector*.log", "crossings*.log", "trim-ss-cold.log",
+                    "trim-ff-hot-low.log", "ring-gds.log") + tuple(f"settle-{name}.log" for name in SETTLE_CROSSINGS)
+        runs = sorted(path for pattern in patterns for path in (ROOT / "runs").glob(pattern))
         text = render(signoff, load_rows(), load_pending(), runs)
     except (DatasheetError, record.RecordError, OSError, KeyError, ValueError) as exc:
         print(f"datasheet: {exc}", file=sys.stderr)

@@ -148,8 +148,9 @@ built yet stand in ``signoff/pending`` until that part lands.
        and vtune still falls 0.41 mV/µs at the end of the run.
      - high
      - The detector drives each steering pair from one node, with the complements skewed so
-       that each pair is briefly both on at a handover, and a dummy switch on vctrl takes back
-       the up switch's gate charge. fb leaves the counter through a copy of refin's output
+       that each pair is briefly both on at a handover, and three devices on vctrl take back
+       the up switch's gate charge (two PMOS on up, one of them in its own well on vctrl, and an
+       NMOS on upb), so that the take-back follows temperature and supply as the gap does. fb leaves the counter through a copy of refin's output
        stages. The band capacitors' plates, which floated while a bit was off, are held at the
        tap's level. The loop judges the static error only once vtune moves less than
        0.05 mV/µs.
@@ -236,10 +237,15 @@ built yet stand in ``signoff/pending`` until that part lands.
        −20 °C, at ff, 105 °C and 1.71 V, and with passives against transistors (ss with low
        resistors and capacitors, ff with high), and the counter at ss, 105 °C with its slowest
        clock (50 MHz), logged in ``runs/crossings-BLOCK.log``. The counter holds every code there.
-       refin, pump, filter, the ring, the counter and dutycmp hold their budgets at every
-       crossing. The detector's misses, the converter's top speed at ff, 105 °C and 1.71 V, and
-       the trim's step at the two temperature crossings stand in ``signoff/pending``
-       (``crossing_pfd``, ``crossing_converter``, ``crossing_trim``).
+       refin, pump, filter, the ring, the counter, div4 behind the divider's own converter
+       (``d2sdiv``, at 1.2 times the ring's top and from the slowest band's taps) and dutycmp hold
+       their budgets at every crossing. The detector holds its skew, input skew and stop skew at
+       every crossing (``runs/crossings-pfd.log``), and its overlap at ss and −20 °C and the trim's
+       step at the two temperature crossings stand in ``signoff/pending`` (``crossing_pfd``,
+       ``crossing_trim``). The settling run is recorded at the four crossings
+       (``runs/settle-CROSSING.log``, ``make settle CROSSING=...``) and locks at each, and the
+       whole-transistor loop at ss and ff with N = 32 and at tt with N = 16
+       (``runs/loop-CORNER-nN.log``).
    * - R20
      - N = 32, bands 1 to 3 at 893, 820 and 759 MHz. Band 2 reads 32 in about 20% of starts, the
        search ends in band 1, and band 1 is kept 10.4% from the window's middle.

@@ -112,6 +112,15 @@ def test_runs_table_shows_chosen_figures_and_misses(tmp_path, monkeypatch):
     assert line == "| crossings-pfd.log | abc1234 | crossings | failures 1, missed: pfd at ss-cold |"
 
 
+def test_runs_table_takes_a_settling_run_at_a_crossing(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    log = write(tmp_path, "# commit abc1234\n# command python3 -m alsring.settle --crossing ss-cold\n"
+                          "# corner ss\nlocked = 1\nspe_ps = -16.71\nmismatch_pct = 2.0\n"
+                          "exit status 0\n", "settle-ss-cold.log")
+    line = datasheet.runs_table([log]).splitlines()[-1]
+    assert line == "| settle-ss-cold.log | abc1234 | ss | locked 1, spe_ps -16.71 |"
+
+
 def test_runs_table_refuses_unknown_run(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     log = write(tmp_path, "# commit abc1234\n# command x\nvalue = 1\n", "mystery-tt.log")

@@ -11,7 +11,7 @@ band, trims the duty cycle and reports lock.
 ```
 ref (50 ohm) -> refin --+--> pfd -> pump -> filter -> vco (4 stages, 16 bands) -+-> d2s -> clkout -> clk_out (100 fF)
                         |     ^  \ inphase                                       |              |
-                        |     +---- count (/4../8) <- div4 (TSPC /4) <- d2s <----+          dutycmp
+                        |     +---- count (/4../8) <- div4 (TSPC /4) <- d2sdiv <-+          dutycmp
                         v                                                                       | cmp
                       logic (25 MHz): registers, sequencer, band search, duty trim, lock <------+
 ```
@@ -24,13 +24,13 @@ the other blocks are hand-written SPICE with junction areas and estimated wire l
 ngspice 45 on the PDK's models. Figures marked "schematic" come from benches without the ring.
 Figures marked "model" come from the sampled z-domain loop model (`alsring/model.py`), whose
 parameters `fit` measures on the blocks at the same corner, and "logic" from the SystemVerilog in
-Icarus Verilog with that model closed around it. The ring's bias and the pump's preset changed at
-commit 687e083, and every bench of those circuits was recorded again there (runs/, settle at
-9caa44e, whose change touched only that bench's own pump deck). The trim, the comparator and the
-logic changed at commit e414434, and every bench that simulates them was recorded again there or at
-the two commits after it, which touch only the corrector's start run at 400 MHz and add the trim's
-crossing option (runs/). The fit, drift, settle and ring benches simulate neither clkout nor dutycmp,
-so their runs at 687e083 stand. Figures marked "sign-off" come from
+Icarus Verilog with that model closed around it. The divider's converter (d2sdiv) landed at commit
+28ee904, and every bench that simulates it without the detector or pump (converter, corrector,
+div4's crossings) was recorded again there. The detector and the pump changed at commit bcd6e63, and
+every bench that simulates either was recorded again there (fit, drift, start-up, settle, cycles, the
+loops, the detector's and pump's benches and crossings). The trim, the comparator and the logic
+changed at commit e414434 and their own benches' runs stand (trim, trip, averager, clkout, dutycmp,
+model, rtl), as do the ring's at 687e083 (runs/ring-CORNER.log). Figures marked "sign-off" come from
 the clean-clone `signoff run` at commit 0074cdf, recorded in `runs/signoff-alsring.log`. The
 [datasheet](doc/datasheet.md) lists every row at every corner.
 
@@ -44,15 +44,16 @@ the clean-clone `signoff run` at commit 0074cdf, recorded in `runs/signoff-alsri
 | loop bandwidth, N = 16 / 32 | 0.964 / 1.038 MHz | 0.917 / 0.948 MHz | 0.964 / 1.061 MHz | 0.6 to 1.8 MHz | model, runs/fit-CORNER.log |
 | phase margin, N = 16 / 32 | 61.9 / 61.2° | 59.4 / 58.9° | 63.3 / 62.9° | 55° or more | model, runs/fit-CORNER.log |
 | cold start to lock | 23.3 µs | 23.7 µs | 23.5 µs | 40 µs | logic and model, runs/fit-CORNER.log |
-| reference spur at 800 MHz | | −90.2 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, runs/fit-ss.log |
+| reference spur at 800 MHz | | −95.4 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, runs/fit-ss.log |
 | integrated jitter, 10 kHz to 12.5 MHz | 8.29 ps | | | 15 ps (stretch 12 ps) | model estimate, runs/fit-tt.log |
 | of it the ring's bias path, floor resistor included | 6.29 ps | | | 7.4 ps (project row) | model estimate, runs/fit-tt.log |
 | period and cycle-to-cycle jitter at 800 MHz, rms | 0.53 / 0.58 ps | | | none | model estimate, runs/fit-tt.log |
 | free-running ring at 1 MHz offset, bias path included | −94.4 dBc/Hz | | | none | model estimate, runs/fit-tt.log |
 | bias start-up: floor current within 2% after vdda settles | 0.65 µs | 0.90 µs (−20 °C) | 0.58 µs (105 °C, 1.71 V) | 2 µs (project row) | extracted, runs/startup-CORNER.log |
-| settling run from a 1 ns step: static phase error | −3.3 ps | −17.5 ps | −4.9 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
-| whole loop on transistors, N = 32: static phase error, model agreement | −11.3 ps, 11.9% | | | ±80 ps, 20% | extracted, runs/loop-tt-n32.log |
-| power at 800 MHz, corrector included | 11.6 mW | 10.0 mW | 15.0 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
+| settling run from a 1 ns step: static phase error | 3.4 ps | −2.6 ps | −1.3 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
+| whole loop on transistors, N = 32: static phase error, model agreement | −9.2 ps, 12.0% | −18.8 ps, 17.5% | locked, −2.9 ps not yet settled, 11.5% | ±80 ps, 20% | extracted, runs/loop-CORNER-n32.log |
+| whole loop on transistors, N = 16: static phase error, model agreement | −3.0 ps, 10.1% | | | ±80 ps, 20% | extracted, runs/loop-tt-n16.log |
+| power at 800 MHz, corrector included | 11.6 mW | 9.9 mW | 14.9 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
 | power at 400 MHz, corrector included | 10.6 mW | 8.4 mW | 13.3 mW | none | extracted, runs/cycles400-CORNER.log |
 | duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 49.1 to 50.8 % | 49.4 to 50.8 % | 48.8 to 50.5 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
 | duty cycle after trim, 400 MHz, ten mismatch samples (mean ± 3σ) | 49.5 to 50.1 % | 49.4 to 50.6 % | 49.4 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, runs/corrector400-CORNER.log |
@@ -65,8 +66,8 @@ the clean-clone `signoff run` at commit 0074cdf, recorded in `runs/signoff-alsri
 | logic cases failed, unknown outputs after reset | 0, 0 | | | 0, 0 | logic and model, sign-off `rtl` |
 
 Rows of the specification that are missed stand in `signoff/pending` with their reasons, and CI
-prints that list. Every row of the specification is met. The detector's overlap budget, some
-crossings of the corners, the ring's power budget and the CI time are listed. clkout and dutycmp
+prints that list. Every row of the specification is met. The detector's overlap at ss and −20 °C,
+two other crossings of the corners, the ring's power budget and the CI time are listed. clkout and dutycmp
 draw 1.26 mW at tt with the trim at code 16 and 1.59 mW at ff at code 31 against their 1.6 mW
 (clkout with its load and dutycmp's input, runs/clkout-tt.log and clkout-ff-code31.log, plus
 dutycmp's own supply, runs/dutycmp-CORNER.log, schematic).
@@ -76,11 +77,26 @@ open-loop run that measures the ring and corrects vtune by the frequency error, 
 reference by 1 ns at the first compared edge (994 ps there). The loop pulls in within about 0.5 µs
 and then settles on the filter's zero. The static error is judged only once vtune moves less than
 0.05 mV/µs over the last 1.5 µs of the 4 µs run, and the lock flag also requires clk_out at
-N × 25 MHz within 0.1%. At tt it locks with −11.3 ps and the output at 48.2% duty before trim, in
-5.5 CPU-minutes on the development shell's ngspice (runs/loop-tt-n32.log, extracted). The detector
-and pump alone, fed by the real refin and counter, balance with fb 1.9 ps late
-(runs/pfd-offset-tt.log, schematic). The whole deck has not been run at ss, at ff or at N = 16 on
-the current ring and pump, and the logs of those runs on earlier circuits were removed.
+N × 25 MHz within 0.1%. At tt it locks with −9.2 ps and the output at 48.1% duty before trim, in
+30.3 CPU-minutes (runs/loop-tt-n32.log, extracted). At N = 16 it locks with −3.0 ps
+(runs/loop-tt-n16.log), and at ss with −18.8 ps (runs/loop-ss-n32.log). At ff it locks, but vtune still moves 0.088 mV/µs over the last 1.5 µs of the
+4 µs run, so the static error (−2.9 ps there) is not judged (runs/loop-ff-n32.log). The detector and
+pump alone, fed by the real refin and counter, balance with fb 7.8 ps late (runs/pfd-offset-tt.log,
+schematic).
+
+The detector's outputs rise only once a copy of its own reset loop has run, gate for gate, while they
+still fall as soon as the flops clear. The loop's gate delay then drops out of the up/down overlap,
+and what is left is set by a res_high_po resistor into an NMOS gate capacitor, which moves with the
+resistor alone. The overlap is 304.5, 345.4 and 258.2 ps at tt, ss and ff against 250 to 350 ps,
+where the compact detector gave 273.9, 376.0 and 208.2 ps (runs/pfd-CORNER.log, schematic). The
+refclk delay hangs behind a buffer and fb carries copies of the same gate loads, so the inputs arrive
+within 0.2 ps of each other at every corner and crossing. The pump's gate-charge take-back on vctrl is
+split over three devices whose shares follow temperature and supply differently, and up and down
+stop within 2.6 ps of each other at the corners and 4.7 ps at the crossings. The settling run at the
+four crossings locks with 3.2, 4.8, 10.4 and −7.8 ps (ss and −20 °C, ff at 105 °C and 1.71 V, ss with
+low passives, ff with high passives; runs/settle-CROSSING.log). At ss and −20 °C the overlap is still
+372.8 ps after three recorded attempts, because the reset stage's inverter trips late on the slow
+resistor ramp there, and it stays in `signoff/pending` (runs/crossings-pfd.log).
 
 Closed around the logic, the model starts cold at N = 16 on the typical bands, locks in 24.2 µs and
 raises `ready` at 26.6 µs, then relocks 21.0 µs after N is changed to 32, with `ready` again at
@@ -232,17 +248,26 @@ against the loop gain's 0.42 to 1.05 V.
 
 Two converters sit on taps 3 and 1 of the ring, with dummy input stages on taps 0 and 2. The ring's
 tap is far from symmetric (at 800 MHz and tt it rises in 412 ps and falls in 142 ps, 20 to 80%), so
-d2s was centred on the extracted ring's own taps rather than on a pulse source. Its pull-down gates
-now trip near the middle of the drain swing, and `make converter` gives its duty error at the bands
-the search picks for 800 and 400 MHz.
+the clock's converter, d2s, was centred on the extracted ring's own taps rather than on a pulse
+source. Its pull-down gates now trip near the middle of the drain swing, and `make converter` gives
+its duty error at the bands the search picks for 800 and 400 MHz.
+
+The divider's converter, d2sdiv, has the same input pair, tail and loads, so every tap carries the
+same load, but it compares its two drains with each other through a small mirror instead of tripping
+gates at a fixed level. The drains' low level moves from about 0.65 V at ff and 105 °C to 1.2 V at
+ss and −20 °C in the slowest bands, and no fixed trip point served both ends. div4 divides by 4 behind
+it at 1.2 times the ring's top at every corner and crossing (1.56 GHz at ff, 105 °C, 1.71 V and low
+passives), and from taps swinging 0.72 to 1.45 V at 400 MHz at every crossing
+(runs/crossings-div4.log). Its duty is left off centre (44 to 47% at 800 MHz), since div4 toggles on
+one edge only.
 
 | converter duty error on the ring's taps | tt | ss | ff | budget |
 |---|---|---|---|---|
-| clock converter, 800 MHz | −2.2 ps | −3.5 ps | −0.5 ps | ±30 ps |
-| clock converter, 400 MHz | 2.8 ps | 1.9 ps | −3.3 ps | ±45 ps |
-| divider converter, 800 / 400 MHz | 15.3 / 19.3 ps | 13.5 / 20.7 ps | 16.3 / 12.4 ps | |
+| clock converter (d2s), 800 MHz | −2.2 ps | −3.5 ps | −0.5 ps | ±30 ps |
+| clock converter (d2s), 400 MHz | 2.0 ps | 1.8 ps | −5.5 ps | ±45 ps |
+| divider converter (d2sdiv), 800 / 400 MHz | −50.0 / −72.8 ps | −52.8 / −84.5 ps | −34.4 / −51.0 ps | none, div4 toggles on one edge |
 
-These come from runs/converter-CORNER.log at commit 687e083 (schematic converters on the extracted ring).
+These come from runs/converter-CORNER.log at commit 28ee904 (schematic converters on the extracted ring).
 
 clkout moves the falling edge only. A PMOS ramp charges a bank of lvt PMOS loads behind 0.75 µm
 switches, and the rising edge runs through a copy of the bank fixed at code 16. The long switches
@@ -272,7 +297,9 @@ preset, the tap record, the start run and the search. Sign-off runs ten samples 
 and `--crossing ss-cold` or `--crossing ff-hot-low` runs the sample at those crossings
 (runs/corrector-CROSSING-MHZ.log). At 800 MHz both crossings trim to 48.5 to 50.8%, and so does ff,
 105 °C, 1.71 V at 400 MHz. At 400 MHz at ss and −20 °C the clock converter stops in five samples of
-ten (`signoff/pending`, doc/notes/crossings-converter-400-cold.md).
+ten (`signoff/pending`, doc/notes/crossings-converter-400-cold.md). The divider's converter keeps
+dividing on the extracted ring's taps there, in the samples whose clock converter stops
+(doc/notes/d2sdiv-top-speed.md); the whole loop was not run at that crossing.
 
 ## Calibration logic
 
@@ -362,7 +389,7 @@ Other targets:
 | `make model N=16` | the model closed around the logic in Icarus Verilog through a cold start, the band search, lock, an N change and the relock, with each phase's time. `CORNER=ss` takes that corner's loop figures and bands from `tests/cases/`, and `PARAMS=FILE` another parameter file (`python3 -m alsring.model --n 16 --python` runs the Python sequencer instead) |
 | `make rtl` | the logic's self-checking cases around the model, printing `cases`, `failures` and `x_outputs` |
 | `make model-sweep` | the model over the corners of the gain spread |
-| `make settle CORNER=ss` | detector, pump and filter on transistors with the oscillator and dividers fitted at the corner |
+| `make settle CORNER=ss` | detector, pump and filter on transistors with the oscillator and dividers fitted at the corner; `CROSSING=ss-cold` (or ff-hot-low, ss-passives-low, ff-passives-high) runs it at a crossing |
 | `make cycles CORNER=ss` | ten reference cycles of the whole PLL on transistors from lock |
 | `make trim CORNER=tt`, `make dividers CORNER=tt` | the duty trim's step and reach, and every divider code |
 | `make converter CORNER=ss` | both converters on the extracted ring's own taps at the bands the search picks for 800 and 400 MHz, with their duty error and the taps' edges |
