@@ -245,7 +245,7 @@ built yet stand in ``signoff/pending`` until that part lands.
        ``crossing_trim``). The settling run is recorded at the four crossings
        (``runs/settle-CROSSING.log``, ``make settle CROSSING=...``) and locks at each, and the
        whole-transistor loop at ss and ff with N = 32 and at tt with N = 16
-       (``runs/loop-CORNER-nN.log``).
+       (``runs/loop-CORNER-nN.log``, at ff also run for 6 µs in ``runs/loop-ff-n32-6us.log``).
    * - R20
      - N = 32, bands 1 to 3 at 893, 820 and 759 MHz. Band 2 reads 32 in about 20% of starts, the
        search ends in band 1, and band 1 is kept 10.4% from the window's middle.

@@ -51,7 +51,7 @@ the clean-clone `signoff run` at commit 0074cdf, recorded in `runs/signoff-alsri
 | free-running ring at 1 MHz offset, bias path included | −94.4 dBc/Hz | | | none | model estimate, runs/fit-tt.log |
 | bias start-up: floor current within 2% after vdda settles | 0.65 µs | 0.90 µs (−20 °C) | 0.58 µs (105 °C, 1.71 V) | 2 µs (project row) | extracted, runs/startup-CORNER.log |
 | settling run from a 1 ns step: static phase error | 3.4 ps | −2.6 ps | −1.3 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
-| whole loop on transistors, N = 32: static phase error, model agreement | −9.2 ps, 12.0% | −18.8 ps, 17.5% | locked, −2.9 ps not yet settled, 11.5% | ±80 ps, 20% | extracted, runs/loop-CORNER-n32.log |
+| whole loop on transistors, N = 32: static phase error, model agreement | −9.2 ps, 12.0% | −18.8 ps, 17.5% | −1.3 ps over 6 µs, 11.5% | ±80 ps, 20% | extracted, runs/loop-CORNER-n32.log (ff: loop-ff-n32-6us.log) |
 | whole loop on transistors, N = 16: static phase error, model agreement | −3.0 ps, 10.1% | | | ±80 ps, 20% | extracted, runs/loop-tt-n16.log |
 | power at 800 MHz, corrector included | 11.6 mW | 9.9 mW | 14.9 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
 | power at 400 MHz, corrector included | 10.6 mW | 8.4 mW | 13.3 mW | none | extracted, runs/cycles400-CORNER.log |
@@ -80,7 +80,8 @@ and then settles on the filter's zero. The static error is judged only once vtun
 N × 25 MHz within 0.1%. At tt it locks with −9.2 ps and the output at 48.1% duty before trim, in
 30.3 CPU-minutes (runs/loop-tt-n32.log, extracted). At N = 16 it locks with −3.0 ps
 (runs/loop-tt-n16.log), and at ss with −18.8 ps (runs/loop-ss-n32.log). At ff it locks, but vtune still moves 0.088 mV/µs over the last 1.5 µs of the
-4 µs run, so the static error (−2.9 ps there) is not judged (runs/loop-ff-n32.log). The detector and
+4 µs run, so the static error is not judged there (runs/loop-ff-n32.log). Run for 6 µs it settles
+with −1.3 ps (runs/loop-ff-n32-6us.log, 53.6 CPU-minutes). The detector and
 pump alone, fed by the real refin and counter, balance with fb 7.8 ps late (runs/pfd-offset-tt.log,
 schematic).
 
