@@ -31,7 +31,7 @@ every bench that simulates either was recorded again there (fit, drift, start-up
 loops, the detector's and pump's benches and crossings). The trim, the comparator and the logic
 changed at commit e414434 and their own benches' runs stand (trim, trip, averager, clkout, dutycmp,
 model, rtl), as do the ring's at 687e083 (runs/ring-CORNER.log). Figures marked "sign-off" come from
-the clean-clone `signoff run` at commit 0074cdf, recorded in `runs/signoff-alsring.log`. The
+the clean-clone `signoff run` at commit b088e7c, recorded in `runs/signoff-alsring.log`. The
 [datasheet](doc/datasheet.md) lists every row at every corner.
 
 | figure | tt | ss | ff | limit | view, run |
@@ -132,35 +132,34 @@ from the `fit` runs, and the loop gain from the parameter files that the `fit` r
 from the tt fit's parameters (`python3 -m alsring.jitter --plot`) and the layout plot
 (`layout/vco.py --png`).
 
-CI runs the stock ngspice build. A clean clone of commit 0074cdf, run as CI runs it (`.ci/run` with
-an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 41.2 minutes and
-260.6 CPU-minutes, 254.5 of them in 59 command runs, and its longest run was the `loop` at
-28.2 CPU-minutes (28.6 minutes). CPU time of each bench on one thread in that run, as the benches
-printed it (the bench logs under `build/signoff/alsring/` of that run, which are not kept;
-`runs/signoff-alsring.log` records its figures):
+CI runs the stock ngspice build. A clean clone of commit b088e7c, run as CI runs it (`.ci/run` with
+an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 43.0 minutes and
+265.6 CPU-minutes, 255.1 of them in 59 command runs, and its longest run was the `loop` at
+30.8 CPU-minutes (31.1 minutes), which is over the 30 minutes allowed a run. CPU time of each bench
+on one thread in that run, as the benches printed it (the bench logs under `build/signoff/alsring/`
+of that run, which are not kept; `runs/signoff-alsring.log` records its figures):
 
 | bench | tt | ss | ff | runs in CI | budget a run |
 |---|---|---|---|---|---|
-| `fit` | 10.7 min (with the jitter estimate) | 6.5 min | 7.7 min | 3, and 1 more at tt for its fault | 8 min |
-| `drift` | 11.2 min | 9.0 min | 11.2 min | 3 | 8 min |
-| `loop` | 28.2 min | | | 1 | 30 min |
-| `settle` | 3.7 min | 4.2 min | 4.1 min | 3 | 5 min |
-| `cycles` | 8.2 min | 7.5 min | 9.2 min | 3 | 8 min |
-| `startup` | 3.3 min | 3.0 min | 3.4 min | 3 | none given |
-| `corrector` | 2.5 to 4.1 min a sample, 98.4 min for the thirty | | | 30 | 3 min a sample |
-| `trim`, `trip`, `averager` | 0.5, 2.3, 1.2 min | 0.5, 2.2, 1.0 min | 0.5, 2.2, 1.1 min | 3 each | none given |
-| `flow` | 4.5 min | | | 1 | 10 min |
-| `rtl` | 0.8 min | | | 1, and 1 more for its fault | 3 min |
+| `fit` | 9.9 min (with the jitter estimate) | 6.5 min | 7.3 min | 3, and 1 more at tt for its fault | 8 min |
+| `drift` | 9.7 min | 7.8 min | 10.0 min | 3 | 8 min |
+| `loop` | 30.8 min | | | 1 | 30 min |
+| `settle` | 4.5 min | 5.3 min | 4.8 min | 3 | 5 min |
+| `cycles` | 10.0 min | 8.6 min | 10.7 min | 3 | 8 min |
+| `startup` | 3.6 min | 3.4 min | 3.3 min | 3 | none given |
+| `corrector` | 2.7 to 3.6 min a sample, 93.3 min for the thirty | | | 30 | 3 min a sample |
+| `trim`, `trip`, `averager` | 0.5, 1.9, 0.9 min | 0.4, 1.9, 1.0 min | 0.4, 2.1, 0.9 min | 3 each | none given |
+| `flow` | 4.6 min | | | 1 | 10 min |
+| `rtl` | 1.1 min | | | 1, and 1 more for its fault | 3 min |
 
-The corrector's thirty samples took 98.4 CPU-minutes, against 152 in the clean-clone run of ed584e4
-and 90 asked of them. A sample now sweeps only the bands the search can read, and its search is
-60 cycles rather than 80. CI's eight parallel runs make each part dearer than alone: a sample took
-150 to 244 s there (preset 45 to 50 s, tap record 17 to 23 s, search 107 to 155 s in the first
-sample at each corner), against 136 to 174 s with one or two runs at once on the same build
-(doc/notes/corrector-cost.md). The run before this one, at 0398a61, whose benches run the same decks, took 119.4 for the
-thirty, 298.0 CPU-minutes in all and 35.3 minutes for the loop, so these figures move by a fifth
-from run to run on this machine. The whole run is still over the 180 CPU-minutes that would let a
-two-core CI finish inside its 120 minutes, which stands in `signoff/pending` (`bench_runtime`).
+Against the run of 0074cdf before it (260.6 CPU-minutes, loop 28.2), the decks that hold the
+detector grew: the loop by 2.6 CPU-minutes, settle by 0.6 to 1.1 a corner and cycles by 1.1 to 1.8,
+since each output now runs a copy of the reset loop every cycle. The corrector (93.3 against 98.4)
+and drift fell, but CPU time on this machine moves by about a fifth between runs of the same decks
+(298.0 at 0398a61, 260.6 at 0074cdf), so those falls are not credited to any change. The corrector's
+thirty samples are still over the 90 CPU-minutes asked of them (doc/notes/corrector-cost.md), and the
+whole run is still over the 180 CPU-minutes that would let a two-core CI finish inside its
+120 minutes. Both stand in `signoff/pending` (`bench_runtime`).
 
 ## Oscillator
 

@@ -14,7 +14,7 @@ band, trims the duty cycle and reports lock and ready.
 ```
 ref (50 ohm) -> refin --+--> pfd -> pump -> filter -> vco (4 stages, 16 bands) -+-> d2s -> clkout -> clk_out (100 fF)
                         |     ^  \ inphase                                       |              |
-                        |     +---- count (/4../8) <- div4 (TSPC /4) <- d2s <----+          dutycmp
+                        |     +---- count (/4../8) <- div4 (TSPC /4) <- d2sdiv <-+          dutycmp
                         v                                                                       | cmp
                       logic (25 MHz): registers, sequencer, band search, duty trim, lock <------+
 ```
@@ -146,15 +146,15 @@ without setting lost, and ready stays low until that relock and its duty trim ar
 
 ## Results
 
-Sign-off ran for alsring at commit 0074cdf with the verdict OPEN and for ring at commit 0074cdf with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
+Sign-off ran for alsring at commit b088e7c with the verdict PASS and for ring at commit b088e7c with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
 and a row with mismatch samples lists its samples' statistic. The view says whether the figure comes
 from the model, the schematic or the extracted ring.
 
 | row | description | limit | tt | ss | ff | status | view, bench |
 |---|---|---|---|---|---|---|---|
 | lock_typical | whole loop on transistors at N = 32 reaches and holds lock from a preset band and vtune with a 1 ns phase error | 1 flag or more | 1 |  |  | met | extracted ring, schematic blocks, `loop` |
-| static_phase_typical | static phase error of that whole-transistor run, before any trim | -80 to 80 ps | -11.29 |  |  | met | extracted ring, schematic blocks, `loop` |
-| agreement_typical | peak difference of the model's and the whole-transistor run's phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 11.93 |  |  | met | extracted ring, schematic blocks, `loop` |
+| static_phase_typical | static phase error of that whole-transistor run, before any trim | -80 to 80 ps | -9.18 |  |  | met | extracted ring, schematic blocks, `loop` |
+| agreement_typical | peak difference of the model's and the whole-transistor run's phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 12.03 |  |  | met | extracted ring, schematic blocks, `loop` |
 | band_low | lowest frequency of the slowest band inside the control window | 400 MHz or less | 267.9 | 199 | 374.1 | met | extracted ring, schematic blocks, `fit` |
 | band_high | highest frequency of the fastest band inside the control window | 800 MHz or more | 1097 | 882.2 | 1384 | met | extracted ring, schematic blocks, `fit` |
 | band_overlap | least overlap of two adjacent bands, as a share of the narrower span | 10 % or more | 64.41 | 63.33 | 62.53 | met | extracted ring, schematic blocks, `fit` |
@@ -165,17 +165,17 @@ from the model, the schematic or the extracted ring.
 | phase_margin_n16 | phase margin of the sampled open loop at N = 16 | 55 deg or more | 61.9 | 59.41 | 63.28 | met | model fitted on the extracted ring and schematic blocks, `fit` |
 | phase_margin_n32 | phase margin of the sampled open loop at N = 32 | 55 deg or more | 61.15 | 58.93 | 62.89 | met | model fitted on the extracted ring and schematic blocks, `fit` |
 | cold_start | model closed around the logic: reset release to lock, band search included | 40 us or less | 23.34 | 23.66 | 23.5 | met | model closed around the logic, `fit` |
-| reference_spur | reference spur on clk_out at 800 MHz | -35 dBc or less |  | -90.19 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
+| reference_spur | reference spur on clk_out at 800 MHz | -35 dBc or less |  | -95.39 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
 | jitter | rms jitter integrated from 10 kHz to 12.5 MHz at 800 MHz | 15 ps or less | 8.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
 | jitter_stretch | the same integrated jitter against the stretch goal | 12 ps or less | 8.29 |  |  | stretch, met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
 | duty_cycle | clk_out duty cycle after trim at 800 MHz into 100 fF, mean and 3 sigma of ten mismatch samples | 48 to 52 % | 49.12 to 50.78 | 49.37 to 50.82 | 48.8 to 50.47 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
 | lock_corners | settling run locks, oscillator and dividers fitted at the corner | 1 flag or more | 1 | 1 | 1 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| static_phase | before any trim; detector, pump and filter as transistors | -80 to 80 ps | -3.32 | -17.5 | -4.92 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| agreement | peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.23 | 1.61 | 1.16 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| static_phase | before any trim; detector, pump and filter as transistors | -80 to 80 ps | 3.37 | -2.6 | -1.3 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| agreement | peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.88 | 2.47 | 1.18 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | cycles_count | divider edges in ten reference cycles, all blocks as transistors, started in lock | 10 count | 10 | 10 | 10 | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lead | reduction of a leading phase error over ten reference cycles | 1 ps or more | 208.4 | 159.7 | 217.5 | met | extracted ring, schematic blocks, `cycles` |
-| power | every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.63 |  |  | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lag | reduction of a lagging phase error over ten reference cycles | 1 ps or more | 181 | 188.3 | 204 | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lead | reduction of a leading phase error over ten reference cycles | 1 ps or more | 209.9 | 171.3 | 212.3 | met | extracted ring, schematic blocks, `cycles` |
+| power | every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.57 |  |  | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lag | reduction of a lagging phase error over ten reference cycles | 1 ps or more | 179.7 | 177.6 | 199.3 | met | extracted ring, schematic blocks, `cycles` |
 | logic_failures | failed cases of the logic's self-checking bench around the model | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
 | logic_cases | cases of that bench, a calibration that cannot succeed among them | 6 count or more | 28 |  |  | met | logic with the model, `rtl` |
 | logic_unknown_outputs | outputs still unknown after reset in Icarus | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
@@ -185,14 +185,15 @@ from the model, the schematic or the extracted ring.
 | slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 0 ns or more | 6.663 |  |  | met | routed logic, `flow` |
 | slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0 ns or more | 0.1229 |  |  | met | routed logic, `flow` |
 | pump_mismatch | worst up/down mismatch over 0.45 to 1.20 V, share of Icp | 5 % or less | 1.508 | 1.484 | 2.092 | met | schematic pump, `fit` |
-| pump_leakage | worst current into vctrl with up and down off, over 0.45 to 1.20 V | 5 nA or less | 0.00324 | 0.0291 | 0.003581 | met | schematic pump, `fit` |
+| pump_leakage | worst current into vctrl with up and down off, over 0.45 to 1.20 V | 5 nA or less | 0.003183 | 0.03979 | 0.002728 | met | schematic pump, `fit` |
 | pump_window_low | lowest vctrl at which up and down still match within 5% of Icp | 0.45 V or less | 0.218 | 0.2398 | 0.2274 | met | schematic pump, `fit` |
 | pump_window_high | highest vctrl at which up and down still match within 5% of Icp | 1.2 V or more | 1.585 | 1.496 | 1.671 | met | schematic pump, `fit` |
 | tail_margin | least tail voltage above the tail's Vdsat, band 0 at vtune 1.20 V, extracted ring | 0.05 V or more | 0.1444 | 0.0842 | 0.2161 | met | extracted ring, schematic blocks, `fit` |
-| static_phase_edge | settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | -45.03 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| pfd_overlap | time both up and down are high at the end of a comparison | 250 to 350 ps | 273.9 | 376.6 | 208.3 | missed, pending | schematic, `pfd` |
-| pfd_skew | up against dn rising edge for equal refclk and fb edges | -10 to 10 ps | 6 | 5.5 | 6.6 | met | schematic, `pfd` |
-| pfd_stop_skew | end of the down current minus end of the up current, on the pump's outputs | -5 to 5 ps | -3.219 | 1.357 | -3.508 | met | schematic, `pfd` |
+| static_phase_edge | settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | -24.93 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| pfd_overlap | time both up and down are high at the end of a comparison | 250 to 350 ps | 304.5 | 345.4 | 259 | met | schematic, `pfd` |
+| pfd_skew | up against dn rising edge for equal refclk and fb edges | -10 to 10 ps | 6.8 | 8.4 | 5.7 | met | schematic, `pfd` |
+| pfd_input_skew | refclk against fb at mid-rail on the detector's inputs, driven alike | -10 to 10 ps | -0.2 | -0.2 | -0.1 | met | schematic, `pfd` |
+| pfd_stop_skew | end of the down current minus end of the up current, on the pump's outputs | -5 to 5 ps | -2.554 | 0.2292 | -2.035 | met | schematic, `pfd` |
 | pfd_inphase_p1ns | inphase with fb 1 ns late | 1 flag | 1 | 1 | 1 | met | schematic, `pfd` |
 | pfd_inphase_p3ns | inphase with fb 3 ns late | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
 | pfd_inphase_p10ns | inphase with fb 10 ns late | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
@@ -210,7 +211,7 @@ from the model, the schematic or the extracted ring.
 | divider_codes | N of 16, 20, 24, 28, 32 that div4 and the counter divide exactly, driven at N x 25 MHz | 5 count | 5 | 5 | 5 | met | extracted ring, schematic blocks, `fit` |
 | divider_top | div4 and the counter divide by 32 at 1.2 times the fastest band's top frequency | 1 flag or more | 1 | 1 | 1 | met | extracted ring, schematic blocks, `fit` |
 | divider_ratio | clk periods in one fb period with nsel = 4 (M = 8, N = 32) | 8 count | 8 | 8 | 8 | met | schematic, `count` |
-| fb_edge | largest difference of the 20 to 80% rise and fall times of fb and refclk at the detector | 30 ps or less | 12.87 | 9.995 | 14.6 | met | schematic, `count` |
+| fb_edge | largest difference of the 20 to 80% rise and fall times of fb and refclk at the detector | 30 ps or less | 12.39 | 11.37 | 13.93 | met | schematic, `count` |
 | cycles_output_count | clk_out rising edges in every fb period of the ten cycles, N = 32 | 32 count | 32 | 32 | 32 | met | extracted ring, schematic blocks, `cycles` |
 | trim_lsb | mean step of the 5-bit trim at 800 MHz | 7.5 to 9 ps | 8.83 | 8.27 | 7.97 | met | schematic, `trim` |
 | trim_range_up | high time gained from code 16 to code 31 at 800 MHz | 115 to 140 ps | 135.9 | 123.3 | 127.8 | met | schematic, `trim` |
@@ -227,10 +228,10 @@ Supply power in mW of every block as transistors in lock over ten reference cycl
 
 | output | N | tt | ss | ff |
 |---|---|---|---|---|
-| 800 MHz | 32 | 11.63 | 9.99 | 14.96 |
-| 400 MHz | 16 | 10.58 | 8.42 | 13.26 |
+| 800 MHz | 32 | 11.57 | 9.91 | 14.90 |
+| 400 MHz | 16 | 10.58 | 8.41 | 13.27 |
 
-Runs: runs/cycles-tt.log (commit e414434, schematic blocks and the extracted ring); runs/cycles-ss.log (commit 7dcfdff, schematic blocks and the extracted ring); runs/cycles-ff.log (commit 7dcfdff, schematic blocks and the extracted ring); runs/cycles400-tt.log (commit 11a53f5, schematic blocks and the extracted ring); runs/cycles400-ss.log (commit 11a53f5, schematic blocks and the extracted ring); runs/cycles400-ff.log (commit 11a53f5, schematic blocks and the extracted ring).
+Runs: runs/cycles-tt.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles-ss.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles-ff.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles400-tt.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles400-ss.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles400-ff.log (commit bcd6e63, schematic blocks and the extracted ring).
 
 ## Jitter
 
@@ -252,10 +253,10 @@ Integrated jitter by source:
 | floor_res | floor filter's resistor | 1.11 | 2 |
 | R2 |  | 1.60 | 4 |
 | R3 |  | 0.88 | 1 |
-| pump |  | 0.91 | 1 |
+| pump |  | 0.96 | 1 |
 | refin |  | 0.05 | 0 |
 
-Run: runs/fit-tt.log (commit 687e083, schematic blocks and the extracted ring, model from their figures).
+Run: runs/fit-tt.log (commit bcd6e63, schematic blocks and the extracted ring, model from their figures).
 
 ## Supply sensitivity of the ring
 
@@ -267,11 +268,11 @@ The ring runs faster as vdda rises at a fixed vtune. Each figure is the worst gr
 | the same as a share of frequency (%) | 4.80 | 7.23 | 2.08 |
 | frequency against vdda at fixed vtune (ppm/mV) | 210 | 297 | 101 |
 
-Runs: runs/drift-tt.log (commit 687e083, extracted ring, supply and temperature set by the bench); runs/drift-ss.log (commit 687e083, extracted ring, supply and temperature set by the bench); runs/drift-ff.log (commit 687e083, extracted ring, supply and temperature set by the bench).
+Runs: runs/drift-tt.log (commit bcd6e63, extracted ring, supply and temperature set by the bench); runs/drift-ss.log (commit bcd6e63, extracted ring, supply and temperature set by the bench); runs/drift-ff.log (commit bcd6e63, extracted ring, supply and temperature set by the bench).
 
 ## Layout
 
-Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit 0074cdf).
+Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit b088e7c).
 
 ## Recorded runs outside CI
 
@@ -281,29 +282,37 @@ section says which.
 
 | run | commit | corner | figures |
 |---|---|---|---|
-| runs/converter-ff.log | 11a53f5 | ff | clkd_duty_err_ps_800 -0.5821, clkd_duty_err_ps_400 -4.701, divin_duty_err_ps_800 16.16, divin_duty_err_ps_400 11.73 |
-| runs/converter-ss.log | 11a53f5 | ss | clkd_duty_err_ps_800 -3.532, clkd_duty_err_ps_400 1.832, divin_duty_err_ps_800 13.53, divin_duty_err_ps_400 20.7 |
-| runs/converter-tt.log | 11a53f5 | tt | clkd_duty_err_ps_800 -2.168, clkd_duty_err_ps_400 2.274, divin_duty_err_ps_800 15.28, divin_duty_err_ps_400 20.67 |
-| runs/corrector-ff-hot-low-400.log | 7dcfdff | ff | duty_mean_pct 49.97, duty_sigma_pct 0.085, duty_low_3sigma_pct 49.71, duty_high_3sigma_pct 50.22, cpu_min 6.09 |
-| runs/corrector-ff-hot-low-800.log | e414434 | ff | duty_mean_pct 50.1, duty_sigma_pct 0.228, duty_low_3sigma_pct 49.42, duty_high_3sigma_pct 50.79, cpu_min 6.55 |
-| runs/corrector-grid-tt.log | 11a53f5 | tt | grid_move_max_pct 0.0834, grid_latch_agreement 5, cpu_min 2.99 |
-| runs/corrector-ss-cold-400.log | 7dcfdff | ss | cpu_min 3.47, ended with exit status 1 |
-| runs/corrector-ss-cold-800.log | e414434 | ss | duty_mean_pct 49.53, duty_sigma_pct 0.35, duty_low_3sigma_pct 48.48, duty_high_3sigma_pct 50.58, cpu_min 6.64 |
-| runs/corrector400-ff.log | 7dcfdff | ff | duty_mean_pct 49.78, duty_sigma_pct 0.11, duty_low_3sigma_pct 49.45, duty_high_3sigma_pct 50.11, cpu_min 8.01 |
-| runs/corrector400-ss.log | 7dcfdff | ss | duty_mean_pct 49.98, duty_sigma_pct 0.203, duty_low_3sigma_pct 49.37, duty_high_3sigma_pct 50.59, cpu_min 5.8 |
-| runs/corrector400-tt.log | 7dcfdff | tt | duty_mean_pct 49.82, duty_sigma_pct 0.095, duty_low_3sigma_pct 49.54, duty_high_3sigma_pct 50.11, cpu_min 6.5 |
+| runs/converter-ff.log | 28ee904 | ff | clkd_duty_err_ps_800 -0.5062, clkd_duty_err_ps_400 -5.535, divin_duty_err_ps_800 -34.39, divin_duty_err_ps_400 -50.95 |
+| runs/converter-ss.log | 28ee904 | ss | clkd_duty_err_ps_800 -3.53, clkd_duty_err_ps_400 1.783, divin_duty_err_ps_800 -52.78, divin_duty_err_ps_400 -84.48 |
+| runs/converter-tt.log | 28ee904 | tt | clkd_duty_err_ps_800 -2.169, clkd_duty_err_ps_400 1.971, divin_duty_err_ps_800 -49.98, divin_duty_err_ps_400 -72.76 |
+| runs/corrector-ff-hot-low-400.log | 28ee904 | ff | duty_mean_pct 49.97, duty_sigma_pct 0.086, duty_low_3sigma_pct 49.71, duty_high_3sigma_pct 50.22, cpu_min 16.26 |
+| runs/corrector-ff-hot-low-800.log | 28ee904 | ff | duty_mean_pct 50.1, duty_sigma_pct 0.227, duty_low_3sigma_pct 49.42, duty_high_3sigma_pct 50.78, cpu_min 23.26 |
+| runs/corrector-grid-tt.log | 28ee904 | tt | grid_move_max_pct 0.0839, grid_latch_agreement 5, cpu_min 6.39 |
+| runs/corrector-ss-cold-400.log | 28ee904 | ss | cpu_min 8.81, ended with exit status 1 |
+| runs/corrector-ss-cold-800.log | 28ee904 | ss | duty_mean_pct 49.52, duty_sigma_pct 0.363, duty_low_3sigma_pct 48.43, duty_high_3sigma_pct 50.61, cpu_min 24.7 |
+| runs/corrector400-ff.log | 28ee904 | ff | duty_mean_pct 49.75, duty_sigma_pct 0.111, duty_low_3sigma_pct 49.42, duty_high_3sigma_pct 50.08, cpu_min 20.83 |
+| runs/corrector400-ss.log | 28ee904 | ss | duty_mean_pct 49.98, duty_sigma_pct 0.203, duty_low_3sigma_pct 49.38, duty_high_3sigma_pct 50.59, cpu_min 16.7 |
+| runs/corrector400-tt.log | 28ee904 | tt | duty_mean_pct 49.82, duty_sigma_pct 0.095, duty_low_3sigma_pct 49.54, duty_high_3sigma_pct 50.11, cpu_min 18.07 |
 | runs/crossings-clkout.log | e414434 | crossings | failures 2, cpu_min 0.28, missed: clkout at ss-cold; clkout at ff-hot-low, ended with exit status 1 |
 | runs/crossings-count.log | e414434 | crossings | failures 0, cpu_min 0.89 |
 | runs/crossings-d2s.log | 1f8830d | crossings | failures 0, cpu_min 0.08 |
-| runs/crossings-div4.log | 1f8830d | crossings | failures 1, cpu_min 3.01, missed: div4 at ff-hot-low |
+| runs/crossings-div4.log | 28ee904 | crossings | failures 0, cpu_min 2.18 |
 | runs/crossings-dutycmp.log | e414434 | crossings | failures 0, cpu_min 0.31 |
 | runs/crossings-filter.log | 1f8830d | crossings | failures 0, cpu_min 0.02 |
-| runs/crossings-pfd.log | 687e083 | crossings | failures 4, cpu_min 1.5, missed: pfd at ss-cold; pfd at ff-hot-low; pfd at ss-passives-low; pfd at ff-passives-high |
-| runs/crossings-pump.log | 687e083 | crossings | failures 0, cpu_min 0.56 |
+| runs/crossings-pfd.log | bcd6e63 | crossings | failures 1, cpu_min 6.31, missed: pfd at ss-cold, ended with exit status 1 |
+| runs/crossings-pump.log | bcd6e63 | crossings | failures 0, cpu_min 0.9 |
 | runs/crossings-refin.log | 1f8830d | crossings | failures 0, cpu_min 0.09 |
 | runs/crossings-vco.log | 687e083 | crossings | failures 0, cpu_min 0.53 |
-| runs/loop-tt-n32.log | e414434 | tt | locked 1, spe_ps -11.29, agree_pct 11.93, duty_pct 48.15, clk_mhz 800, power_mw 11.62, cpu_min 5.49 |
+| runs/loop-ff-n32-6us.log | bcd6e63 | ff | locked 1, spe_ps -1.3, agree_pct 11.46, duty_pct 48.37, clk_mhz 800, power_mw 14.88, cpu_min 53.57 |
+| runs/loop-ff-n32.log | bcd6e63 | ff | locked 1, agree_pct 11.46, duty_pct 48.37, clk_mhz 800, power_mw 14.88, cpu_min 33.77 |
+| runs/loop-ss-n32.log | bcd6e63 | ss | locked 1, spe_ps -18.81, agree_pct 17.51, duty_pct 47.65, clk_mhz 800, power_mw 9.89, cpu_min 26.94 |
+| runs/loop-tt-n16.log | bcd6e63 | tt | locked 1, spe_ps -2.96, agree_pct 10.13, duty_pct 49.26, clk_mhz 400, power_mw 10.57, cpu_min 25.78 |
+| runs/loop-tt-n32.log | bcd6e63 | tt | locked 1, spe_ps -9.18, agree_pct 12.03, duty_pct 48.14, clk_mhz 800, power_mw 11.55, cpu_min 30.26 |
 | runs/ring-gds.log | e414434 | none | cpu_min 0.34 |
+| runs/settle-ff-hot-low.log | bcd6e63 | ff | locked 1, spe_ps 4.84, agree_pct 1.86, overlap_ps 259.4, spur_dbc -101.1, cpu_min 4.39 |
+| runs/settle-ff-passives-high.log | bcd6e63 | ff | locked 1, spe_ps -7.81, agree_pct 0.79, overlap_ps 331.9, spur_dbc -85.98, cpu_min 4.8 |
+| runs/settle-ss-cold.log | bcd6e63 | ss | locked 1, spe_ps 3.19, agree_pct 1.75, overlap_ps 373.6, spur_dbc -84.97, cpu_min 4.08 |
+| runs/settle-ss-passives-low.log | bcd6e63 | ss | locked 1, spe_ps 10.39, agree_pct 3.59, overlap_ps 275.7, spur_dbc -99.35, cpu_min 4.39 |
 | runs/trim-ff-hot-low.log | 11a53f5 | ff | lsb_ps 7.08, range_up_ps 115.1, range_down_ps 104.4, step_max_lsb 1.254, step_max_code 17, step_min_lsb 0.583, cpu_min 0.15 |
 | runs/trim-ss-cold.log | 11a53f5 | ss | lsb_ps 12.19, range_up_ps 176.8, range_down_ps 200.9, step_max_lsb 1.647, step_max_code 16, step_min_lsb 0.672, cpu_min 0.17 |
 
@@ -337,10 +346,8 @@ Rows not met yet, and parts not built, as listed in signoff/pending.
 
 | item | reason |
 |---|---|
-| alsring:spec:pfd_overlap | missed at ss and ff: 273.9 ps at tt, 376.0 ps at ss, 208.2 ps at ff against 250 to 350 ps (runs/pfd-CORNER.log, schematic). Taking gate delay out of the reset path met it, but moved the pump's stop skew by 13 to 15 ps between tt and ss, so it was not kept (doc/notes/pfd-overlap-subtraction.md) |
-| crossing_pfd | the detector misses its budgets at every crossing: overlap 355.6 ps at ss and -20 C and 235.3 ps at ff with high resistors and capacitors, up/down skew 13.8 ps at ss with low resistors and capacitors and 10.4 ps at ff, 105 C and 1.71 V, stop skew -11.8 ps at ss and -20 C and +8.6 ps at ff, 105 C and 1.71 V, against 250 to 350, 10 and 5 ps (doc/notes/crossings-pfd-edges.md) |
-| crossing_converter | at ff, 105 C and 1.71 V the re-centred d2s stops switching above about 1.33 GHz, so div4 gets no clock at 1.2 times the ring's top there (1.517 GHz); it still divides at 1.264 GHz, the ring's own top, and at 1.2 times the top at tt, ss and ff (doc/notes/crossings-converter-top-speed.md) |
+| crossing_pfd | at ss, -20 C, 1.71 V and high passives the detector's overlap is 372.8 ps against 250 to 350 ps, after three recorded attempts (doc/notes/pfd-overlap-subtraction.md, pfd-overlap-attempt-2.md, pfd-overlap-attempt-3.md): the reset stage's inverter trips late on the slow resistor ramp there (402.5 ps against 316.9 ps at tt), which the copied reset loop cannot take out, and the resistor's own spread already uses 87 ps of the 100 ps window. The skew, input skew and stop skew hold at every crossing (runs/crossings-pfd.log, schematic) |
 | crossing_trim | the trim step follows temperature against process: at ss, -20 C and high passives 12.19 ps (range +176.9/-200.9 ps) with the carry into code 16 at 1.647 steps, at ff, 105 C, 1.71 V and low passives 7.08 ps (+115.1/-104.4 ps), against 7.5 to 9 ps, 115 to 140 ps and 1.5 steps (runs/trim-ss-cold.log, runs/trim-ff-hot-low.log, schematic; doc/notes/crossings-clkout-trim-temperature.md). The duty after trim stays inside 48 to 52% at both crossings at 800 MHz (48.48 to 50.58% and 49.42 to 50.79%, mean +- 3 sigma of ten samples) and at ff, 105 C, 1.71 V at 400 MHz (49.71 to 50.22%), so the step was not changed (runs/corrector-CROSSING-MHZ.log) |
-| crossing_converter_cold | at 400 MHz at ss, -20 C, 1.71 V and high passives the clock converter stops switching in five of ten mismatch samples (taps at 0.72 to 1.45 V in band 7), and the other five leave 38.9 to 62.1% after trim, beyond the trim's reach (runs/corrector-ss-cold-400.log, extracted ring into schematic blocks; doc/notes/crossings-converter-400-cold.md) |
+| crossing_converter_cold | at 400 MHz at ss, -20 C, 1.71 V and high passives the clock converter stops switching in five of ten mismatch samples (taps at 0.72 to 1.45 V in band 7), and the other five leave 38.97 to 61.86% after trim, beyond the trim's reach (runs/corrector-ss-cold-400.log, extracted ring into schematic blocks; doc/notes/crossings-converter-400-cold.md) |
 | vco_power | the drawn ring draws well over the architecture's 6 mW at 800 MHz at tt: about 7.9 mW before its replica was made a whole stage's copy for the bias path's noise, which added about 1.8 mW (the whole IP went from 9.81 to 11.62 mW at tt, runs/cycles-tt.log; doc/notes/vco-bias-filter.md), after its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
-| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes. The clean-clone CI run of commit 0074cdf on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 260.6 CPU-minutes and 41.2 minutes, 254.5 CPU-minutes of it in 59 command runs, the longest the loop at 28.2 CPU-minutes (28.6 minutes); the run of 0398a61 before it took 298.0 CPU-minutes and its loop 35.3 minutes, over the 30 allowed a run. Against the architecture's budgets a run: fit 6.5 to 10.7 min against 8, drift 9.0 to 11.2 against 8, cycles 7.5 to 9.2 against 8, corrector 2.5 to 4.1 a sample against 3 (98.4 CPU-minutes for the thirty against the 90 asked, after two recorded attempts: the preset over the bands the search reads, and decision windows of 60 cycles with settled averagers; doc/notes/corrector-cost.md); settle 3.7 to 4.2, flow 4.5 and rtl 0.8 are inside theirs |
+| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes, and its longest run is over the 30 minutes allowed a run. The clean-clone CI run of commit b088e7c on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 265.6 CPU-minutes and 43.0 minutes, 255.1 CPU-minutes of it in 59 command runs, the longest the loop at 30.8 CPU-minutes (31.1 minutes); the detector's copied reset loop added 2.6 CPU-minutes to the loop and 0.6 to 1.8 a corner to settle and cycles against the run of 0074cdf (260.6 CPU-minutes, loop 28.2), and runs of the same decks differ by about a fifth on this machine (298.0 at 0398a61). Against the architecture's budgets a run: fit 6.5 to 9.9 min against 8, drift 7.8 to 10.0 against 8, cycles 8.6 to 10.7 against 8, loop 30.8 against 30, corrector 2.7 to 3.6 a sample against 3 (93.3 CPU-minutes for the thirty against the 90 asked, after two recorded attempts: the preset over the bands the search reads, and decision windows of 60 cycles with settled averagers; doc/notes/corrector-cost.md); settle 4.5 to 5.3 against 5 at ss; flow 4.6 and rtl 1.1 are inside theirs |
