@@ -73,6 +73,9 @@ CASES = {
                               ("count",)),
 }
 
+# the four crossings of process against supply, temperature and passives, at which every block runs
+CORNER_CASES = tuple(name for name, case in CASES.items() if not case.blocks)
+
 
 def conditions(name):
     """The transistor corner of a crossing and the supply, temperature and passives spice.run takes."""

@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from alsring import model, record, spice
-from alsring.settle import CROSSINGS as SETTLE_CROSSINGS
+from alsring.crossings import CORNER_CASES
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -833,7 +833,7 @@ def main(argv=None):
             return 0
         signoff = {name: read_signoff(ROOT / "runs" / f"signoff-{name}.log") for name in CONFIGS}
         patterns = ("loop-*.log", "converter-*.log", "corrector*.log", "crossings*.log", "trim-ss-cold.log",
-                    "trim-ff-hot-low.log", "ring-gds.log") + tuple(f"settle-{name}.log" for name in SETTLE_CROSSINGS)
+                    "trim-ff-hot-low.log", "ring-gds.log") + tuple(f"settle-{name}.log" for name in CORNER_CASES)
         runs = sorted(path for pattern in patterns for path in (ROOT / "runs").glob(pattern))
         text = render(signoff, load_rows(), load_pending(), runs)
     except (DatasheetError, record.RecordError, OSError, KeyError, ValueError) as exc:

@@ -26,8 +26,7 @@ SWEEP_SPAN = 10e-9
 # tanh sharpness of the counter's flop output: about 150 ps 20-80%, which gives fb the
 # counter's own edge after the buffer
 SHARPNESS = 60
-# the four crossings of process against supply, temperature and passives
-CROSSINGS = ("ss-cold", "ff-hot-low", "ss-passives-low", "ff-passives-high")
+CROSSINGS = crossings.CORNER_CASES
 
 
 class SettleError(RuntimeError):

@@ -17,7 +17,7 @@ inputs driven by the same two-inverter driver (schematic, compact detector as it
 | ff, -20 C, 1.89 V, res and cap high | -4.1 | 1.9 | -0.1 | 6.6 |
 
 The delay now hangs behind a buffer (a minimum inverter, then a 2/1 um inverter into the resistor),
-and fb carries a copy of that buffer and of the lead sample's three clock gates, so both inputs see
+and fb carries a copy of that buffer and of the three refclk gates of the delayed-dn sample, so both inputs see
 the same gate loads at every resistor and capacitor corner. The resistor went from 16 to 14.7 um to
 keep the delay near 2 ns with the buffer in it (1.98 ns at tt).
 

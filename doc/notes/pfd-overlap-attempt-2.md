@@ -32,5 +32,5 @@ the output gate's node and slowed its fall from 34 to about 49 ps (80 % to 20 %,
 early in dn's fall, so the down current stopped sooner and the stop skew fell from -3.2 to -16.5 ps at
 tt and -17.9 ps at ff. Second, the lock sample read up or dn, which now stay high for the whole loop
 (the copy's delay as well as the overlap), so at ff fb 1 ns late was no longer in phase. Third, the dn
-copy for the lead sample started later by the same delay, so at ss and -20 C fb 3 ns early read as in
+copy for the delayed-dn sample started later by the same delay, so at ss and -20 C fb 3 ns early read as in
 phase.

@@ -12,7 +12,7 @@ capacitor sets what is left. We mended the three faults that attempt 2 left behi
   Its threshold is now the 2 ns delay itself and no longer shrinks with the reset loop.
 - The complement drivers were scaled to the new loads (upb 0.95 um and 1.1 um, dnb 2.38 um and
   0.64 um, dn's pass nmos 0.42 um). The dn copy's resistor and its match on upb were shortened
-  from 14.5 um to 12.6 um, to win back part of the copy's delay in the lead sample.
+  from 14.5 um to 12.6 um, to win back part of the copy's delay in the delayed-dn sample.
 
 The reset resistor is 12.5 um long and the gate capacitor is 2 um by 1 um. A probe of the loop and of
 the copy at tt put their gate delays within 1 ps of each other, and the copy stays within 10 ps of the
