@@ -4,6 +4,7 @@ CORNER ?= tt
 N ?= 32
 MHZ ?= 800
 SAMPLES ?= 1
+SEEDS ?= 0
 BLOCKS := refin pfd pump vco d2s div4 count clkout dutycmp
 CROSSING_BLOCKS := refin pfd pump filter vco div4 count d2s clkout dutycmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -49,9 +50,10 @@ startup:
 jitter:
 	$(PYTHON) -m alsring.jitter --corner tt --params build/runs/fit-tt/params-n32.toml --dir build/runs/jitter-tt
 
-# both converters on the ring's own taps at 800 and 400 MHz
+# both converters on the ring's own taps at every grade; SEEDS=10 adds mismatch seeds 1 to 10, and
+# CROSSING=ss-cold (or ff-hot-low, ss-passives-low, ff-passives-high) runs at that crossing instead
 converter:
-	$(PYTHON) -m alsring.converter --corner $(CORNER)
+	$(PYTHON) -m alsring.converter $(if $(CROSSING),--crossing $(CROSSING),--corner $(CORNER)) --seeds $(SEEDS)
 
 # the trim search with mismatch, seeds 1 to SAMPLES, e.g. MHZ=400 SAMPLES=10 for the slower grade
 corrector:

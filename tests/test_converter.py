@@ -27,6 +27,80 @@ def test_duty_error_needs_edges_after_settling():
         converter.duty_error(t, v, 0.9, 4.5e-9)
 
 
+def test_follows_a_clock_at_the_tap_rate():
+    t, v = square(0.5)
+    assert converter.follows(t, v, 0.9, 2e-9, 800e6) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_follows_a_divided_clock():
+    t, v = square(0.5, period=5e-9, cycles=6)
+    assert converter.follows(t, v, 0.9, 2e-9, 800e6, ratio=4) == pytest.approx(200e6, rel=1e-3)
+    assert converter.follows(t, v, 0.9, 2e-9, 800e6) is None
+
+
+def test_stopped_clock_does_not_follow():
+    t = np.arange(0.0, 15e-9, 1e-12)
+    assert converter.follows(t, np.full_like(t, 1.71), 0.9, 2e-9, 800e6) is None
+
+
+def test_half_rate_clock_does_not_follow():
+    t, v = square(0.5, period=2.5e-9)
+    assert converter.follows(t, v, 0.9, 2e-9, 800e6) is None
+
+
+def test_follow_needs_a_positive_tap_rate():
+    t, v = square(0.5)
+    with pytest.raises(measure.MeasureError):
+        converter.follows(t, v, 0.9, 2e-9, 0.0)
+
+
+def waves_of(clock_period, divided_period, period=1.25e-9, cycles=40, step=1e-12, vdd=1.8):
+    t = np.arange(0.0, cycles * period, step)
+    tap = np.where((t % period) < period / 2, 0.4, -0.4)
+    out = {"outp3": 1.2 + tap / 2, "outn3": 1.2 - tap / 2, "iconv": np.full_like(t, -1e-4),
+           "iload": np.full_like(t, -2e-4)}
+    for name, every in (("clkd", clock_period), ("clk_out", clock_period), ("divin", period),
+                        ("div4q", divided_period)):
+        out[name] = np.full_like(t, vdd) if every is None else np.where((t % every) < every / 2, vdd, 0.0)
+    return t, out
+
+
+def test_figures_of_a_running_chain():
+    t, waves = waves_of(1.25e-9, 5e-9)
+    found = converter.figures_of(t, waves, 1.8)
+    assert found["stalled"] == 0 and found["div_stalled"] == 0
+    assert found["freq_mhz"] == pytest.approx(800, rel=1e-3)
+    assert found["clk_out_mhz"] == pytest.approx(800, rel=1e-3)
+    assert found["div4_mhz"] == pytest.approx(200, rel=1e-3)
+    assert found["d2s_pair_power_mw"] == pytest.approx(0.18, rel=1e-3)
+
+
+def test_figures_of_a_stopped_clock():
+    t, waves = waves_of(None, 5e-9)
+    found = converter.figures_of(t, waves, 1.8)
+    assert found["stalled"] == 1 and found["div_stalled"] == 0
+    assert "clk_out_mhz" not in found and "clkd_duty_err_ps" not in found
+
+
+def test_figures_of_a_divider_that_skips():
+    t, waves = waves_of(1.25e-9, 10e-9)
+    found = converter.figures_of(t, waves, 1.8)
+    assert found["stalled"] == 0 and found["div_stalled"] == 1
+
+
+def test_grades_from_text():
+    assert converter.grades_from("500,400") == [500, 400]
+    for wrong in ("450", "500,500", "", "fast"):
+        with pytest.raises(converter.ConverterError):
+            converter.grades_from(wrong)
+
+
+def test_crossing_must_match_signoff_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    with pytest.raises(SystemExit):
+        converter.main(["--crossing", "ss-cold", "--grades", "500"])
+
+
 def test_edge_times_of_a_known_tap():
     # linear 500 ps rise and 200 ps fall between 0.9 and 1.7 V, 20 to 80% is 0.6 of each
     period = 2.5e-9
