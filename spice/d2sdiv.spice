@@ -20,10 +20,10 @@ XPcompare compare mirror vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as
 XNsensep compare drainp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the other sense device
 
 * drain loads
-* d2s hangs two 2/0.35 um gates on each drain. The sense device and one dummy gate stand in
-* for them, so tap 1 loads the ring as tap 3 does.
-XPloadp vdda drainp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the d2s pull-up, gate only
-XPloadn vdda drainn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the d2s pull-up, gate only
+* d2s hangs the sense devices of two comparators on each drain, and this one only one. A dummy
+* gate stands in for the other, so tap 1 loads the ring as tap 3 does.
+XNloadp vssa drainp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a d2s sense device, gate only
+XNloadn vssa drainn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a d2s sense device, gate only
 
 * restoring inverter and output driver
 XPrestore restore compare vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the comparator
