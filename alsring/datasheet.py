@@ -626,7 +626,8 @@ def pump_rows(folder):
 RUN_FIGURES = {
     "loop": ("locked", "spe_ps", "agree_pct", "duty_pct", "clk_mhz", "power_mw", "cpu_min"),
     "converter": ("clkd_duty_err_ps_800", "clkd_duty_err_ps_400", "divin_duty_err_ps_800",
-                  "divin_duty_err_ps_400", "clkd_sigma_ps_800", "clkd_sigma_ps_400", "cpu_min"),
+                  "divin_duty_err_ps_400", "clkd_sigma_ps_800", "clkd_sigma_ps_400", "stalled",
+                  "div_stalled", "cpu_min"),
     "corrector400": ("duty_mean_pct", "duty_sigma_pct", "duty_low_3sigma_pct", "duty_high_3sigma_pct",
                      "cpu_min"),
     "crossings": ("failures", "cpu_min"),

@@ -418,3 +418,8 @@ trim, the logic and the entry points.
      - The timeout is 875 cycles (35 µs) from the preset step.
      - rtl cases ``timeout_lock_874`` (lock in the budget's last cycle, no retry) and
        ``timeout_lock_875`` (retried).
+   * - R44
+     - ss, −20 °C, 1.71 V, 500 MHz: d2s's ratioed gates never switch on drains above 0.9 V.
+     - high
+     - Each half compares the drains through a mirror.
+     - Rows ``converter_cold_*`` at 500 and 400 MHz with ten seeds.

@@ -24,39 +24,38 @@ the other blocks are hand-written SPICE with junction areas and estimated wire l
 ngspice 45 on the PDK's models. Figures marked "schematic" come from benches without the ring.
 Figures marked "model" come from the sampled z-domain loop model (`alsring/model.py`), whose
 parameters `fit` measures on the blocks at the same corner, and "logic" from the SystemVerilog in
-Icarus Verilog with that model closed around it. The divider's converter (d2sdiv) landed at commit
-28ee904, and every bench that simulates it without the detector or pump (converter, corrector,
-div4's crossings) was recorded again there. The detector and the pump changed at commit bcd6e63, and
-every bench that simulates either was recorded again there (fit, drift, start-up, settle, cycles, the
-loops, the detector's and pump's benches and crossings). The trim, the comparator and the logic
-changed at commit e414434 and their own benches' runs stand (trim, trip, averager, clkout, dutycmp,
-model, rtl), as do the ring's at 687e083 (runs/ring-CORNER.log). Figures marked "sign-off" come from
+Icarus Verilog with that model closed around it. Both converters changed at commit 1ba2252, and
+every bench that simulates either was recorded again there (the ring's own bench, fit, drift,
+start-up, settle, cycles, the loops, the converters, the corrector, and the crossings of d2s, div4
+and the ring). The detector and the pump changed at commit bcd6e63, and their own benches and
+crossings were recorded there. The trim, the comparator and the logic changed at commit e414434 and
+their own benches' runs stand (trim, trip, averager, clkout, dutycmp, model, rtl). Figures marked "sign-off" come from
 the clean-clone `signoff run` at commit b088e7c, recorded in `runs/signoff-alsring.log`. The
 [datasheet](doc/datasheet.md) lists every row at every corner.
 
 | figure | tt | ss | ff | limit | view, run |
 |---|---|---|---|---|---|
 | slowest band at 0.45 V | 268 MHz | 199 MHz | 374 MHz | 400 MHz or less | extracted, runs/fit-CORNER.log |
-| fastest band at 1.20 V | 1097 MHz | 882 MHz | 1384 MHz | 800 MHz or more | extracted, runs/fit-CORNER.log |
-| Kvco/f over every band's window | 0.350 to 0.382 /V | 0.344 to 0.386 /V | 0.325 to 0.353 /V | 0.30 to 0.45 /V | extracted, runs/fit-CORNER.log |
-| drift: least distance of a held band's vtune from the window's edge | 0.167 V | 0.084 V | 0.018 V | 0 V or more | extracted, runs/drift-CORNER.log |
-| drift across supply and temperature, the same distance | 0.121 V | 0.050 V | 0.010 V | 0 V or more (project row) | extracted, runs/drift-CORNER.log |
-| loop bandwidth, N = 16 / 32 | 0.964 / 1.038 MHz | 0.917 / 0.948 MHz | 0.964 / 1.061 MHz | 0.6 to 1.8 MHz | model, runs/fit-CORNER.log |
+| fastest band at 1.20 V | 1096 MHz | 882 MHz | 1383 MHz | 800 MHz or more | extracted, runs/fit-CORNER.log |
+| Kvco/f over every band's window | 0.350 to 0.382 /V | 0.344 to 0.386 /V | 0.325 to 0.354 /V | 0.30 to 0.45 /V | extracted, runs/fit-CORNER.log |
+| drift: least distance of a held band's vtune from the window's edge | 0.169 V | 0.084 V | 0.014 V | 0 V or more | extracted, runs/drift-CORNER.log |
+| drift across supply and temperature, the same distance | 0.123 V | 0.052 V | 0.008 V | 0 V or more (project row) | extracted, runs/drift-CORNER.log |
+| loop bandwidth, N = 16 / 32 | 0.964 / 1.038 MHz | 0.918 / 0.950 MHz | 0.965 / 1.064 MHz | 0.6 to 1.8 MHz | model, runs/fit-CORNER.log |
 | phase margin, N = 16 / 32 | 61.9 / 61.2° | 59.4 / 58.9° | 63.3 / 62.9° | 55° or more | model, runs/fit-CORNER.log |
-| cold start to lock | 23.3 µs | 23.7 µs | 23.5 µs | 40 µs | logic and model, runs/fit-CORNER.log |
-| reference spur at 800 MHz | | −95.4 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, runs/fit-ss.log |
-| integrated jitter, 10 kHz to 12.5 MHz | 8.29 ps | | | 15 ps (stretch 12 ps) | model estimate, runs/fit-tt.log |
-| of it the ring's bias path, floor resistor included | 6.29 ps | | | 7.4 ps (project row) | model estimate, runs/fit-tt.log |
+| cold start to lock | 23.5 µs | 24.3 µs | 23.3 µs | 40 µs | logic and model, runs/fit-CORNER.log |
+| reference spur at 800 MHz | | −94.2 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, runs/fit-ss.log |
+| integrated jitter, 10 kHz to 12.5 MHz | 8.30 ps | | | 15 ps (stretch 12 ps) | model estimate, runs/fit-tt.log |
+| of it the ring's bias path, floor resistor included | 6.28 ps | | | 7.4 ps (project row) | model estimate, runs/fit-tt.log |
 | period and cycle-to-cycle jitter at 800 MHz, rms | 0.53 / 0.58 ps | | | none | model estimate, runs/fit-tt.log |
 | free-running ring at 1 MHz offset, bias path included | −94.4 dBc/Hz | | | none | model estimate, runs/fit-tt.log |
 | bias start-up: floor current within 2% after vdda settles | 0.65 µs | 0.90 µs (−20 °C) | 0.58 µs (105 °C, 1.71 V) | 2 µs (project row) | extracted, runs/startup-CORNER.log |
-| settling run from a 1 ns step: static phase error | 3.4 ps | −2.6 ps | −1.3 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
-| whole loop on transistors, N = 32: static phase error, model agreement | −9.2 ps, 12.0% | −18.8 ps, 17.5% | −1.3 ps over 6 µs, 11.5% | ±80 ps, 20% | extracted, runs/loop-CORNER-n32.log (ff: loop-ff-n32-6us.log) |
-| whole loop on transistors, N = 16: static phase error, model agreement | −3.0 ps, 10.1% | | | ±80 ps, 20% | extracted, runs/loop-tt-n16.log |
-| power at 800 MHz, corrector included | 11.6 mW | 9.9 mW | 14.9 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
-| power at 400 MHz, corrector included | 10.6 mW | 8.4 mW | 13.3 mW | none | extracted, runs/cycles400-CORNER.log |
+| settling run from a 1 ns step: static phase error | 3.7 ps | −4.2 ps | −1.2 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
+| whole loop on transistors, N = 32: static phase error, model agreement | −7.8 ps, 12.0% | −18.8 ps, 16.9% | 1.1 ps, 9.7% | ±80 ps, 20% | extracted, runs/loop-CORNER-n32.log |
+| whole loop on transistors, N = 16: static phase error, model agreement | −2.4 ps, 10.3% | | | ±80 ps, 20% | extracted, runs/loop-tt-n16.log |
+| power at 800 MHz, corrector included | 11.6 mW | 9.9 mW | 15.0 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
+| power at 400 MHz, corrector included | 10.7 mW | 8.5 mW | 13.4 mW | none | extracted, runs/cycles400-CORNER.log |
 | duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 49.1 to 50.8 % | 49.4 to 50.8 % | 48.8 to 50.5 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
-| duty cycle after trim, 400 MHz, ten mismatch samples (mean ± 3σ) | 49.5 to 50.1 % | 49.4 to 50.6 % | 49.4 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, runs/corrector400-CORNER.log |
+| duty cycle after trim, 400 MHz, ten mismatch samples (mean ± 3σ) | 49.4 to 50.3 % | 49.5 to 50.6 % | 49.5 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, runs/corrector400-CORNER.log |
 | duty trim step | 8.83 ps | 8.27 ps | 7.97 ps | 7.5 to 9 ps | schematic, runs/trim-CORNER.log |
 | largest and smallest step between adjacent codes, in mean steps | 1.20, 0.62 | 1.18, 0.70 | 1.14, 0.60 | 1.5 or less, 0.5 or more (project rows) | schematic, runs/trim-CORNER.log |
 | comparator trip point above 50%, in steps of 8.25 ps | 0.40 | 0.66 | 0.38 | 0.2 to 0.8 (project row) | schematic, runs/trip-CORNER.log |
@@ -67,21 +66,21 @@ the clean-clone `signoff run` at commit b088e7c, recorded in `runs/signoff-alsri
 
 Rows of the specification that are missed stand in `signoff/pending` with their reasons, and CI
 prints that list. Every row of the specification is met. The detector's overlap at ss and −20 °C,
-two other crossings of the corners, the ring's power budget and the CI time are listed. clkout and dutycmp
+the trim step at two crossings, the ring's power budget and the CI time are listed. clkout and dutycmp
 draw 1.26 mW at tt with the trim at code 16 and 1.59 mW at ff at code 31 against their 1.6 mW
 (clkout with its load and dutycmp's input, runs/clkout-tt.log and clkout-ff-code31.log, plus
 dutycmp's own supply, runs/dutycmp-CORNER.log, schematic).
 
 The whole-transistor `loop` starts in lock from a preset band and control voltage, found by a short
 open-loop run that measures the ring and corrects vtune by the frequency error, then moves the
-reference by 1 ns at the first compared edge (994 ps there). The loop pulls in within about 0.5 µs
+reference by 1 ns at the first compared edge (997 ps there). The loop pulls in within about 0.5 µs
 and then settles on the filter's zero. The static error is judged only once vtune moves less than
 0.05 mV/µs over the last 1.5 µs of the 4 µs run, and the lock flag also requires clk_out at
-N × 25 MHz within 0.1%. At tt it locks with −9.2 ps and the output at 48.1% duty before trim, in
-30.3 CPU-minutes (runs/loop-tt-n32.log, extracted). At N = 16 it locks with −3.0 ps
-(runs/loop-tt-n16.log), and at ss with −18.8 ps (runs/loop-ss-n32.log). At ff it locks, but vtune still moves 0.088 mV/µs over the last 1.5 µs of the
-4 µs run, so the static error is not judged there (runs/loop-ff-n32.log). Run for 6 µs it settles
-with −1.3 ps (runs/loop-ff-n32-6us.log, 53.6 CPU-minutes). The detector and
+N × 25 MHz within 0.1%. At tt it locks with −7.8 ps and the output at 48.2% duty before trim, in
+28.4 CPU-minutes (runs/loop-tt-n32.log, extracted). At N = 16 it locks with −2.4 ps
+(runs/loop-tt-n16.log), at ss with −18.8 ps (runs/loop-ss-n32.log) and at ff with 1.1 ps
+(runs/loop-ff-n32.log), where vtune moves 0.045 mV/µs over the last 1.5 µs. Run for 6 µs at ff it
+settles with 2.7 ps (runs/loop-ff-n32-6us.log, 48.3 CPU-minutes). The detector and
 pump alone, fed by the real refin and counter, balance with fb 7.8 ps late (runs/pfd-offset-tt.log,
 schematic).
 
@@ -94,7 +93,7 @@ refclk delay hangs behind a buffer and fb carries copies of the same gate loads,
 within 0.2 ps of each other at every corner and crossing. The pump's gate-charge take-back on vctrl is
 split over three devices whose shares follow temperature and supply differently, and up and down
 stop within 2.6 ps of each other at the corners and 4.7 ps at the crossings. The settling run at the
-four crossings locks with 3.2, 4.8, 10.4 and −7.8 ps (ss and −20 °C, ff at 105 °C and 1.71 V, ss with
+four crossings locks with 3.1, 4.7, 10.4 and −7.9 ps (ss and −20 °C, ff at 105 °C and 1.71 V, ss with
 low passives, ff with high passives; runs/settle-CROSSING.log). At ss and −20 °C the overlap is still
 372.8 ps after three recorded attempts, because the reset stage's inverter trips late on the slow
 resistor ramp there, and it stays in `signoff/pending` (runs/crossings-pfd.log).
@@ -201,7 +200,7 @@ with their band banks above and below, and the bias in two blocks beside them, t
 below the rest, with the MIM unit at the foot. It labels the ports on metal. The cell is 305 × 174 µm.
 `signoff run signoff/ring.toml` checks it in Magic (DRC and extraction), in KLayout's DRC deck and in
 netgen (LVS), and runs the `ring` bench on the extraction, where band 0 reaches 1091, 876 and
-1384 MHz at 1.20 V at tt, ss and ff (runs/ring-CORNER.log). A planted fault
+1383 MHz at 1.20 V at tt, ss and ff (runs/ring-CORNER.log). A planted fault
 (`tests/faults/ring_tail_gate.patch`) leaves stage 2's tail gate off the tail-bias line, and LVS
 catches it. Magic puts 25 to 31 fF of wiring capacitance on each tap. A first drawing of the earlier
 ring made only 768 MHz at ss, so the ring's current was doubled with narrower loads than a plain
@@ -215,19 +214,19 @@ DC with `preset` high), sweeps the bands there and runs the search's every outco
 start phases. It holds each band the search can return and finds the vtune that the grade needs at
 the other temperature (the locked row `drift`), and at the other supply and the other temperature
 (the project row `drift_supply`). It also prints the ring's supply term, the extra vtune that a held
-band needs from 1.89 to 1.71 V, which is 129 mV at tt, 180 mV at ss and 61 mV at ff, and the ring's
-sensitivity to vdda at fixed vtune, 210, 297 and 101 ppm/mV. The ring itself speeds up with
+band needs from 1.89 to 1.71 V, which is 128 mV at tt, 179 mV at ss and 61 mV at ff, and the ring's
+sensitivity to vdda at fixed vtune, 209, 296 and 100 ppm/mV. The ring itself speeds up with
 temperature at ss and slows down at ff, so the reference's current falls about 4.5% from −20 to
 105 °C, which moves every corner the same way. Its lvt device is 29.75 µm wide over a 12.6 µm
-res_high_po. The tightest case is N = 32 at ff, where band 6 needs a vtune 18 mV inside the
-window, and 10 mV across supply (runs/drift-ff.log, extracted).
+res_high_po. The tightest case is N = 32 at ff, where band 6 needs a vtune 14 mV inside the
+window, and 8 mV across supply (runs/drift-ff.log, extracted).
 
 The jitter estimate (`alsring/jitter.py`) takes the ring's impulse sensitivity from small charge kicks
 on a tap and on a tail in one transient of the extracted ring, the device noise from `.noise` at 16
 bias points across the cycle, the bias path from `.noise` at tailbias with each device's share, and
 R2, R3, the pump and refin, each shaped by the model's loop. It is an estimate from sensitivities and
-device noise, not a transient's jitter. At tt it gives 8.29 ps. The ring itself gives 5.00 ps, the
-bias path 6.19 ps and the floor filter's resistor 1.11 ps, so the path's whole share is 6.29 ps
+device noise, not a transient's jitter. At tt it gives 8.30 ps. The ring itself gives 5.02 ps, the
+bias path 6.18 ps and the floor filter's resistor 1.11 ps, so the path's whole share is 6.28 ps
 against its 7.4 ps budget, and R2 gives 1.60 ps (runs/fit-tt.log, model estimate on the extracted
 ring). Before the floor was filtered the bias path alone gave 23.9 ps. The period and
 cycle-to-cycle jitter, 0.53 and 0.58 ps rms, come from the same spectra, continued above the
@@ -246,28 +245,40 @@ against the loop gain's 0.42 to 1.05 V.
 
 ## Output and duty corrector
 
-Two converters sit on taps 3 and 1 of the ring, with dummy input stages on taps 0 and 2. The ring's
-tap is far from symmetric (at 800 MHz and tt it rises in 412 ps and falls in 142 ps, 20 to 80%), so
-the clock's converter, d2s, was centred on the extracted ring's own taps rather than on a pulse
-source. Its pull-down gates now trip near the middle of the drain swing, and `make converter` gives
-its duty error at the bands the search picks for 800 and 400 MHz.
+Two converters sit on taps 3 and 1 of the ring, with dummy input stages on taps 0 and 2. Each has
+an NMOS pair over a resistor tail with resistor loads, so every tap carries the same pair. The
+ring's tap is far from symmetric (at 800 MHz and tt it rises in 410 ps and falls in 142 ps, 20 to
+80%), and in the slowest bands at ss, −20 °C and 1.71 V it swings only 0.69 to 1.48 V, which leaves
+the drains no lower than about 0.9 V. The converters therefore never trip a gate at a fixed level.
+They compare their two drains with each other through a PMOS mirror, with long sense devices that
+always conduct, so they switch where the drains cross, whatever their level.
 
-The divider's converter, d2sdiv, has the same input pair, tail and loads, so every tap carries the
-same load, but it compares its two drains with each other through a small mirror instead of tripping
-gates at a fixed level. The drains' low level moves from about 0.65 V at ff and 105 °C to 1.2 V at
-ss and −20 °C in the slowest bands, and no fixed trip point served both ends. div4 divides by 4 behind
-it at 1.2 times the ring's top at every corner and crossing (1.56 GHz at ff, 105 °C, 1.71 V and low
-passives), and from taps swinging 0.72 to 1.45 V at 400 MHz at every crossing
-(runs/crossings-div4.log). Its duty is left off centre (44 to 47% at 800 MHz), since div4 toggles on
-one edge only.
+The clock's converter, d2s, has two such comparators, one for each polarity, and a weak cross-coupled
+latch behind their restoring inverters, so both output edges follow the same kind of comparator
+edge. Its output driver's NMOS is sized so that clk_out sits near 48% at code 16 on the ring's taps.
+The divider's converter, d2sdiv, has one comparator, and a dummy gate on each drain stands in for the
+other's sense device, so taps 1 and 3 carry the same load. div4 divides by 4 behind it at 1.2 times
+the ring's top at every corner and crossing (1.56 GHz at ff, 105 °C, 1.71 V and low passives), and
+from taps swinging 0.72 to 1.45 V at 400 MHz at every crossing (runs/crossings-div4.log). Its duty
+is left off centre (45 to 48% at 800 MHz), since div4 toggles on one edge only.
 
-| converter duty error on the ring's taps | tt | ss | ff | budget |
-|---|---|---|---|---|
-| clock converter (d2s), 800 MHz | −2.2 ps | −3.5 ps | −0.5 ps | ±30 ps |
-| clock converter (d2s), 400 MHz | 2.0 ps | 1.8 ps | −5.5 ps | ±45 ps |
-| divider converter (d2sdiv), 800 / 400 MHz | −50.0 / −72.8 ps | −52.8 / −84.5 ps | −34.4 / −51.0 ps | none, div4 toggles on one edge |
+`make converter` holds the ring at the band that the search picks for each grade and runs both
+converters with their loads (`SEEDS=10` adds mismatch seeds, `CROSSING=` a crossing). clk_out
+follows the taps and div4 divides them by four at every grade, in every seed, at tt, ss and ff and
+at the four crossings (runs/converter-CORNER.log and converter-CROSSING.log, schematic converters on
+the extracted ring). The sign-off bench `converter` keeps the case of ss, −20 °C, 1.71 V and high
+passives at 500 and 400 MHz with seeds 1 to 10, where the earlier converter, with ratioed gates
+behind its drains, stopped in 12 of 22 runs (doc/notes/d2s-cold-crossing-stall.md).
 
-These come from runs/converter-CORNER.log at commit 28ee904 (schematic converters on the extracted ring).
+| clock converter (d2s) duty error on the ring's taps | tt | ss | ff | ss, −20 °C, 1.71 V | budget |
+|---|---|---|---|---|---|
+| 800 MHz, no mismatch | −5.3 ps | −3.0 ps | −4.2 ps | −15.5 ps | ±30 ps |
+| 400 MHz, no mismatch | −8.2 ps | −5.1 ps | −4.4 ps | −23.6 ps | ±45 ps |
+| sigma of seeds 1 to 10, 800 / 400 MHz | 19.6 / 28.4 ps | 27.6 / 37.4 ps | 15.0 / 22.8 ps | 22.9 / 44.1 ps | none, the trim takes it |
+
+The divider's converter is 33 to 47 ps short of half a period at 800 MHz and 46 to 79 ps at
+400 MHz at tt, ss and ff. These come from runs/converter-CORNER.log and converter-ss-cold.log at
+commit 1ba2252.
 
 clkout moves the falling edge only. A PMOS ramp charges a bank of lvt PMOS loads behind 0.75 µm
 switches, and the rising edge runs through a copy of the bank fixed at code 16. The long switches
@@ -295,11 +306,8 @@ by more than 0.083% of duty (runs/corrector-grid-tt.log). Every sample prints th
 preset, the tap record, the start run and the search. Sign-off runs ten samples at each corner at
 800 MHz. The 400 MHz grade runs as `make corrector MHZ=400 SAMPLES=10` (runs/corrector400-CORNER.log),
 and `--crossing ss-cold` or `--crossing ff-hot-low` runs the sample at those crossings
-(runs/corrector-CROSSING-MHZ.log). At 800 MHz both crossings trim to 48.5 to 50.8%, and so does ff,
-105 °C, 1.71 V at 400 MHz. At 400 MHz at ss and −20 °C the clock converter stops in five samples of
-ten (`signoff/pending`, doc/notes/crossings-converter-400-cold.md). The divider's converter keeps
-dividing on the extracted ring's taps there, in the samples whose clock converter stops
-(doc/notes/d2sdiv-top-speed.md); the whole loop was not run at that crossing.
+(runs/corrector-CROSSING-MHZ.log). Both crossings trim to 48.9 to 50.6% at 800 MHz and to 49.2 to
+50.2% at 400 MHz (mean ± 3σ of ten samples). The whole loop was not run at the crossings.
 
 ## Calibration logic
 
@@ -392,7 +400,7 @@ Other targets:
 | `make settle CORNER=ss` | detector, pump and filter on transistors with the oscillator and dividers fitted at the corner; `CROSSING=ss-cold` (or ff-hot-low, ss-passives-low, ff-passives-high) runs it at a crossing |
 | `make cycles CORNER=ss` | ten reference cycles of the whole PLL on transistors from lock |
 | `make trim CORNER=tt`, `make dividers CORNER=tt` | the duty trim's step and reach, and every divider code |
-| `make converter CORNER=ss` | both converters on the extracted ring's own taps at the bands the search picks for 800 and 400 MHz, with their duty error and the taps' edges |
+| `make converter CORNER=ss` | both converters on the extracted ring's own taps at the band the search picks for each grade, with their duty error, the taps' edges and the runs whose clk_out or div4 does not follow the taps; `SEEDS=10` adds mismatch seeds and `CROSSING=ss-cold` runs at a crossing |
 | `make crossings` | each block's shortest bench at the four crossings of the corners, one log a block in `runs/` |
 | `make flow` | the logic through the stock OpenROAD flow on sky130_fd_sc_hd (`flow/run.sh`), printing DRC violations after routing and the worst setup and hold slack at the slow and fast corners |
 | `make signoff-record` | copies the last `signoff run` results of both configurations into `runs/signoff-alsring.log` and `runs/signoff-ring.log` |

@@ -184,6 +184,10 @@ from the model, the schematic or the extracted ring.
 | slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0 ns or more | 0.3208 |  |  | met | routed logic, `flow` |
 | slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 0 ns or more | 6.663 |  |  | met | routed logic, `flow` |
 | slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0 ns or more | 0.1229 |  |  | met | routed logic, `flow` |
+| converter_cold_500 | clk_out at 500 MHz from the ring's taps in the band the search picks, no mismatch, ss, -20 C, 1.71 V, res and cap high | 490 to 510 MHz |  |  |  | not run | schematic, `converter` |
+| converter_cold_400 | clk_out at 400 MHz, as at 500 MHz | 392 to 408 MHz |  |  |  | not run | schematic, `converter` |
+| converter_cold_stalls | runs at 500 and 400 MHz, without mismatch and with seeds 1 to 10, in which clk_out does not follow the taps edge for edge | 0 count or less |  |  |  | not run | schematic, `converter` |
+| converter_cold_divider_stalls | the same runs in which div4 behind d2sdiv does not divide the taps by four | 0 count or less |  |  |  | not run | schematic, `converter` |
 | pump_mismatch | worst up/down mismatch over 0.45 to 1.20 V, share of Icp | 5 % or less | 1.508 | 1.484 | 2.092 | met | schematic pump, `fit` |
 | pump_leakage | worst current into vctrl with up and down off, over 0.45 to 1.20 V | 5 nA or less | 0.003183 | 0.03979 | 0.002728 | met | schematic pump, `fit` |
 | pump_window_low | lowest vctrl at which up and down still match within 5% of Icp | 0.45 V or less | 0.218 | 0.2398 | 0.2274 | met | schematic pump, `fit` |
@@ -228,10 +232,10 @@ Supply power in mW of every block as transistors in lock over ten reference cycl
 
 | output | N | tt | ss | ff |
 |---|---|---|---|---|
-| 800 MHz | 32 | 11.57 | 9.91 | 14.90 |
-| 400 MHz | 16 | 10.58 | 8.41 | 13.27 |
+| 800 MHz | 32 | 11.61 | 9.90 | 14.98 |
+| 400 MHz | 16 | 10.66 | 8.46 | 13.39 |
 
-Runs: runs/cycles-tt.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles-ss.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles-ff.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles400-tt.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles400-ss.log (commit bcd6e63, schematic blocks and the extracted ring); runs/cycles400-ff.log (commit bcd6e63, schematic blocks and the extracted ring).
+Runs: runs/cycles-tt.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles-ss.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles-ff.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles400-tt.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles400-ss.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles400-ff.log (commit 1ba2252, schematic blocks and the extracted ring).
 
 ## Jitter
 
@@ -239,8 +243,8 @@ Jitter of clk_out at 800 MHz and tt, N = 32. ngspice has no periodic noise analy
 
 | figure | ps | limit (ps) |
 |---|---|---|
-| integrated 10 kHz to 12.5 MHz | 8.29 | 15 (stretch 12) |
-| of which the ring's bias path | 6.29 | 7.4 |
+| integrated 10 kHz to 12.5 MHz | 8.30 | 15 (stretch 12) |
+| of which the ring's bias path | 6.28 | 7.4 |
 | period jitter, rms | 0.53 | none |
 | cycle-to-cycle jitter, rms | 0.58 | none |
 
@@ -248,15 +252,15 @@ Integrated jitter by source:
 
 | source | what it holds | ps | share of the variance (%) |
 |---|---|---|---|
-| ring |  | 5.00 | 36 |
-| bias | reference, V-to-I, replica, amplifier and mirror | 6.19 | 56 |
+| ring |  | 5.02 | 37 |
+| bias | reference, V-to-I, replica, amplifier and mirror | 6.18 | 56 |
 | floor_res | floor filter's resistor | 1.11 | 2 |
 | R2 |  | 1.60 | 4 |
 | R3 |  | 0.88 | 1 |
 | pump |  | 0.96 | 1 |
 | refin |  | 0.05 | 0 |
 
-Run: runs/fit-tt.log (commit bcd6e63, schematic blocks and the extracted ring, model from their figures).
+Run: runs/fit-tt.log (commit 1ba2252, schematic blocks and the extracted ring, model from their figures).
 
 ## Supply sensitivity of the ring
 
@@ -264,11 +268,11 @@ The ring runs faster as vdda rises at a fixed vtune. Each figure is the worst gr
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| extra vtune a held band needs at 1.71 V against 1.89 V (mV) | 128.9 | 179.6 | 61.4 |
-| the same as a share of frequency (%) | 4.80 | 7.23 | 2.08 |
-| frequency against vdda at fixed vtune (ppm/mV) | 210 | 297 | 101 |
+| extra vtune a held band needs at 1.71 V against 1.89 V (mV) | 128.4 | 179.1 | 60.6 |
+| the same as a share of frequency (%) | 4.78 | 7.22 | 2.05 |
+| frequency against vdda at fixed vtune (ppm/mV) | 209 | 296 | 100 |
 
-Runs: runs/drift-tt.log (commit bcd6e63, extracted ring, supply and temperature set by the bench); runs/drift-ss.log (commit bcd6e63, extracted ring, supply and temperature set by the bench); runs/drift-ff.log (commit bcd6e63, extracted ring, supply and temperature set by the bench).
+Runs: runs/drift-tt.log (commit 1ba2252, extracted ring, supply and temperature set by the bench); runs/drift-ss.log (commit 1ba2252, extracted ring, supply and temperature set by the bench); runs/drift-ff.log (commit 1ba2252, extracted ring, supply and temperature set by the bench).
 
 ## Layout
 
@@ -282,37 +286,41 @@ section says which.
 
 | run | commit | corner | figures |
 |---|---|---|---|
-| runs/converter-ff.log | 28ee904 | ff | clkd_duty_err_ps_800 -0.5062, clkd_duty_err_ps_400 -5.535, divin_duty_err_ps_800 -34.39, divin_duty_err_ps_400 -50.95 |
-| runs/converter-ss.log | 28ee904 | ss | clkd_duty_err_ps_800 -3.53, clkd_duty_err_ps_400 1.783, divin_duty_err_ps_800 -52.78, divin_duty_err_ps_400 -84.48 |
-| runs/converter-tt.log | 28ee904 | tt | clkd_duty_err_ps_800 -2.169, clkd_duty_err_ps_400 1.971, divin_duty_err_ps_800 -49.98, divin_duty_err_ps_400 -72.76 |
-| runs/corrector-ff-hot-low-400.log | 28ee904 | ff | duty_mean_pct 49.97, duty_sigma_pct 0.086, duty_low_3sigma_pct 49.71, duty_high_3sigma_pct 50.22, cpu_min 16.26 |
-| runs/corrector-ff-hot-low-800.log | 28ee904 | ff | duty_mean_pct 50.1, duty_sigma_pct 0.227, duty_low_3sigma_pct 49.42, duty_high_3sigma_pct 50.78, cpu_min 23.26 |
-| runs/corrector-grid-tt.log | 28ee904 | tt | grid_move_max_pct 0.0839, grid_latch_agreement 5, cpu_min 6.39 |
-| runs/corrector-ss-cold-400.log | 28ee904 | ss | cpu_min 8.81, ended with exit status 1 |
-| runs/corrector-ss-cold-800.log | 28ee904 | ss | duty_mean_pct 49.52, duty_sigma_pct 0.363, duty_low_3sigma_pct 48.43, duty_high_3sigma_pct 50.61, cpu_min 24.7 |
-| runs/corrector400-ff.log | 28ee904 | ff | duty_mean_pct 49.75, duty_sigma_pct 0.111, duty_low_3sigma_pct 49.42, duty_high_3sigma_pct 50.08, cpu_min 20.83 |
-| runs/corrector400-ss.log | 28ee904 | ss | duty_mean_pct 49.98, duty_sigma_pct 0.203, duty_low_3sigma_pct 49.38, duty_high_3sigma_pct 50.59, cpu_min 16.7 |
-| runs/corrector400-tt.log | 28ee904 | tt | duty_mean_pct 49.82, duty_sigma_pct 0.095, duty_low_3sigma_pct 49.54, duty_high_3sigma_pct 50.11, cpu_min 18.07 |
+| runs/converter-ff-hot-low.log | 1ba2252 | ff | clkd_duty_err_ps_800 0.4071, clkd_duty_err_ps_400 -0.5501, divin_duty_err_ps_800 -43.37, divin_duty_err_ps_400 -51.89, clkd_sigma_ps_800 20.89, clkd_sigma_ps_400 27.16, stalled 0, div_stalled 0 |
+| runs/converter-ff-passives-high.log | 1ba2252 | ff | clkd_duty_err_ps_800 -3.756, clkd_duty_err_ps_400 -4.72, divin_duty_err_ps_800 -27.61, divin_duty_err_ps_400 -43.98, clkd_sigma_ps_800 16.08, clkd_sigma_ps_400 24.87, stalled 0, div_stalled 0 |
+| runs/converter-ff.log | 1ba2252 | ff | clkd_duty_err_ps_800 -4.15, clkd_duty_err_ps_400 -4.415, divin_duty_err_ps_800 -32.99, divin_duty_err_ps_400 -45.91, clkd_sigma_ps_800 15.04, clkd_sigma_ps_400 22.78, stalled 0, div_stalled 0 |
+| runs/converter-ss-cold.log | 1ba2252 | ss | clkd_duty_err_ps_800 -15.45, clkd_duty_err_ps_400 -23.56, divin_duty_err_ps_800 -60.18, divin_duty_err_ps_400 -182, clkd_sigma_ps_800 22.88, clkd_sigma_ps_400 44.1, stalled 0, div_stalled 0 |
+| runs/converter-ss-passives-low.log | 1ba2252 | ss | clkd_duty_err_ps_800 -1.955, clkd_duty_err_ps_400 -5.786, divin_duty_err_ps_800 -51.92, divin_duty_err_ps_400 -83.65, clkd_sigma_ps_800 27.81, clkd_sigma_ps_400 36.4, stalled 0, div_stalled 0 |
+| runs/converter-ss.log | 1ba2252 | ss | clkd_duty_err_ps_800 -2.964, clkd_duty_err_ps_400 -5.081, divin_duty_err_ps_800 -47.43, divin_duty_err_ps_400 -78.71, clkd_sigma_ps_800 27.6, clkd_sigma_ps_400 37.38, stalled 0, div_stalled 0 |
+| runs/converter-tt.log | 1ba2252 | tt | clkd_duty_err_ps_800 -5.349, clkd_duty_err_ps_400 -8.22, divin_duty_err_ps_800 -44.94, divin_duty_err_ps_400 -70.12, clkd_sigma_ps_800 19.57, clkd_sigma_ps_400 28.37, stalled 0, div_stalled 0 |
+| runs/corrector-ff-hot-low-400.log | 1ba2252 | ff | duty_mean_pct 50.01, duty_sigma_pct 0.076, duty_low_3sigma_pct 49.78, duty_high_3sigma_pct 50.23, cpu_min 15.4 |
+| runs/corrector-ff-hot-low-800.log | 1ba2252 | ff | duty_mean_pct 50.1, duty_sigma_pct 0.171, duty_low_3sigma_pct 49.59, duty_high_3sigma_pct 50.61, cpu_min 22.61 |
+| runs/corrector-grid-tt.log | 1ba2252 | tt | grid_move_max_pct 0.0677, grid_latch_agreement 5, cpu_min 6.48 |
+| runs/corrector-ss-cold-400.log | 1ba2252 | ss | duty_mean_pct 49.72, duty_sigma_pct 0.169, duty_low_3sigma_pct 49.21, duty_high_3sigma_pct 50.22, cpu_min 15.72 |
+| runs/corrector-ss-cold-800.log | 1ba2252 | ss | duty_mean_pct 49.58, duty_sigma_pct 0.234, duty_low_3sigma_pct 48.88, duty_high_3sigma_pct 50.28, cpu_min 23 |
+| runs/corrector400-ff.log | 1ba2252 | ff | duty_mean_pct 49.78, duty_sigma_pct 0.11, duty_low_3sigma_pct 49.45, duty_high_3sigma_pct 50.11, cpu_min 18.06 |
+| runs/corrector400-ss.log | 1ba2252 | ss | duty_mean_pct 50.05, duty_sigma_pct 0.195, duty_low_3sigma_pct 49.46, duty_high_3sigma_pct 50.63, cpu_min 14.5 |
+| runs/corrector400-tt.log | 1ba2252 | tt | duty_mean_pct 49.81, duty_sigma_pct 0.146, duty_low_3sigma_pct 49.38, duty_high_3sigma_pct 50.25, cpu_min 16.14 |
 | runs/crossings-clkout.log | e414434 | crossings | failures 2, cpu_min 0.28, missed: clkout at ss-cold; clkout at ff-hot-low, ended with exit status 1 |
 | runs/crossings-count.log | e414434 | crossings | failures 0, cpu_min 0.89 |
-| runs/crossings-d2s.log | 1f8830d | crossings | failures 0, cpu_min 0.08 |
-| runs/crossings-div4.log | 28ee904 | crossings | failures 0, cpu_min 2.18 |
+| runs/crossings-d2s.log | 1ba2252 | crossings | failures 0, cpu_min 0.03 |
+| runs/crossings-div4.log | 1ba2252 | crossings | failures 0, cpu_min 1.75 |
 | runs/crossings-dutycmp.log | e414434 | crossings | failures 0, cpu_min 0.31 |
 | runs/crossings-filter.log | 1f8830d | crossings | failures 0, cpu_min 0.02 |
 | runs/crossings-pfd.log | bcd6e63 | crossings | failures 1, cpu_min 6.31, missed: pfd at ss-cold, ended with exit status 1 |
 | runs/crossings-pump.log | bcd6e63 | crossings | failures 0, cpu_min 0.9 |
 | runs/crossings-refin.log | 1f8830d | crossings | failures 0, cpu_min 0.09 |
-| runs/crossings-vco.log | 687e083 | crossings | failures 0, cpu_min 0.53 |
-| runs/loop-ff-n32-6us.log | bcd6e63 | ff | locked 1, spe_ps -1.3, agree_pct 11.46, duty_pct 48.37, clk_mhz 800, power_mw 14.88, cpu_min 53.57 |
-| runs/loop-ff-n32.log | bcd6e63 | ff | locked 1, agree_pct 11.46, duty_pct 48.37, clk_mhz 800, power_mw 14.88, cpu_min 33.77 |
-| runs/loop-ss-n32.log | bcd6e63 | ss | locked 1, spe_ps -18.81, agree_pct 17.51, duty_pct 47.65, clk_mhz 800, power_mw 9.89, cpu_min 26.94 |
-| runs/loop-tt-n16.log | bcd6e63 | tt | locked 1, spe_ps -2.96, agree_pct 10.13, duty_pct 49.26, clk_mhz 400, power_mw 10.57, cpu_min 25.78 |
-| runs/loop-tt-n32.log | bcd6e63 | tt | locked 1, spe_ps -9.18, agree_pct 12.03, duty_pct 48.14, clk_mhz 800, power_mw 11.55, cpu_min 30.26 |
+| runs/crossings-vco.log | 1ba2252 | crossings | failures 0, cpu_min 1.12 |
+| runs/loop-ff-n32-6us.log | 1ba2252 | ff | locked 1, spe_ps 2.68, agree_pct 9.7, duty_pct 48.27, clk_mhz 800, power_mw 14.96, cpu_min 48.26 |
+| runs/loop-ff-n32.log | 1ba2252 | ff | locked 1, spe_ps 1.06, agree_pct 9.7, duty_pct 48.27, clk_mhz 800, power_mw 14.95, cpu_min 33.58 |
+| runs/loop-ss-n32.log | 1ba2252 | ss | locked 1, spe_ps -18.75, agree_pct 16.92, duty_pct 48.38, clk_mhz 800, power_mw 9.885, cpu_min 25.23 |
+| runs/loop-tt-n16.log | 1ba2252 | tt | locked 1, spe_ps -2.36, agree_pct 10.34, duty_pct 49.04, clk_mhz 400, power_mw 10.65, cpu_min 24.08 |
+| runs/loop-tt-n32.log | 1ba2252 | tt | locked 1, spe_ps -7.83, agree_pct 11.96, duty_pct 48.2, clk_mhz 800, power_mw 11.6, cpu_min 28.35 |
 | runs/ring-gds.log | e414434 | none | cpu_min 0.34 |
-| runs/settle-ff-hot-low.log | bcd6e63 | ff | locked 1, spe_ps 4.84, agree_pct 1.86, overlap_ps 259.4, spur_dbc -101.1, cpu_min 4.39 |
-| runs/settle-ff-passives-high.log | bcd6e63 | ff | locked 1, spe_ps -7.81, agree_pct 0.79, overlap_ps 331.9, spur_dbc -85.98, cpu_min 4.8 |
-| runs/settle-ss-cold.log | bcd6e63 | ss | locked 1, spe_ps 3.19, agree_pct 1.75, overlap_ps 373.6, spur_dbc -84.97, cpu_min 4.08 |
-| runs/settle-ss-passives-low.log | bcd6e63 | ss | locked 1, spe_ps 10.39, agree_pct 3.59, overlap_ps 275.7, spur_dbc -99.35, cpu_min 4.39 |
+| runs/settle-ff-hot-low.log | 1ba2252 | ff | locked 1, spe_ps 4.71, agree_pct 1.86, overlap_ps 259.4, spur_dbc -100.4, cpu_min 3.78 |
+| runs/settle-ff-passives-high.log | 1ba2252 | ff | locked 1, spe_ps -7.88, agree_pct 0.76, overlap_ps 331.9, spur_dbc -86.38, cpu_min 4.06 |
+| runs/settle-ss-cold.log | 1ba2252 | ss | locked 1, spe_ps 3.12, agree_pct 1.68, overlap_ps 373.8, spur_dbc -84.77, cpu_min 3.95 |
+| runs/settle-ss-passives-low.log | 1ba2252 | ss | locked 1, spe_ps 10.35, agree_pct 3.6, overlap_ps 275.9, spur_dbc -99.35, cpu_min 3.79 |
 | runs/trim-ff-hot-low.log | 11a53f5 | ff | lsb_ps 7.08, range_up_ps 115.1, range_down_ps 104.4, step_max_lsb 1.254, step_max_code 17, step_min_lsb 0.583, cpu_min 0.15 |
 | runs/trim-ss-cold.log | 11a53f5 | ss | lsb_ps 12.19, range_up_ps 176.8, range_down_ps 200.9, step_max_lsb 1.647, step_max_code 16, step_min_lsb 0.672, cpu_min 0.17 |
 
@@ -347,7 +355,6 @@ Rows not met yet, and parts not built, as listed in signoff/pending.
 | item | reason |
 |---|---|
 | crossing_pfd | at ss, -20 C, 1.71 V and high passives the detector's overlap is 372.8 ps against 250 to 350 ps, after three recorded attempts (doc/notes/pfd-overlap-subtraction.md, pfd-overlap-attempt-2.md, pfd-overlap-attempt-3.md): the reset stage's inverter trips late on the slow resistor ramp there (402.5 ps against 316.9 ps at tt), which the copied reset loop cannot take out, and the resistor's own spread already uses 87 ps of the 100 ps window. The skew, input skew and stop skew hold at every crossing (runs/crossings-pfd.log, schematic) |
-| crossing_trim | the trim step follows temperature against process: at ss, -20 C and high passives 12.19 ps (range +176.9/-200.9 ps) with the carry into code 16 at 1.647 steps, at ff, 105 C, 1.71 V and low passives 7.08 ps (+115.1/-104.4 ps), against 7.5 to 9 ps, 115 to 140 ps and 1.5 steps (runs/trim-ss-cold.log, runs/trim-ff-hot-low.log, schematic; doc/notes/crossings-clkout-trim-temperature.md). The duty after trim stays inside 48 to 52% at both crossings at 800 MHz (48.48 to 50.58% and 49.42 to 50.79%, mean +- 3 sigma of ten samples) and at ff, 105 C, 1.71 V at 400 MHz (49.71 to 50.22%), so the step was not changed (runs/corrector-CROSSING-MHZ.log) |
-| crossing_converter_cold | at 400 MHz at ss, -20 C, 1.71 V and high passives the clock converter stops switching in five of ten mismatch samples (taps at 0.72 to 1.45 V in band 7), and the other five leave 38.97 to 61.86% after trim, beyond the trim's reach (runs/corrector-ss-cold-400.log, extracted ring into schematic blocks; doc/notes/crossings-converter-400-cold.md) |
+| crossing_trim | the trim step follows temperature against process: at ss, -20 C and high passives 12.19 ps (range +176.9/-200.9 ps) with the carry into code 16 at 1.647 steps, at ff, 105 C, 1.71 V and low passives 7.08 ps (+115.1/-104.4 ps), against 7.5 to 9 ps, 115 to 140 ps and 1.5 steps (runs/trim-ss-cold.log, runs/trim-ff-hot-low.log, schematic; doc/notes/crossings-clkout-trim-temperature.md). The duty after trim stays inside 48 to 52% at both crossings, at 800 MHz (48.88 to 50.28% and 49.59 to 50.61%, mean +- 3 sigma of ten samples) and at 400 MHz (49.21 to 50.22% and 49.78 to 50.23%), so the step was not changed (runs/corrector-CROSSING-MHZ.log) |
 | vco_power | the drawn ring draws well over the architecture's 6 mW at 800 MHz at tt: about 7.9 mW before its replica was made a whole stage's copy for the bias path's noise, which added about 1.8 mW (the whole IP went from 9.81 to 11.62 mW at tt, runs/cycles-tt.log; doc/notes/vco-bias-filter.md), after its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
 | bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes, and its longest run is over the 30 minutes allowed a run. The clean-clone CI run of commit b088e7c on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 265.6 CPU-minutes and 43.0 minutes, 255.1 CPU-minutes of it in 59 command runs, the longest the loop at 30.8 CPU-minutes (31.1 minutes); the detector's copied reset loop added 2.6 CPU-minutes to the loop and 0.6 to 1.8 a corner to settle and cycles against the run of 0074cdf (260.6 CPU-minutes, loop 28.2), and runs of the same decks differ by about a fifth on this machine (298.0 at 0398a61). Against the architecture's budgets a run: fit 6.5 to 9.9 min against 8, drift 7.8 to 10.0 against 8, cycles 8.6 to 10.7 against 8, loop 30.8 against 30, corrector 2.7 to 3.6 a sample against 3 (93.3 CPU-minutes for the thirty against the 90 asked, after two recorded attempts: the preset over the bands the search reads, and decision windows of 60 cycles with settled averagers; doc/notes/corrector-cost.md); settle 4.5 to 5.3 against 5 at ss; flow 4.6 and rtl 1.1 are inside theirs |

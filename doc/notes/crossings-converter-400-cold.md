@@ -16,8 +16,9 @@ and the pull-down gates to trip once mismatch is added. The same converter drive
 1, so a part whose divider converter stalls the same way could not lock at 400 MHz either. That was
 not run.
 
-Nothing is mended yet. The tap's common mode in the slow bands and the converter's input range at
-cold are the two places to work on, and the converter's own crossing bench should then run at the
-400 MHz bands as well as at the ring's top.
+The same converter also stopped at 500 MHz there without mismatch. Both converters now compare
+their drains through mirrors instead of tripping gates at a fixed level
+(doc/notes/d2s-cold-crossing-stall.md), and the converter bench keeps this crossing at 500 and
+400 MHz with ten seeds as a sign-off row.
 
     python3 -m alsring.corrector --crossing ss-cold --mhz 400 --samples 10 --seed 1
