@@ -2,6 +2,7 @@
 
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -271,6 +272,7 @@ def main(argv=None):
     workdir = spice.bench_folder(args.dir, f"converter-{args.crossing or corner}")
 
     with record.log(args.log, corner, view):
+        began = time.monotonic()
         stalled = div_stalled = 0
         for mhz, (band, vtune) in presets(corner, grades, workdir / "preset", conditions).items():
             counts = grade_runs(mhz, band, vtune, corner, workdir, range(1, args.seeds + 1), conditions)
@@ -278,6 +280,7 @@ def main(argv=None):
             div_stalled += counts[1]
         print(f"stalled = {stalled}")
         print(f"div_stalled = {div_stalled}")
+        record.print_times(began)
     return 0
 
 
