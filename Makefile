@@ -29,8 +29,9 @@ loop fit cycles settle drift startup jitter plots vco converter corrector: extra
 loop:
 	$(PYTHON) -m alsring.loop --corner $(CORNER) --n $(N)
 
+# CROSSING=ss-cold (or ff-hot-low, ss-passives-low, ff-passives-high) runs it at that crossing instead
 fit:
-	$(PYTHON) -m alsring.fit --corner $(CORNER)
+	$(PYTHON) -m alsring.fit $(if $(CROSSING),--crossing $(CROSSING),--corner $(CORNER))
 
 cycles:
 	$(PYTHON) -m alsring.cycles --corner $(CORNER)

@@ -143,7 +143,7 @@ def measure_window(path, ratio, frequency, vdd):
     return division(inputs, fb_edges, start, t[-1])
 
 
-def check(corner, workdir, top_mhz=TOP_MHZ, vdd=None, temp=None):
+def check(corner, workdir, top_mhz=TOP_MHZ, vdd=None, temp=None, res=None, cap=None):
     """Run every window and return the figures, keyed as the sign-off rows read them."""
     workdir = Path(workdir)
     supply = float(vdd) if vdd is not None else pll.spice_vdd(corner)
@@ -151,7 +151,7 @@ def check(corner, workdir, top_mhz=TOP_MHZ, vdd=None, temp=None):
     for name, ratio, frequency in windows(top_mhz):
         folder = workdir / name
         spice.run(deck(ratio, frequency), corner, ["d2sdiv", "div4", "count"], folder,
-                  name="divide", vdd=vdd, temp=temp)
+                  name="divide", vdd=vdd, temp=temp, res=res, cap=cap)
         try:
             mean, counts = measure_window(folder / "divide.txt", ratio, frequency, supply)
         except measure.MeasureError as exc:

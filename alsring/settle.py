@@ -133,7 +133,13 @@ def edge_case(freqs, search, grades=(16, 20, 24, 28, 32)):
 
 
 # pump and filter values at the lock voltage
-def values_deck(vtune, n=N):
+def values_deck(vtune, n=N, band=None):
+    """Pump currents, and the filter's values as the loop loads them.
+
+    An idle pump hangs on the filter where vctrl or vc1 is driven. Where vtune is driven it
+    carries the ring itself in the given band, or with no band the copy of its tuning input
+    that the settling deck uses.
+    """
     lines = ["* alsring settle: pump currents and filter values at the lock voltage",
              "vdd vdda 0 {vdd}", "vpumpen pump_en 0 {vdd}", "vpreset preset 0 0",
              "vpresetlevel vpreset 0 0.825", "vhigh high 0 {vdd}"]
@@ -153,7 +159,13 @@ def values_deck(vtune, n=N):
         for other, net in ports.items():
             ac = " ac 1" if other == node else ""
             lines.append(f"vf_{node}_{other} {net} 0 dc {vtune:.5f}{ac}")
-        lines += vco_input(ports["vtune"], node)
+        if node != "vtune":
+            lines.append(f"xpump_idle_{node} 0 high 0 high {icp} pump_en preset vpreset "
+                         f"{ports['vctrl']} {ports['vc1']} vdda 0 pump")
+        elif band is None:
+            lines += vco_input(ports["vtune"], node)
+        else:
+            lines += ring_input(ports["vtune"], node, band)
     lines += [".control", "op",
               "let iup = i(vhold_up)", "let idn = -i(vhold_dn)", "let ileak = i(vhold_off)",
               "print iup idn ileak",
@@ -169,15 +181,55 @@ def values_deck(vtune, n=N):
     return "\n".join(lines) + "\n"
 
 
+# The ring's tuning input: the follower into the load copy, which also carries the floor current.
+# At the top of the window at ss and -20 C the floor pulls the copy down until the follower leaves
+# saturation and its input capacitance doubles, so the copy keeps the floor with its reference and filter.
+TUNING_INPUT = ("Xrefmirror", "Xrefgate", "Xrefdiode", "Xrefwide", "Xrefres", "Xstartload", "Xstartsense",
+                "Xstartkick", "Xcopyres", "Xcopy", "Xfollower", "Xslope", "Xfloor", "Xfloormirror",
+                "Xfloordiode", "Xfloorres0", "Xfloorres1", "Xfloorres2", "Xfloorres3", "Xfloorcap0",
+                "Xpresetinvp", "Xpresetinvn", "Xfloorbypass")
+
+
 def vco_input(node, tag):
-    # the oscillator's tuning input: its lvt follower gate, plus wiring
-    return [f"Xvco_input_{tag} 0 {node} 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 "
-            "pd=20.58 ps=20.58",
-            f"Cvco_input_{tag} {node} 0 5f"]
+    """A copy of the ring's tuning input on node, with its wiring, taken from the ring's netlist.
+
+    The copy runs with preset low, as in lock.
+    """
+    found = {}
+    for line in (spice.ROOT / "spice" / "vco.spice").read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0] in TUNING_INPUT:
+            found[fields[0]] = fields
+    missing = [name for name in TUNING_INPUT if name not in found]
+    if missing:
+        raise SettleError(f"the ring's tuning input has no {', '.join(missing)} in spice/vco.spice")
+    ports = {"vtune": node, "vssa": "0", "vdda": "vdda", "preset": "0"}
+    lines = []
+    for name in TUNING_INPUT:
+        fields = found[name]
+        model_at = next(k for k, word in enumerate(fields) if word.startswith("sky130_fd_pr__"))
+        nodes = [ports.get(word, f"vco_{word}_{tag}") for word in fields[1:model_at]]
+        lines.append(" ".join([f"{name}_{tag}"] + nodes + fields[model_at:]))
+    lines.append(f"Cvco_input_{tag} {node} 0 5f")
+    return lines
 
 
-def block_values(corner, workdir, vtune, conditions=None):
-    figures, _ = spice.run(values_deck(vtune), corner, ["pump", "filter"], workdir, name="values",
+def ring_input(node, tag, band):
+    """The ring itself on node, in the given band with preset low. The taps' loads do not reach the
+    tuning input at DC or through the follower, so they are left off."""
+    lines = [f"v{tag}_band{k} {tag}_band{k} 0 {{{bit}*vdd}}"
+             for k, bit in zip(range(3, -1, -1), pll.bits(band, 4))]
+    taps = [f"{tag}_out{side}{k}" for side in "pn" for k in range(3, -1, -1)]
+    bands = " ".join(f"{tag}_band{k}" for k in range(3, -1, -1))
+    lines.append(f"xvco_{tag} {node} {bands} 0 {' '.join(taps)} {tag}_vpreset vdda 0 vco")
+    lines.append(f"Cvco_input_{tag} {node} 0 5f")
+    return lines
+
+
+def block_values(corner, workdir, vtune, conditions=None, band=None):
+    """Pump and filter values at vtune; with a band, the ring itself loads vtune."""
+    cells = ["pump", "filter"] + ([] if band is None else ["vco"])
+    figures, _ = spice.run(values_deck(vtune, band=band), corner, cells, workdir, name="values",
                            **(conditions or {}))
     needed = ("iup", "idn", "ileak", "g_vc1", "c_vc1", "g_vctrl", "c_vctrl", "g_vtune", "c_vtune")
     missing = [k for k in needed if k not in figures]
@@ -510,20 +562,21 @@ def worst_ripple(result):
     return ripple.worst_spur(grid, values, result["kvco"])
 
 
-def spur(corner, workdir, bands=None):
+def spur(corner, workdir, bands=None, conditions=None):
     """Reference spur at 800 MHz from a settled run: worst sideband, its offset, the gain.
 
     bands is the oscillator's table (MHz) when the caller has swept it already.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner][1])
+    conditions = dict(conditions or {})
+    vdd = conditions.get("vdd") or float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner][1])
     if bands is None:
-        bands = band_table(corner, workdir / "bands")
+        bands = band_table(corner, workdir / "bands", conditions=conditions)
     bands = np.asarray(bands, dtype=float)
     band = int(model.search(bands, N))
     result = settle_run(corner, workdir, band, band_curve(bands[band]), vdd, step=0.0,
-                        length=2e-6, tag="spur")
+                        length=2e-6, tag="spur", conditions=conditions)
     if not result["locked"]:
         raise SettleError("spur run did not lock")
     level, offset = worst_ripple(result)

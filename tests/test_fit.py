@@ -34,3 +34,33 @@ def test_garbled_band_table_fails(table):
 def test_band_table_with_nan_fails():
     with pytest.raises(ValueError):
         band_figures([[900, float("nan"), 1100], [800, 900, 1000]])
+
+
+def test_loop_loads_take_c2_and_c3_from_the_loaded_filter(monkeypatch, tmp_path):
+    from alsring import fit, model, settle
+    seen = {}
+
+    def values(corner, workdir, vtune, conditions=None, band=None):
+        seen.update(corner=corner, vtune=vtune, conditions=conditions, band=band)
+        return {"c2": 0.95e-12, "c3": 1.36e-12, "r3": 1.0, "c1": 1.0}
+    monkeypatch.setattr(settle, "block_values", values)
+    params = model.Params(vtune0=0.77, c2=0.86e-12, c3=0.61e-12)
+    loaded = fit.loop_loads("ss", tmp_path, params, 5, {"temp": -20})
+    assert (loaded.c2, loaded.c3) == (0.95e-12, 1.36e-12)
+    assert (loaded.r3, loaded.c1) == (params.r3, params.c1)
+    assert seen == {"corner": "ss", "vtune": 0.77, "conditions": {"temp": -20}, "band": 5}
+
+
+def test_crossing_runs_the_fit_at_its_conditions(monkeypatch, tmp_path):
+    from alsring import fit, spice
+    calls = []
+
+    def stop(body, corner, cells, workdir, **kwargs):
+        calls.append((corner, kwargs))
+        raise spice.SpiceError("stopped after the first deck")
+    monkeypatch.setattr(spice, "run", stop)
+    with pytest.raises(spice.SpiceError):
+        fit.main(["--crossing", "ss-cold", "--dir", str(tmp_path)])
+    corner, kwargs = calls[0]
+    assert corner == "ss"
+    assert (kwargs["vdd"], kwargs["temp"], kwargs["res"], kwargs["cap"]) == (1.71, -20, "high", "high")

@@ -161,11 +161,45 @@ def test_values_deck_gives_the_pump_every_port():
                 if line.lower().startswith(".subckt pump "))
     ports = head.split()[2:]
     lines = [line for line in settle.values_deck(0.8).splitlines() if line.split()[-1:] == ["pump"]]
-    assert len(lines) == 3
+    # three for the currents, and an idle one where vctrl or vc1 is driven
+    assert len(lines) == 5
+    for node in ("vctrl", "vc1"):
+        idle = next(line for line in lines if line.startswith(f"xpump_idle_{node} "))
+        named = dict(zip(ports, idle.split()[1:-1]))
+        assert (named["vctrl"], named["vc1"]) == (f"{node}_vctrl", f"{node}_vc1")
     for line in lines:
         named = dict(zip(ports, line.split()[1:-1]))
         assert len(line.split()) - 2 == len(ports)
         assert named["preset"] == "preset" and named["vpreset"] == "vpreset"
+
+
+def test_tuning_input_copies_the_ring_follower():
+    lines = settle.vco_input("vtune", "loop")
+    ring = (ROOT / "spice" / "vco.spice").read_text()
+    follower = next(line for line in lines if line.startswith("Xfollower_loop "))
+    assert follower.split()[1:5] == ["vco_copy_loop", "vtune", "vco_sense_loop", "0"]
+    assert "w=160 l=2" in follower and "w=160 l=2" in ring
+    assert any(line.startswith("Xslope_loop vco_sense_loop 0 0 ") for line in lines)
+    assert any(line.startswith("Xcopy_loop vco_copy_loop vco_copy_loop vco_copytop_loop vdda ")
+               for line in lines)
+
+
+def test_tuning_input_needs_every_device(monkeypatch, tmp_path):
+    text = (ROOT / "spice" / "vco.spice").read_text()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "vco.spice").write_text(
+        "\n".join(line for line in text.splitlines() if not line.startswith("Xslope")))
+    monkeypatch.setattr(settle.spice, "ROOT", tmp_path)
+    with pytest.raises(settle.SettleError):
+        settle.vco_input("vtune", "loop")
+
+
+def test_values_deck_with_a_band_loads_vtune_with_the_ring():
+    text = settle.values_deck(0.8, band=5)
+    ring = [line for line in text.splitlines() if line.split()[-1:] == ["vco"]]
+    assert len(ring) == 1 and ring[0].split()[1] == "vtune_vtune"
+    assert "vvtune_band2 vtune_band2 0 {1*vdd}" in text and "vvtune_band0 vtune_band0 0 {1*vdd}" in text
+    assert "Xfollower_vtune" not in text
 
 
 def test_crossing_runs_every_deck_at_its_conditions(tmp_path, monkeypatch):
