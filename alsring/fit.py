@@ -70,11 +70,17 @@ def main(argv=None):
     parser.add_argument("--crossing", choices=crossings.CORNER_CASES, default=None,
                         help="run at this crossing of supply, temperature and passives; "
                              "its transistor corner replaces --corner")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in place of the corner's or crossing's")
+    parser.add_argument("--temp", type=float, default=None, help="temperature in place of the corner's or crossing's")
     args = parser.parse_args(argv)
-    corner, conditions, view = args.corner, None, f"{spice.VIEW}, model from their figures"
+    corner, conditions, view = args.corner, {}, f"{spice.VIEW}, model from their figures"
     if args.crossing:
         corner, conditions = crossings.conditions(args.crossing)
         view = f"{view}, crossing {args.crossing} ({crossings.CASES[args.crossing].about})"
+    for name in ("vdd", "temp"):
+        if getattr(args, name) is not None:
+            conditions[name] = getattr(args, name)
+            view = f"{view}, {name} {getattr(args, name):g}"
     workdir = spice.bench_folder(args.dir, f"fit-{args.crossing or corner}")
     with record.log(args.log, corner, view):
         return fit(corner, workdir, conditions)

@@ -64,3 +64,17 @@ def test_crossing_runs_the_fit_at_its_conditions(monkeypatch, tmp_path):
     corner, kwargs = calls[0]
     assert corner == "ss"
     assert (kwargs["vdd"], kwargs["temp"], kwargs["res"], kwargs["cap"]) == (1.71, -20, "high", "high")
+
+
+def test_supply_and_temperature_override_the_crossing(monkeypatch, tmp_path):
+    from alsring import fit, spice
+    calls = []
+
+    def stop(body, corner, cells, workdir, **kwargs):
+        calls.append((corner, kwargs))
+        raise spice.SpiceError("stopped after the first deck")
+    monkeypatch.setattr(spice, "run", stop)
+    with pytest.raises(spice.SpiceError):
+        fit.main(["--crossing", "ss-cold", "--vdd", "1.89", "--dir", str(tmp_path)])
+    corner, kwargs = calls[0]
+    assert (corner, kwargs["vdd"], kwargs["temp"], kwargs["res"]) == ("ss", 1.89, -20, "high")
