@@ -1,5 +1,6 @@
 # ff loop at N = 32: bands and pump current scaled from the ff fit run (runs/fit-ff.log, schematic),
 # MIM caps -11%, resistors scaled so that Icp*R2 stays at its tt value
+# C2 and C3 as the loop loads them (pump output, ring tuning input), R3 from the filter, in the fit run
 n = 32                      # divider ratio
 fref = 25000000.0           # reference, Hz
 icp = 2.4914e-05            # up current at pump code 12, A
@@ -7,9 +8,9 @@ mismatch = 0.0              # (Idn - Iup) / Iup at the lock point
 leak = 0.0                  # current into vctrl with up and down off, A
 r2 = 28097                  # ohm
 c1 = 2.67e-11               # F
-c2 = 7.629e-13              # F
-r3 = 8028                   # ohm, 0 for no third pole
-c3 = 5.447e-13              # F, with the oscillator's input
+c2 = 2.490e-13              # F, with the pump's output
+r3 = 3118                   # ohm, 0 for no third pole
+c3 = 8.440e-13              # F, with the oscillator's tuning input
 kvco = 300000000.0          # output frequency gain at the lock point, Hz/V
 f0 = 800000000.0            # output frequency at vtune0, Hz
 vtune0 = 0.825              # V

@@ -1,4 +1,5 @@
 # nominal tt loop at N = 32, bands from the tt fit run (runs/fit-tt.log, schematic)
+# C2 and C3 as the loop loads them (pump output, ring tuning input), R3 from the filter, in the fit run
 n = 32                      # divider ratio
 fref = 25000000.0           # reference, Hz
 icp = 2e-05                 # up current at pump code 12, A
@@ -6,9 +7,9 @@ mismatch = 0.0              # (Idn - Iup) / Iup at the lock point
 leak = 0.0                  # current into vctrl with up and down off, A
 r2 = 35000.0                # ohm
 c1 = 3e-11                  # F
-c2 = 8.571428571428571e-13  # F
-r3 = 10000.0                # ohm, 0 for no third pole
-c3 = 6.12e-13               # F, with the oscillator's input
+c2 = 2.760e-13              # F, with the pump's output
+r3 = 3884                   # ohm, 0 for no third pole
+c3 = 8.540e-13              # F, with the oscillator's tuning input
 kvco = 300000000.0          # output frequency gain at the lock point, Hz/V
 f0 = 800000000.0            # output frequency at vtune0, Hz
 vtune0 = 0.825              # V

@@ -1,5 +1,6 @@
 # ss loop at N = 32: bands and pump current scaled from the ss fit run (runs/fit-ss.log, schematic),
 # MIM caps +11%, resistors scaled so that Icp*R2 stays at its tt value
+# C2 and C3 as the loop loads them (pump output, ring tuning input), R3 from the filter, in the fit run
 n = 32                      # divider ratio
 fref = 25000000.0           # reference, Hz
 icp = 1.6191e-05            # up current at pump code 12, A
@@ -7,9 +8,9 @@ mismatch = 0.0              # (Idn - Iup) / Iup at the lock point
 leak = 0.0                  # current into vctrl with up and down off, A
 r2 = 43233                  # ohm
 c1 = 3.33e-11               # F
-c2 = 9.514e-13              # F
-r3 = 12352                  # ohm, 0 for no third pole
-c3 = 6.793e-13              # F, with the oscillator's input
+c2 = 3.040e-13              # F, with the pump's output
+r3 = 4798                   # ohm, 0 for no third pole
+c3 = 8.120e-13              # F, with the oscillator's tuning input
 kvco = 300000000.0          # output frequency gain at the lock point, Hz/V
 f0 = 800000000.0            # output frequency at vtune0, Hz
 vtune0 = 0.825              # V
