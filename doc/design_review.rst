@@ -423,3 +423,8 @@ trim, the logic and the entry points.
      - high
      - Each half compares the drains through a mirror.
      - Rows ``converter_cold_*`` at 500 and 400 MHz with ten seeds.
+   * - R60
+     - tt, N = 32: the ring's 0.7 pF tuning input on C3, left out of the model, gave 53° of margin.
+     - high
+     - ``fit`` loads the filter with the ring and pump; C2, C3 and R3 cut down.
+     - Rows ``phase_margin_n16``, ``phase_margin_n32``, ``third_pole_n16`` and ``third_pole_n32``.

@@ -24,12 +24,15 @@ the other blocks are hand-written SPICE with junction areas and estimated wire l
 ngspice 45 on the PDK's models. Figures marked "schematic" come from benches without the ring.
 Figures marked "model" come from the sampled z-domain loop model (`alsring/model.py`), whose
 parameters `fit` measures on the blocks at the same corner, and "logic" from the SystemVerilog in
-Icarus Verilog with that model closed around it. Both converters changed at commit 1ba2252, and
-every bench that simulates either was recorded again there (the ring's own bench, fit, drift,
-start-up, settle, cycles, the loops, the converters, the corrector, and the crossings of d2s, div4
-and the ring). The detector and the pump changed at commit bcd6e63, and their own benches and
-crossings were recorded there. The trim, the comparator and the logic changed at commit e414434 and
-their own benches' runs stand (trim, trip, averager, clkout, dutycmp, model, rtl). Figures marked "sign-off" come from
+Icarus Verilog with that model closed around it. The loop filter changed at commit 9be32bc, and
+every bench that simulates it was recorded again there (fit at the corners and crossings, drift,
+start-up, settle, cycles, the loops and the filter's crossings), and the model's loop cases with
+their model and logic runs at ffb268a. Both converters changed at commit 1ba2252, where the benches
+that simulate them without the filter were recorded (the ring's own bench, the converters, the
+corrector, and the crossings of d2s, div4 and the ring). The detector and the pump changed at commit
+bcd6e63, and their own benches and crossings were recorded there. The trim and the comparator
+changed at commit e414434 and their own benches' runs stand (trim, trip, averager, clkout,
+dutycmp). Figures marked "sign-off" come from
 the clean-clone `signoff run` at commit b088e7c, recorded in `runs/signoff-alsring.log`. The
 [datasheet](doc/datasheet.md) lists every row at every corner.
 
@@ -40,18 +43,19 @@ the clean-clone `signoff run` at commit b088e7c, recorded in `runs/signoff-alsri
 | Kvco/f over every band's window | 0.350 to 0.382 /V | 0.344 to 0.386 /V | 0.325 to 0.354 /V | 0.30 to 0.45 /V | extracted, runs/fit-CORNER.log |
 | drift: least distance of a held band's vtune from the window's edge | 0.169 V | 0.084 V | 0.014 V | 0 V or more | extracted, runs/drift-CORNER.log |
 | drift across supply and temperature, the same distance | 0.123 V | 0.052 V | 0.008 V | 0 V or more (project row) | extracted, runs/drift-CORNER.log |
-| loop bandwidth, N = 16 / 32 | 0.964 / 1.038 MHz | 0.918 / 0.950 MHz | 0.965 / 1.064 MHz | 0.6 to 1.8 MHz | model, runs/fit-CORNER.log |
-| phase margin, N = 16 / 32 | 61.9 / 61.2° | 59.4 / 58.9° | 63.3 / 62.9° | 55° or more | model, runs/fit-CORNER.log |
+| loop bandwidth, N = 16 / 32 | 0.993 / 1.073 MHz | 0.964 / 1.005 MHz | 0.974 / 1.084 MHz | 0.6 to 1.8 MHz | model, runs/fit-CORNER.log |
+| phase margin, N = 16 / 32 | 65.8 / 65.4° | 65.6 / 65.8° | 64.5 / 65.2° | 55° or more | model, runs/fit-CORNER.log |
+| third pole with the ring's tuning input, N = 16 / 32 | 47.1 / 48.0 MHz | 40.5 / 42.9 MHz | 51.5 / 57.3 MHz | 20 MHz or more (project row) | model parameters from the extracted ring and schematic filter, runs/fit-CORNER.log |
 | cold start to lock | 23.5 µs | 24.3 µs | 23.3 µs | 40 µs | logic and model, runs/fit-CORNER.log |
-| reference spur at 800 MHz | | −94.2 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, runs/fit-ss.log |
-| integrated jitter, 10 kHz to 12.5 MHz | 8.30 ps | | | 15 ps (stretch 12 ps) | model estimate, runs/fit-tt.log |
-| of it the ring's bias path, floor resistor included | 6.28 ps | | | 7.4 ps (project row) | model estimate, runs/fit-tt.log |
+| reference spur at 800 MHz | | −87.7 dBc | | −35 dBc | schematic detector and pump with the extracted ring's gain, runs/fit-ss.log |
+| integrated jitter, 10 kHz to 12.5 MHz | 7.92 ps | | | 15 ps (stretch 12 ps) | model estimate, runs/fit-tt.log |
+| of it the ring's bias path, floor resistor included | 6.00 ps | | | 7.4 ps (project row) | model estimate, runs/fit-tt.log |
 | period and cycle-to-cycle jitter at 800 MHz, rms | 0.53 / 0.58 ps | | | none | model estimate, runs/fit-tt.log |
 | free-running ring at 1 MHz offset, bias path included | −94.4 dBc/Hz | | | none | model estimate, runs/fit-tt.log |
 | bias start-up: floor current within 2% after vdda settles | 0.65 µs | 0.90 µs (−20 °C) | 0.58 µs (105 °C, 1.71 V) | 2 µs (project row) | extracted, runs/startup-CORNER.log |
-| settling run from a 1 ns step: static phase error | 3.7 ps | −4.2 ps | −1.2 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
-| whole loop on transistors, N = 32: static phase error, model agreement | −7.8 ps, 12.0% | −18.8 ps, 16.9% | 1.1 ps, 9.7% | ±80 ps, 20% | extracted, runs/loop-CORNER-n32.log |
-| whole loop on transistors, N = 16: static phase error, model agreement | −2.4 ps, 10.3% | | | ±80 ps, 20% | extracted, runs/loop-tt-n16.log |
+| settling run from a 1 ns step: static phase error | 3.3 ps | −4.5 ps | −1.2 ps | ±80 ps | schematic with oscillator and dividers fitted on the extracted ring, runs/settle-CORNER.log |
+| whole loop on transistors, N = 32: static phase error, model agreement | −7.8 ps, 9.5% | −20.6 ps, 7.8% | 0.6 ps, 14.2% | ±80 ps, 20% | extracted, runs/loop-CORNER-n32.log |
+| whole loop on transistors, N = 16: static phase error, model agreement | −2.5 ps, 7.7% | | | ±80 ps, 20% | extracted, runs/loop-tt-n16.log |
 | power at 800 MHz, corrector included | 11.6 mW | 9.9 mW | 15.0 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
 | power at 400 MHz, corrector included | 10.7 mW | 8.5 mW | 13.4 mW | none | extracted, runs/cycles400-CORNER.log |
 | duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 49.1 to 50.8 % | 49.4 to 50.8 % | 48.8 to 50.5 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
@@ -77,12 +81,25 @@ reference by 1 ns at the first compared edge (997 ps there). The loop pulls in w
 and then settles on the filter's zero. The static error is judged only once vtune moves less than
 0.05 mV/µs over the last 1.5 µs of the 4 µs run, and the lock flag also requires clk_out at
 N × 25 MHz within 0.1%. At tt it locks with −7.8 ps and the output at 48.2% duty before trim, in
-28.4 CPU-minutes (runs/loop-tt-n32.log, extracted). At N = 16 it locks with −2.4 ps
-(runs/loop-tt-n16.log), at ss with −18.8 ps (runs/loop-ss-n32.log) and at ff with 1.1 ps
-(runs/loop-ff-n32.log), where vtune moves 0.045 mV/µs over the last 1.5 µs. Run for 6 µs at ff it
-settles with 2.7 ps (runs/loop-ff-n32-6us.log, 48.3 CPU-minutes). The detector and
+24.8 CPU-minutes (runs/loop-tt-n32.log, extracted). At N = 16 it locks with −2.5 ps
+(runs/loop-tt-n16.log), at ss with −20.6 ps (runs/loop-ss-n32.log) and at ff with 0.6 ps
+(runs/loop-ff-n32.log). Vtune moves 0.050 and 0.049 mV/µs over the last 1.5 µs at tt and ff, just
+inside the limit, and run for 6 µs at ff the loop settles with 2.4 ps (runs/loop-ff-n32-6us.log,
+42.9 CPU-minutes). The detector and
 pump alone, fed by the real refin and counter, balance with fb 7.8 ps late (runs/pfd-offset-tt.log,
 schematic).
+
+The loop filter is R2 (35 kΩ) with C1 (30 pF) to ground from vctrl, C2 on vctrl, and R3 into C3 on
+vtune, all res_high_po and cap_mim_m3_1. The ring's tuning input, the gate of its 160/2 µm lvt
+follower, sits on vtune beside C3 and adds about 0.7 pF mid-window, and up to 1.5 pF near the top
+of the window at ss and −20 °C, where the floor current pulls the load copy down until the follower
+leaves saturation. Below the third pole C3 and the ring load vctrl together with C2 and the pump's
+output, so C2 is only 0.21 pF and C3's MIM part 0.10 pF, and R3 is 3.9 kΩ. `fit` takes C2 and C3
+with the idle pump and the extracted ring on the filter at each grade's lock point, and the
+settling deck carries a copy of the ring's tuning input read from its netlist. At the four
+crossings, and at ss, −20 °C and 1.89 V, the margin is 62.6 to 67.1° (model,
+runs/fit-CROSSING.log and fit-ss-cold-1v89.log), except at N = 32 at ss, −20 °C and 1.71 V, the
+worst case, where it is 58.2° with the third pole at 23.0 MHz (doc/notes/filter-ring-input.md).
 
 The detector's outputs rise only once a copy of its own reset loop has run, gate for gate, while they
 still fall as soon as the flops clear. The loop's gate delay then drops out of the up/down overlap,
@@ -93,7 +110,7 @@ refclk delay hangs behind a buffer and fb carries copies of the same gate loads,
 within 0.2 ps of each other at every corner and crossing. The pump's gate-charge take-back on vctrl is
 split over three devices whose shares follow temperature and supply differently, and up and down
 stop within 2.6 ps of each other at the corners and 4.7 ps at the crossings. The settling run at the
-four crossings locks with 3.1, 4.7, 10.4 and −7.9 ps (ss and −20 °C, ff at 105 °C and 1.71 V, ss with
+four crossings locks with 3.7, 4.8, 10.4 and −7.9 ps (ss and −20 °C, ff at 105 °C and 1.71 V, ss with
 low passives, ff with high passives; runs/settle-CROSSING.log). At ss and −20 °C the overlap is still
 372.8 ps after three recorded attempts, because the reset stage's inverter trips late on the slow
 resistor ramp there, and it stays in `signoff/pending` (runs/crossings-pfd.log).
@@ -115,7 +132,7 @@ the same sequence at N = 32 for tt, ss and ff (runs/model-CORNER-n32.log).
 | duty trim, then `ready` | 2.4 µs, 26.6 µs | none |
 
 Over the four corners of the gain spread (Kvco/f 0.30 and 0.45 per volt, pump current ±5% in four
-terms), the model gives 0.65 to 1.35 MHz with 57.6° of margin or more (runs/model-sweep.log,
+terms), the model gives 0.67 to 1.41 MHz with 62.3° of margin or more (runs/model-sweep.log,
 model).
 
 ![phase error and vtune in the loop run](doc/img/lock.png)
@@ -125,7 +142,7 @@ model).
 ![sampled open loop at N = 16 and 32, each corner's fitted loop](doc/img/loop_gain.png)
 
 The plots are written by `python3 -m alsring.plots` (`make plots`, which needs matplotlib) from the
-run folders of the recorded runs at commit 687e083: the lock plot from the `loop` run, the bands
+run folders of the recorded runs at commit 9be32bc: the lock plot from the `loop` run, the bands
 from the `fit` runs, and the loop gain from the parameter files that the `fit` runs wrote
 (`params-n32.toml`), each at the pump table's code. `make plots` also draws the phase noise plot
 from the tt fit's parameters (`python3 -m alsring.jitter --plot`) and the layout plot
@@ -225,9 +242,9 @@ The jitter estimate (`alsring/jitter.py`) takes the ring's impulse sensitivity f
 on a tap and on a tail in one transient of the extracted ring, the device noise from `.noise` at 16
 bias points across the cycle, the bias path from `.noise` at tailbias with each device's share, and
 R2, R3, the pump and refin, each shaped by the model's loop. It is an estimate from sensitivities and
-device noise, not a transient's jitter. At tt it gives 8.30 ps. The ring itself gives 5.02 ps, the
-bias path 6.18 ps and the floor filter's resistor 1.11 ps, so the path's whole share is 6.28 ps
-against its 7.4 ps budget, and R2 gives 1.60 ps (runs/fit-tt.log, model estimate on the extracted
+device noise, not a transient's jitter. At tt it gives 7.92 ps. The ring itself gives 4.79 ps, the
+bias path 5.91 ps and the floor filter's resistor 1.08 ps, so the path's whole share is 6.00 ps
+against its 7.4 ps budget, and R2 gives 1.59 ps (runs/fit-tt.log, model estimate on the extracted
 ring). Before the floor was filtered the bias path alone gave 23.9 ps. The period and
 cycle-to-cycle jitter, 0.53 and 0.58 ps rms, come from the same spectra, continued above the
 reference's Nyquist rate by the free-running ring and bias path, since the sampled loop repeats

@@ -100,10 +100,10 @@ Cold start at N = 32, from the release of rst_n, in µs:
 | preset | 2.24 to 3.24 | 2.24 to 3.24 | 2.24 to 3.24 |
 | band search | 3.24 to 9.00 | 3.24 to 9.00 | 3.24 to 9.00 |
 | neighbour check | 9.00 to 17.16 | 9.00 to 14.44 | 9.00 to 17.16 |
-| pull-in | 17.16 to 18.28 | 14.44 to 15.60 | 17.16 to 18.36 |
-| lock declaration | 18.28 to 23.40 | 15.60 to 20.72 | 18.36 to 23.48 |
-| duty trim | 23.40 to 25.84 | 20.72 to 23.16 | 23.48 to 25.92 |
-| ready | 25.84 to 33.66 | 23.16 to 30.98 | 25.92 to 33.74 |
+| pull-in | 17.16 to 18.28 | 14.44 to 15.64 | 17.16 to 18.36 |
+| lock declaration | 18.28 to 23.40 | 15.64 to 20.76 | 18.36 to 23.48 |
+| duty trim | 23.40 to 25.84 | 20.76 to 23.20 | 23.48 to 25.92 |
+| ready | 25.84 to 33.66 | 23.20 to 31.02 | 25.92 to 33.74 |
 
 Relock after nsel is written from N = 32 to N = 16, from the write, in µs:
 
@@ -113,21 +113,21 @@ Relock after nsel is written from N = 32 to N = 16, from the write, in µs:
 | preset | 0.06 to 1.06 | 0.06 to 1.06 | 0.06 to 1.06 |
 | band search | 1.06 to 6.82 | 1.06 to 6.82 | 1.06 to 6.82 |
 | neighbour check | 6.82 to 14.98 | 6.82 to 14.98 | 6.82 to 14.98 |
-| pull-in | 14.98 to 16.30 | 14.98 to 15.42 | 14.98 to 15.74 |
-| lock declaration | 16.30 to 21.42 | 15.42 to 20.54 | 15.74 to 20.86 |
-| duty trim | 21.42 to 23.86 | 20.54 to 22.98 | 20.86 to 23.30 |
-| ready | 23.86 to 31.68 | 22.98 to 30.80 | 23.30 to 31.12 |
+| pull-in | 14.98 to 16.30 | 14.98 to 15.42 | 14.98 to 15.34 |
+| lock declaration | 16.30 to 21.42 | 15.42 to 20.54 | 15.34 to 20.46 |
+| duty trim | 21.42 to 23.86 | 20.54 to 22.98 | 20.46 to 22.90 |
+| ready | 23.86 to 31.68 | 22.98 to 30.80 | 22.90 to 30.72 |
 
 Totals in µs (the specification's limit on cold start to lock is 40 µs, and the architecture's budget is 32.4 µs):
 
 | time | tt | ss | ff |
 |---|---|---|---|
-| cold start, reset release to locked | 23.42 | 20.74 | 23.50 |
-| cold start, reset release to ready | 25.84 | 23.16 | 25.92 |
-| N change, write to locked again | 21.44 | 20.56 | 20.88 |
-| N change, write to ready again | 23.86 | 22.98 | 23.30 |
+| cold start, reset release to locked | 23.42 | 20.78 | 23.50 |
+| cold start, reset release to ready | 25.84 | 23.20 | 25.92 |
+| N change, write to locked again | 21.44 | 20.56 | 20.48 |
+| N change, write to ready again | 23.86 | 22.98 | 22.90 |
 
-Runs: runs/model-tt-n32.log (commit 11a53f5, model closed around the logic); runs/model-ss-n32.log (commit 11a53f5, model closed around the logic); runs/model-ff-n32.log (commit 11a53f5, model closed around the logic).
+Runs: runs/model-tt-n32.log (commit ffb268a, model closed around the logic); runs/model-ss-n32.log (commit ffb268a, model closed around the logic); runs/model-ff-n32.log (commit ffb268a, model closed around the logic).
 
 After lock the logic keeps checking the loop. Two low inphase samples within 16 reference
 cycles, or a 32-cycle count off by 2, clear locked and ready, set lost and start the search again
@@ -193,6 +193,8 @@ from the model, the schematic or the extracted ring.
 | pump_window_low | lowest vctrl at which up and down still match within 5% of Icp | 0.45 V or less | 0.218 | 0.2398 | 0.2274 | met | schematic pump, `fit` |
 | pump_window_high | highest vctrl at which up and down still match within 5% of Icp | 1.2 V or more | 1.585 | 1.496 | 1.671 | met | schematic pump, `fit` |
 | tail_margin | least tail voltage above the tail's Vdsat, band 0 at vtune 1.20 V, extracted ring | 0.05 V or more | 0.1444 | 0.0842 | 0.2161 | met | extracted ring, schematic blocks, `fit` |
+| third_pole_n16 | R3 against C3, the ring's tuning input and the wiring on vtune, at the lock point of N = 16 | 20 MHz or more |  |  |  | not run | extracted ring, schematic blocks, `fit` |
+| third_pole_n32 | the same at the lock point of N = 32 | 20 MHz or more |  |  |  | not run | extracted ring, schematic blocks, `fit` |
 | static_phase_edge | settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | -24.93 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | pfd_overlap | time both up and down are high at the end of a comparison | 250 to 350 ps | 304.5 | 345.4 | 259 | met | schematic, `pfd` |
 | pfd_skew | up against dn rising edge for equal refclk and fb edges | -10 to 10 ps | 6.8 | 8.4 | 5.7 | met | schematic, `pfd` |
@@ -232,10 +234,10 @@ Supply power in mW of every block as transistors in lock over ten reference cycl
 
 | output | N | tt | ss | ff |
 |---|---|---|---|---|
-| 800 MHz | 32 | 11.61 | 9.90 | 14.98 |
-| 400 MHz | 16 | 10.66 | 8.46 | 13.39 |
+| 800 MHz | 32 | 11.61 | 9.90 | 14.97 |
+| 400 MHz | 16 | 10.66 | 8.46 | 13.38 |
 
-Runs: runs/cycles-tt.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles-ss.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles-ff.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles400-tt.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles400-ss.log (commit 1ba2252, schematic blocks and the extracted ring); runs/cycles400-ff.log (commit 1ba2252, schematic blocks and the extracted ring).
+Runs: runs/cycles-tt.log (commit 9be32bc, schematic blocks and the extracted ring); runs/cycles-ss.log (commit 9be32bc, schematic blocks and the extracted ring); runs/cycles-ff.log (commit 9be32bc, schematic blocks and the extracted ring); runs/cycles400-tt.log (commit 9be32bc, schematic blocks and the extracted ring); runs/cycles400-ss.log (commit 9be32bc, schematic blocks and the extracted ring); runs/cycles400-ff.log (commit 9be32bc, schematic blocks and the extracted ring).
 
 ## Jitter
 
@@ -243,8 +245,8 @@ Jitter of clk_out at 800 MHz and tt, N = 32. ngspice has no periodic noise analy
 
 | figure | ps | limit (ps) |
 |---|---|---|
-| integrated 10 kHz to 12.5 MHz | 8.30 | 15 (stretch 12) |
-| of which the ring's bias path | 6.28 | 7.4 |
+| integrated 10 kHz to 12.5 MHz | 7.92 | 15 (stretch 12) |
+| of which the ring's bias path | 6.00 | 7.4 |
 | period jitter, rms | 0.53 | none |
 | cycle-to-cycle jitter, rms | 0.58 | none |
 
@@ -252,15 +254,15 @@ Integrated jitter by source:
 
 | source | what it holds | ps | share of the variance (%) |
 |---|---|---|---|
-| ring |  | 5.02 | 37 |
-| bias | reference, V-to-I, replica, amplifier and mirror | 6.18 | 56 |
-| floor_res | floor filter's resistor | 1.11 | 2 |
-| R2 |  | 1.60 | 4 |
-| R3 |  | 0.88 | 1 |
-| pump |  | 0.96 | 1 |
+| ring |  | 4.79 | 37 |
+| bias | reference, V-to-I, replica, amplifier and mirror | 5.91 | 56 |
+| floor_res | floor filter's resistor | 1.08 | 2 |
+| R2 |  | 1.59 | 4 |
+| R3 |  | 0.54 | 0 |
+| pump |  | 0.97 | 1 |
 | refin |  | 0.05 | 0 |
 
-Run: runs/fit-tt.log (commit 1ba2252, schematic blocks and the extracted ring, model from their figures).
+Run: runs/fit-tt.log (commit 9be32bc, schematic blocks and the extracted ring, model from their figures).
 
 ## Supply sensitivity of the ring
 
@@ -272,7 +274,7 @@ The ring runs faster as vdda rises at a fixed vtune. Each figure is the worst gr
 | the same as a share of frequency (%) | 4.78 | 7.22 | 2.05 |
 | frequency against vdda at fixed vtune (ppm/mV) | 209 | 296 | 100 |
 
-Runs: runs/drift-tt.log (commit 1ba2252, extracted ring, supply and temperature set by the bench); runs/drift-ss.log (commit 1ba2252, extracted ring, supply and temperature set by the bench); runs/drift-ff.log (commit 1ba2252, extracted ring, supply and temperature set by the bench).
+Runs: runs/drift-tt.log (commit 9be32bc, extracted ring, supply and temperature set by the bench); runs/drift-ss.log (commit 9be32bc, extracted ring, supply and temperature set by the bench); runs/drift-ff.log (commit 9be32bc, extracted ring, supply and temperature set by the bench).
 
 ## Layout
 
@@ -306,21 +308,21 @@ section says which.
 | runs/crossings-d2s.log | 1ba2252 | crossings | failures 0, cpu_min 0.03 |
 | runs/crossings-div4.log | 1ba2252 | crossings | failures 0, cpu_min 1.75 |
 | runs/crossings-dutycmp.log | e414434 | crossings | failures 0, cpu_min 0.31 |
-| runs/crossings-filter.log | 1f8830d | crossings | failures 0, cpu_min 0.02 |
+| runs/crossings-filter.log | 9be32bc | crossings | failures 0, cpu_min 0.01 |
 | runs/crossings-pfd.log | bcd6e63 | crossings | failures 1, cpu_min 6.31, missed: pfd at ss-cold, ended with exit status 1 |
 | runs/crossings-pump.log | bcd6e63 | crossings | failures 0, cpu_min 0.9 |
 | runs/crossings-refin.log | 1f8830d | crossings | failures 0, cpu_min 0.09 |
 | runs/crossings-vco.log | 1ba2252 | crossings | failures 0, cpu_min 1.12 |
-| runs/loop-ff-n32-6us.log | 1ba2252 | ff | locked 1, spe_ps 2.68, agree_pct 9.7, duty_pct 48.27, clk_mhz 800, power_mw 14.96, cpu_min 48.26 |
-| runs/loop-ff-n32.log | 1ba2252 | ff | locked 1, spe_ps 1.06, agree_pct 9.7, duty_pct 48.27, clk_mhz 800, power_mw 14.95, cpu_min 33.58 |
-| runs/loop-ss-n32.log | 1ba2252 | ss | locked 1, spe_ps -18.75, agree_pct 16.92, duty_pct 48.38, clk_mhz 800, power_mw 9.885, cpu_min 25.23 |
-| runs/loop-tt-n16.log | 1ba2252 | tt | locked 1, spe_ps -2.36, agree_pct 10.34, duty_pct 49.04, clk_mhz 400, power_mw 10.65, cpu_min 24.08 |
-| runs/loop-tt-n32.log | 1ba2252 | tt | locked 1, spe_ps -7.83, agree_pct 11.96, duty_pct 48.2, clk_mhz 800, power_mw 11.6, cpu_min 28.35 |
+| runs/loop-ff-n32-6us.log | 9be32bc | ff | locked 1, spe_ps 2.4, agree_pct 14.17, duty_pct 48.28, clk_mhz 800, power_mw 14.96, cpu_min 42.94 |
+| runs/loop-ff-n32.log | 9be32bc | ff | locked 1, spe_ps 0.62, agree_pct 14.17, duty_pct 48.28, clk_mhz 800, power_mw 14.95, cpu_min 28.6 |
+| runs/loop-ss-n32.log | 9be32bc | ss | locked 1, spe_ps -20.55, agree_pct 7.84, duty_pct 48.38, clk_mhz 800, power_mw 9.885, cpu_min 22.1 |
+| runs/loop-tt-n16.log | 9be32bc | tt | locked 1, spe_ps -2.53, agree_pct 7.73, duty_pct 49.03, clk_mhz 400, power_mw 10.65, cpu_min 21.56 |
+| runs/loop-tt-n32.log | 9be32bc | tt | locked 1, spe_ps -7.84, agree_pct 9.49, duty_pct 48.21, clk_mhz 800, power_mw 11.6, cpu_min 24.76 |
 | runs/ring-gds.log | e414434 | none | cpu_min 0.34 |
-| runs/settle-ff-hot-low.log | 1ba2252 | ff | locked 1, spe_ps 4.71, agree_pct 1.86, overlap_ps 259.4, spur_dbc -100.4, cpu_min 3.78 |
-| runs/settle-ff-passives-high.log | 1ba2252 | ff | locked 1, spe_ps -7.88, agree_pct 0.76, overlap_ps 331.9, spur_dbc -86.38, cpu_min 4.06 |
-| runs/settle-ss-cold.log | 1ba2252 | ss | locked 1, spe_ps 3.12, agree_pct 1.68, overlap_ps 373.8, spur_dbc -84.77, cpu_min 3.95 |
-| runs/settle-ss-passives-low.log | 1ba2252 | ss | locked 1, spe_ps 10.35, agree_pct 3.6, overlap_ps 275.9, spur_dbc -99.35, cpu_min 3.79 |
+| runs/settle-ff-hot-low.log | 9be32bc | ff | locked 1, spe_ps 4.81, agree_pct 1.13, overlap_ps 259.4, spur_dbc -98.96, cpu_min 4.08 |
+| runs/settle-ff-passives-high.log | 9be32bc | ff | locked 1, spe_ps -7.88, agree_pct 0.69, overlap_ps 331.9, spur_dbc -81.33, cpu_min 4.17 |
+| runs/settle-ss-cold.log | 9be32bc | ss | locked 1, spe_ps 3.69, agree_pct 1.75, overlap_ps 373.8, spur_dbc -85.21, cpu_min 4.13 |
+| runs/settle-ss-passives-low.log | 9be32bc | ss | locked 1, spe_ps 10.38, agree_pct 3.25, overlap_ps 275.8, spur_dbc -96.53, cpu_min 4 |
 | runs/trim-ff-hot-low.log | 11a53f5 | ff | lsb_ps 7.08, range_up_ps 115.1, range_down_ps 104.4, step_max_lsb 1.254, step_max_code 17, step_min_lsb 0.583, cpu_min 0.15 |
 | runs/trim-ss-cold.log | 11a53f5 | ss | lsb_ps 12.19, range_up_ps 176.8, range_down_ps 200.9, step_max_lsb 1.647, step_max_code 16, step_min_lsb 0.672, cpu_min 0.17 |
 

@@ -6,3 +6,6 @@ high, against the 20 MHz that the loop's phase margin budget assumes there (fit 
 f16638c, schematic). R3 is now 27 um long, which puts the pole at 28.1 MHz at tt, 21.2 MHz at ss and
 37.6 MHz at ff (benches/filter.sp, schematic). The third pole sits well above the 0.75 to 1 MHz
 crossover, so the margin moves by a fraction of a degree.
+
+The ring's tuning input was later counted on C3, and R3 and C3 were cut down for it
+(doc/notes/filter-ring-input.md).
