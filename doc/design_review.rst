@@ -428,3 +428,9 @@ trim, the logic and the entry points.
      - high
      - ``fit`` loads the filter with the ring and pump; C2, C3 and R3 cut down.
      - Rows ``phase_margin_n16``, ``phase_margin_n32``, ``third_pole_n16`` and ``third_pole_n32``.
+   * - R61
+     - Neither document said that writes count only from the third refclk edge after rst_n, or that
+       the duty code found at lock is held through later temperature changes.
+     - medium
+     - Both are stated at the pin table, the registers and the trim.
+     - No test; README and datasheet.

@@ -340,7 +340,10 @@ first trial (code 16) finds the comparator's averagers settled and needs only th
 latency, while each later window covers the averagers' settling to a quarter step after a step of
 8, 4, 2 or 1 codes at ss with high resistors and capacitors (the `averager` bench and its row
 `duty_window_margin`). `ready` rises when the loop is locked and the trim is done, 61 cycles after
-`locked`, and falls with `locked`, so the PHY starts its lanes on a trimmed clock.
+`locked`, and falls with `locked`, so the PHY starts its lanes on a trimmed clock. The duty code is
+found once, when lock is declared, and held while the loop stays locked. It is trimmed for the
+temperature and supply of that moment, so after the die temperature has moved, write ctrl with
+enable and restart to trim again.
 
 Lock is lost on two low `inphase` samples within 16 cycles or a count off by two. That sets `lost`
 and restarts the search from the preset. A search that has not locked 875 cycles (35 µs) after its
@@ -355,10 +358,10 @@ logic searches again when refclk returns. `inphase` and `cmp` pass through two-f
 |---|---|---|---|
 | `refclk` | in | 1 | 25 MHz reference from refin |
 | `fb` | in | 1 | counter output |
-| `rst_n` | in | 1 | asynchronous reset, active low, released on each clock |
+| `rst_n` | in | 1 | asynchronous reset, active low, released on each clock; registers take writes from the third rising edge of refclk after its release, and an earlier write is lost |
 | `inphase` | in | 1 | the detector's lock sampler |
 | `cmp` | in | 1 | duty comparator, 1 when `clk_out` is above 50% |
-| `reg_addr`, `reg_wdata`, `reg_write` | in | 3, 16, 1 | register port, written on refclk's rising edge |
+| `reg_addr`, `reg_wdata`, `reg_write` | in | 3, 16, 1 | register port, written on refclk's rising edge, from the third after `rst_n` is released |
 | `reg_rdata` | out | 16 | the addressed register, combinational |
 | `band` | out | 4 | oscillator band, 0 fastest |
 | `nsel` | out | 3 | counter code, N = 4·(nsel + 4) |

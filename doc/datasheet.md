@@ -28,7 +28,7 @@ says whether it comes from the model, the schematic or the extracted layout.
 |---|---|---|---|
 | ref | input | 0 to VDD | 25 MHz reference, through 50 ohm |
 | clk_out | output | 0 to VDD | 400 to 800 MHz clock into 100 fF |
-| rst_n | input | 0 to VDD | asynchronous reset of the logic, low active |
+| rst_n | input | 0 to VDD | asynchronous reset of the logic, low active; registers take writes from the third rising edge of refclk after its release |
 | reg_addr[2:0] | input | 0 to VDD | register address, sampled on refclk |
 | reg_wdata[15:0] | input | 0 to VDD | register write data |
 | reg_write | input | 0 to VDD | register write strobe, one refclk cycle |
@@ -58,7 +58,9 @@ sign-off corners are tt (tt, 1.80 V, 25 °C, typical resistors and capacitors), 
 ## Registers
 
 Registers are written on refclk through reg_addr, reg_wdata and reg_write, and read combinationally.
-The reset value is the word read back while rst_n is low.
+They take writes from the third rising edge of refclk after rst_n is released. An earlier write is
+lost, and if it was ctrl.enable the sequencer never starts. The reset value is the word read back
+while rst_n is low.
 
 | address | register | fields | reset value |
 |---|---|---|---|
@@ -88,7 +90,10 @@ After rst_n is released and ctrl.enable is written, the sequencer releases the d
 for the bias, presets the control voltage and searches the four band bits on 32-cycle counts of fb.
 It then counts the result and both its neighbours over 64 cycles and keeps the one nearest the target,
 releases the preset and enables the pump. Lock is declared after 128 reference cycles in a row in
-phase, the duty trim then runs, and ready rises when both are done. The times below come from the
+phase, the duty trim then runs, and ready rises when both are done. The duty code is found once,
+when lock is declared, and held. It is trimmed for the temperature and supply of that moment, so
+after the die temperature has moved, write ctrl with enable and restart to trim again. The times
+below come from the
 loop model closed around the logic in Icarus, with the model fitted at each corner.
 
 Cold start at N = 32, from the release of rst_n, in µs:
