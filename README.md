@@ -33,7 +33,7 @@ corrector, and the crossings of d2s, div4 and the ring). The detector and the pu
 bcd6e63, and their own benches and crossings were recorded there. The trim and the comparator
 changed at commit e414434 and their own benches' runs stand (trim, trip, averager, clkout,
 dutycmp). Figures marked "sign-off" come from
-the clean-clone `signoff run` at commit b088e7c, recorded in `runs/signoff-alsring.log`. The
+the clean-clone `signoff run` at commit ca1b2ba, recorded in `runs/signoff-alsring.log`. The
 [datasheet](doc/datasheet.md) lists every row at every corner.
 
 | figure | tt | ss | ff | limit | view, run |
@@ -58,7 +58,7 @@ the clean-clone `signoff run` at commit b088e7c, recorded in `runs/signoff-alsri
 | whole loop on transistors, N = 16: static phase error, model agreement | −2.5 ps, 7.7% | | | ±80 ps, 20% | extracted, runs/loop-tt-n16.log |
 | power at 800 MHz, corrector included | 11.6 mW | 9.9 mW | 15.0 mW | 28 mW at tt | extracted, runs/cycles-CORNER.log |
 | power at 400 MHz, corrector included | 10.7 mW | 8.5 mW | 13.4 mW | none | extracted, runs/cycles400-CORNER.log |
-| duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 49.1 to 50.8 % | 49.4 to 50.8 % | 48.8 to 50.5 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
+| duty cycle after trim, 800 MHz, ten mismatch samples (mean ± 3σ) | 49.1 to 50.6 % | 49.3 to 50.9 % | 49.0 to 50.4 % | 48 to 52% | extracted ring's tap into schematic blocks, sign-off `corrector` |
 | duty cycle after trim, 400 MHz, ten mismatch samples (mean ± 3σ) | 49.4 to 50.3 % | 49.5 to 50.6 % | 49.5 to 50.1 % | 48 to 52% | extracted ring's tap into schematic blocks, runs/corrector400-CORNER.log |
 | duty trim step | 8.83 ps | 8.27 ps | 7.97 ps | 7.5 to 9 ps | schematic, runs/trim-CORNER.log |
 | largest and smallest step between adjacent codes, in mean steps | 1.20, 0.62 | 1.18, 0.70 | 1.14, 0.60 | 1.5 or less, 0.5 or more (project rows) | schematic, runs/trim-CORNER.log |
@@ -148,34 +148,34 @@ from the `fit` runs, and the loop gain from the parameter files that the `fit` r
 from the tt fit's parameters (`python3 -m alsring.jitter --plot`) and the layout plot
 (`layout/vco.py --png`).
 
-CI runs the stock ngspice build. A clean clone of commit b088e7c, run as CI runs it (`.ci/run` with
-an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 43.0 minutes and
-265.6 CPU-minutes, 255.1 of them in 59 command runs, and its longest run was the `loop` at
-30.8 CPU-minutes (31.1 minutes), which is over the 30 minutes allowed a run. CPU time of each bench
+CI runs the stock ngspice build. A clean clone of commit ca1b2ba, run as CI runs it (`.ci/run` with
+an empty HOME and `FARM_NGSPICE=0`) on eight otherwise idle cores, passed in 44.6 minutes and
+282.8 CPU-minutes, 272.7 of them in 60 command runs, and its longest run was the `loop` at
+31.8 CPU-minutes (31.9 minutes), which is over the 30 minutes allowed a run. CPU time of each bench
 on one thread in that run, as the benches printed it (the bench logs under `build/signoff/alsring/`
 of that run, which are not kept; `runs/signoff-alsring.log` records its figures):
 
 | bench | tt | ss | ff | runs in CI | budget a run |
 |---|---|---|---|---|---|
-| `fit` | 9.9 min (with the jitter estimate) | 6.5 min | 7.3 min | 3, and 1 more at tt for its fault | 8 min |
-| `drift` | 9.7 min | 7.8 min | 10.0 min | 3 | 8 min |
-| `loop` | 30.8 min | | | 1 | 30 min |
-| `settle` | 4.5 min | 5.3 min | 4.8 min | 3 | 5 min |
-| `cycles` | 10.0 min | 8.6 min | 10.7 min | 3 | 8 min |
-| `startup` | 3.6 min | 3.4 min | 3.3 min | 3 | none given |
-| `corrector` | 2.7 to 3.6 min a sample, 93.3 min for the thirty | | | 30 | 3 min a sample |
-| `trim`, `trip`, `averager` | 0.5, 1.9, 0.9 min | 0.4, 1.9, 1.0 min | 0.4, 2.1, 0.9 min | 3 each | none given |
-| `flow` | 4.6 min | | | 1 | 10 min |
-| `rtl` | 1.1 min | | | 1, and 1 more for its fault | 3 min |
+| `fit` | 10.5 min (with the jitter estimate) | 6.8 min | 7.9 min | 3, and 1 more at tt for its fault | 8 min |
+| `drift` | 9.5 min | 7.6 min | 9.6 min | 3 | 8 min |
+| `loop` | 31.8 min | | | 1 | 30 min |
+| `settle` | 4.6 min | 5.4 min | 5.2 min | 3 | 5 min |
+| `cycles` | 9.2 min | 8.1 min | 10.1 min | 3 | 8 min |
+| `startup` | 3.1 min | 2.5 min | 2.8 min | 3 | none given |
+| `corrector` | 2.9 to 4.0 min a sample, 104.3 min for the thirty | | | 30 | 3 min a sample |
+| `converter` | | 6.7 min (at ss, −20 °C, 1.71 V) | | 1 | 6 min |
+| `trim`, `trip`, `averager` | 0.4, 1.9, 0.9 min | 0.4, 1.8, 0.9 min | 0.4, 1.9, 0.9 min | 3 each | none given |
+| `flow` | 4.5 min | | | 1 | 10 min |
+| `rtl` | 1.8 min | | | 1, and 1 more for its fault | 3 min |
 
-Against the run of 0074cdf before it (260.6 CPU-minutes, loop 28.2), the decks that hold the
-detector grew: the loop by 2.6 CPU-minutes, settle by 0.6 to 1.1 a corner and cycles by 1.1 to 1.8,
-since each output now runs a copy of the reset loop every cycle. The corrector (93.3 against 98.4)
-and drift fell, but CPU time on this machine moves by about a fifth between runs of the same decks
-(298.0 at 0398a61, 260.6 at 0074cdf), so those falls are not credited to any change. The corrector's
-thirty samples are still over the 90 CPU-minutes asked of them (doc/notes/corrector-cost.md), and the
-whole run is still over the 180 CPU-minutes that would let a two-core CI finish inside its
-120 minutes. Both stand in `signoff/pending` (`bench_runtime`).
+Against the run of b088e7c before it (265.6 CPU-minutes, loop 30.8), the new `converter` bench adds
+6.7 CPU-minutes and the corrector's thirty samples took 104.3 against 93.3. d2s now runs two
+comparators, but CPU time on this machine moves by about a fifth between runs of the same decks
+(298.0 at 0398a61, 260.6 at 0074cdf), so that rise is not put down to the circuit alone. The
+corrector's thirty samples are over the 90 CPU-minutes asked of them (doc/notes/corrector-cost.md),
+the converter run is over its 6, and the whole run is still over the 180 CPU-minutes that would let
+a two-core CI finish inside its 120 minutes. All stand in `signoff/pending` (`bench_runtime`).
 
 ## Oscillator
 

@@ -151,36 +151,36 @@ without setting lost, and ready stays low until that relock and its duty trim ar
 
 ## Results
 
-Sign-off ran for alsring at commit b088e7c with the verdict PASS and for ring at commit b088e7c with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
+Sign-off ran for alsring at commit ca1b2ba with the verdict PASS and for ring at commit ca1b2ba with the verdict PASS (runs/signoff-alsring.log, runs/signoff-ring.log). Each figure below is the value at each corner as the sign-off run printed it,
 and a row with mismatch samples lists its samples' statistic. The view says whether the figure comes
 from the model, the schematic or the extracted ring.
 
 | row | description | limit | tt | ss | ff | status | view, bench |
 |---|---|---|---|---|---|---|---|
 | lock_typical | whole loop on transistors at N = 32 reaches and holds lock from a preset band and vtune with a 1 ns phase error | 1 flag or more | 1 |  |  | met | extracted ring, schematic blocks, `loop` |
-| static_phase_typical | static phase error of that whole-transistor run, before any trim | -80 to 80 ps | -9.18 |  |  | met | extracted ring, schematic blocks, `loop` |
-| agreement_typical | peak difference of the model's and the whole-transistor run's phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 12.03 |  |  | met | extracted ring, schematic blocks, `loop` |
-| band_low | lowest frequency of the slowest band inside the control window | 400 MHz or less | 267.9 | 199 | 374.1 | met | extracted ring, schematic blocks, `fit` |
-| band_high | highest frequency of the fastest band inside the control window | 800 MHz or more | 1097 | 882.2 | 1384 | met | extracted ring, schematic blocks, `fit` |
-| band_overlap | least overlap of two adjacent bands, as a share of the narrower span | 10 % or more | 64.41 | 63.33 | 62.53 | met | extracted ring, schematic blocks, `fit` |
+| static_phase_typical | static phase error of that whole-transistor run, before any trim | -80 to 80 ps | -7.84 |  |  | met | extracted ring, schematic blocks, `loop` |
+| agreement_typical | peak difference of the model's and the whole-transistor run's phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 9.49 |  |  | met | extracted ring, schematic blocks, `loop` |
+| band_low | lowest frequency of the slowest band inside the control window | 400 MHz or less | 267.8 | 198.9 | 373.8 | met | extracted ring, schematic blocks, `fit` |
+| band_high | highest frequency of the fastest band inside the control window | 800 MHz or more | 1096 | 882 | 1383 | met | extracted ring, schematic blocks, `fit` |
+| band_overlap | least overlap of two adjacent bands, as a share of the narrower span | 10 % or more | 64.42 | 63.31 | 62.59 | met | extracted ring, schematic blocks, `fit` |
 | n_reachable | N of 16, 20, 24, 28, 32 for which the search, on the fitted bands, ends in a band whose control window holds N x 25 MHz, divided correctly by the transistor dividers | 5 count | 5 | 5 | 5 | met | model search on the extracted ring's bands, `fit` |
-| drift | least distance from the nearer window edge (0.45 or 1.20 V) of the control voltage that any grade needs once the band that the search chose at -20 C is held at 105 C, or the reverse, at 1.71 V and at 1.89 V | 0 V or more | 0.1671 | 0.0837 | 0.0184 | met | extracted ring, schematic pump and filter, `drift` |
-| bandwidth_n16 | unity-gain frequency of the sampled open loop at N = 16 | 0.6 to 1.8 MHz | 0.964 | 0.917 | 0.964 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| bandwidth_n32 | unity-gain frequency of the sampled open loop at N = 32 | 0.6 to 1.8 MHz | 1.038 | 0.948 | 1.061 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| phase_margin_n16 | phase margin of the sampled open loop at N = 16 | 55 deg or more | 61.9 | 59.41 | 63.28 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| phase_margin_n32 | phase margin of the sampled open loop at N = 32 | 55 deg or more | 61.15 | 58.93 | 62.89 | met | model fitted on the extracted ring and schematic blocks, `fit` |
-| cold_start | model closed around the logic: reset release to lock, band search included | 40 us or less | 23.34 | 23.66 | 23.5 | met | model closed around the logic, `fit` |
-| reference_spur | reference spur on clk_out at 800 MHz | -35 dBc or less |  | -95.39 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
-| jitter | rms jitter integrated from 10 kHz to 12.5 MHz at 800 MHz | 15 ps or less | 8.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| jitter_stretch | the same integrated jitter against the stretch goal | 12 ps or less | 8.29 |  |  | stretch, met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| duty_cycle | clk_out duty cycle after trim at 800 MHz into 100 fF, mean and 3 sigma of ten mismatch samples | 48 to 52 % | 49.12 to 50.78 | 49.37 to 50.82 | 48.8 to 50.47 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
+| drift | least distance from the nearer window edge (0.45 or 1.20 V) of the control voltage that any grade needs once the band that the search chose at -20 C is held at 105 C, or the reverse, at 1.71 V and at 1.89 V | 0 V or more | 0.1693 | 0.0836 | 0.0144 | met | extracted ring, schematic pump and filter, `drift` |
+| bandwidth_n16 | unity-gain frequency of the sampled open loop at N = 16 | 0.6 to 1.8 MHz | 0.993 | 0.964 | 0.974 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| bandwidth_n32 | unity-gain frequency of the sampled open loop at N = 32 | 0.6 to 1.8 MHz | 1.073 | 1.005 | 1.084 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| phase_margin_n16 | phase margin of the sampled open loop at N = 16 | 55 deg or more | 65.77 | 65.56 | 64.53 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| phase_margin_n32 | phase margin of the sampled open loop at N = 32 | 55 deg or more | 65.4 | 65.8 | 65.23 | met | model fitted on the extracted ring and schematic blocks, `fit` |
+| cold_start | model closed around the logic: reset release to lock, band search included | 40 us or less | 23.46 | 24.3 | 23.26 | met | model closed around the logic, `fit` |
+| reference_spur | reference spur on clk_out at 800 MHz | -35 dBc or less |  | -87.72 |  | met | schematic detector and pump with the extracted ring's gain, `fit` |
+| jitter | rms jitter integrated from 10 kHz to 12.5 MHz at 800 MHz | 15 ps or less | 7.92 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| jitter_stretch | the same integrated jitter against the stretch goal | 12 ps or less | 7.92 |  |  | stretch, met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| duty_cycle | clk_out duty cycle after trim at 800 MHz into 100 fF, mean and 3 sigma of ten mismatch samples | 48 to 52 % | 49.13 to 50.6 | 49.27 to 50.95 | 48.96 to 50.37 | met | extracted ring's taps replayed into schematic blocks, `corrector` |
 | lock_corners | settling run locks, oscillator and dividers fitted at the corner | 1 flag or more | 1 | 1 | 1 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| static_phase | before any trim; detector, pump and filter as transistors | -80 to 80 ps | 3.37 | -2.6 | -1.3 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
-| agreement | peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.88 | 2.47 | 1.18 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| static_phase | before any trim; detector, pump and filter as transistors | -80 to 80 ps | 3.28 | -4.48 | -1.24 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| agreement | peak difference of the phase-error responses to the 1 ns step, as a share of the step | 20 % or less | 1.24 | 1.71 | 0.43 | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | cycles_count | divider edges in ten reference cycles, all blocks as transistors, started in lock | 10 count | 10 | 10 | 10 | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lead | reduction of a leading phase error over ten reference cycles | 1 ps or more | 209.9 | 171.3 | 212.3 | met | extracted ring, schematic blocks, `cycles` |
-| power | every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.57 |  |  | met | extracted ring, schematic blocks, `cycles` |
-| cycles_pull_lag | reduction of a lagging phase error over ten reference cycles | 1 ps or more | 179.7 | 177.6 | 199.3 | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lead | reduction of a leading phase error over ten reference cycles | 1 ps or more | 236.7 | 206.7 | 258.3 | met | extracted ring, schematic blocks, `cycles` |
+| power | every block as transistors in lock at 800 MHz, corrector included | 28 mW or less | 11.61 |  |  | met | extracted ring, schematic blocks, `cycles` |
+| cycles_pull_lag | reduction of a lagging phase error over ten reference cycles | 1 ps or more | 244.1 | 243.2 | 263.8 | met | extracted ring, schematic blocks, `cycles` |
 | logic_failures | failed cases of the logic's self-checking bench around the model | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
 | logic_cases | cases of that bench, a calibration that cannot succeed among them | 6 count or more | 28 |  |  | met | logic with the model, `rtl` |
 | logic_unknown_outputs | outputs still unknown after reset in Icarus | 0 count or less | 0 |  |  | met | logic with the model, `rtl` |
@@ -189,18 +189,18 @@ from the model, the schematic or the extracted ring.
 | slack_hold_slow | worst hold slack at the slow corner with a 5% derate | 0 ns or more | 0.3208 |  |  | met | routed logic, `flow` |
 | slack_setup_fast | worst setup slack at the fast corner with a 5% derate | 0 ns or more | 6.663 |  |  | met | routed logic, `flow` |
 | slack_hold_fast | worst hold slack at the fast corner with a 5% derate | 0 ns or more | 0.1229 |  |  | met | routed logic, `flow` |
-| converter_cold_500 | clk_out at 500 MHz from the ring's taps in the band the search picks, no mismatch, ss, -20 C, 1.71 V, res and cap high | 490 to 510 MHz |  |  |  | not run | schematic, `converter` |
-| converter_cold_400 | clk_out at 400 MHz, as at 500 MHz | 392 to 408 MHz |  |  |  | not run | schematic, `converter` |
-| converter_cold_stalls | runs at 500 and 400 MHz, without mismatch and with seeds 1 to 10, in which clk_out does not follow the taps edge for edge | 0 count or less |  |  |  | not run | schematic, `converter` |
-| converter_cold_divider_stalls | the same runs in which div4 behind d2sdiv does not divide the taps by four | 0 count or less |  |  |  | not run | schematic, `converter` |
+| converter_cold_500 | clk_out at 500 MHz from the ring's taps in the band the search picks, no mismatch, ss, -20 C, 1.71 V, res and cap high | 490 to 510 MHz |  | 501.2 |  | met | schematic, `converter` |
+| converter_cold_400 | clk_out at 400 MHz, as at 500 MHz | 392 to 408 MHz |  | 399.5 |  | met | schematic, `converter` |
+| converter_cold_stalls | runs at 500 and 400 MHz, without mismatch and with seeds 1 to 10, in which clk_out does not follow the taps edge for edge | 0 count or less |  | 0 |  | met | schematic, `converter` |
+| converter_cold_divider_stalls | the same runs in which div4 behind d2sdiv does not divide the taps by four | 0 count or less |  | 0 |  | met | schematic, `converter` |
 | pump_mismatch | worst up/down mismatch over 0.45 to 1.20 V, share of Icp | 5 % or less | 1.508 | 1.484 | 2.092 | met | schematic pump, `fit` |
 | pump_leakage | worst current into vctrl with up and down off, over 0.45 to 1.20 V | 5 nA or less | 0.003183 | 0.03979 | 0.002728 | met | schematic pump, `fit` |
 | pump_window_low | lowest vctrl at which up and down still match within 5% of Icp | 0.45 V or less | 0.218 | 0.2398 | 0.2274 | met | schematic pump, `fit` |
 | pump_window_high | highest vctrl at which up and down still match within 5% of Icp | 1.2 V or more | 1.585 | 1.496 | 1.671 | met | schematic pump, `fit` |
-| tail_margin | least tail voltage above the tail's Vdsat, band 0 at vtune 1.20 V, extracted ring | 0.05 V or more | 0.1444 | 0.0842 | 0.2161 | met | extracted ring, schematic blocks, `fit` |
-| third_pole_n16 | R3 against C3, the ring's tuning input and the wiring on vtune, at the lock point of N = 16 | 20 MHz or more |  |  |  | not run | extracted ring, schematic blocks, `fit` |
-| third_pole_n32 | the same at the lock point of N = 32 | 20 MHz or more |  |  |  | not run | extracted ring, schematic blocks, `fit` |
-| static_phase_edge | settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | -24.93 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
+| tail_margin | least tail voltage above the tail's Vdsat, band 0 at vtune 1.20 V, extracted ring | 0.05 V or more | 0.1443 | 0.0842 | 0.2163 | met | extracted ring, schematic blocks, `fit` |
+| third_pole_n16 | R3 against C3, the ring's tuning input and the wiring on vtune, at the lock point of N = 16 | 20 MHz or more | 47.11 | 40.45 | 51.49 | met | extracted ring, schematic blocks, `fit` |
+| third_pole_n32 | the same at the lock point of N = 32 | 20 MHz or more | 47.99 | 42.93 | 57.31 | met | extracted ring, schematic blocks, `fit` |
+| static_phase_edge | settle run in the band next to the search's, at the grade whose lock sits nearest 0.45 or 1.20 V | -80 to 80 ps |  | -25.08 |  | met | schematic, oscillator and dividers fitted on the extracted ring, `settle` |
 | pfd_overlap | time both up and down are high at the end of a comparison | 250 to 350 ps | 304.5 | 345.4 | 259 | met | schematic, `pfd` |
 | pfd_skew | up against dn rising edge for equal refclk and fb edges | -10 to 10 ps | 6.8 | 8.4 | 5.7 | met | schematic, `pfd` |
 | pfd_input_skew | refclk against fb at mid-rail on the detector's inputs, driven alike | -10 to 10 ps | -0.2 | -0.2 | -0.1 | met | schematic, `pfd` |
@@ -212,12 +212,12 @@ from the model, the schematic or the extracted ring.
 | pfd_inphase_m3ns | inphase with fb 3 ns early | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
 | pfd_inphase_m10ns | inphase with fb 10 ns early | 0 flag | 0 | 0 | 0 | met | schematic, `pfd` |
 | pump_icp_r2 | up current at code 12 times one unit of R2, vctrl at 0.825 V; 0.6 to 1.5 of the nominal 0.70 V, the loop gain's budget | 0.42 to 1.05 V | 0.7051 | 0.6732 | 0.742 | met | schematic pump, `pump_current` |
-| jitter_bias | ring bias path with the floor filter's resistor, through the loop, 10 kHz to 12.5 MHz at 800 MHz, model estimate | 7.4 ps or less | 6.29 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| period_jitter | rms period jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.531 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| cycle_jitter | rms cycle-to-cycle jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.58 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| jitter_bias | ring bias path with the floor filter's resistor, through the loop, 10 kHz to 12.5 MHz at 800 MHz, model estimate | 7.4 ps or less | 6 |  |  | met | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| period_jitter | rms period jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.533 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
+| cycle_jitter | rms cycle-to-cycle jitter at 800 MHz from the estimate's phase spectra, model estimate | none, printed only | 0.583 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
 | free_ring_noise | free-running ring's phase noise at 1 MHz offset, ring devices and bias path, model estimate | none, printed only | -94.4 |  |  | printed | model estimate from the extracted ring's sensitivity and .noise, `fit` |
-| drift_supply | least distance from the window's edge of the vtune a grade needs when the band the search chose at one supply and temperature is held at the other supply and the other temperature | 0 V or more | 0.1212 | 0.0499 | 0.0104 | met | extracted ring, schematic pump and filter, `drift` |
-| startup_settle | floor current within 2% of its final value after vdda settles, worse of a 100 us and a 1 us ramp from 0 with preset high | 2 us or less | 0.653 | 0.903 | 0.575 | met | extracted ring, schematic pump and filter, `startup` |
+| drift_supply | least distance from the window's edge of the vtune a grade needs when the band the search chose at one supply and temperature is held at the other supply and the other temperature | 0 V or more | 0.1228 | 0.0521 | 0.0077 | met | extracted ring, schematic pump and filter, `drift` |
+| startup_settle | floor current within 2% of its final value after vdda settles, worse of a 100 us and a 1 us ramp from 0 with preset high | 2 us or less | 0.655 | 0.904 | 0.577 | met | extracted ring, schematic pump and filter, `startup` |
 | startup_kick_off | start-up device's current at the end of either ramp, share of the reference current | 10000 ppm or less | 1.64e-17 | 2.09e-17 | 2.42e-12 | met | extracted ring, schematic pump and filter, `startup` |
 | divider_codes | N of 16, 20, 24, 28, 32 that div4 and the counter divide exactly, driven at N x 25 MHz | 5 count | 5 | 5 | 5 | met | extracted ring, schematic blocks, `fit` |
 | divider_top | div4 and the counter divide by 32 at 1.2 times the fastest band's top frequency | 1 flag or more | 1 | 1 | 1 | met | extracted ring, schematic blocks, `fit` |
@@ -231,7 +231,7 @@ from the model, the schematic or the extracted ring.
 | trim_step_min | smallest step between adjacent codes over all 32, in mean steps at 800 MHz | 0.5 lsb or more | 0.619 | 0.704 | 0.6 | met | schematic, `trim` |
 | dutycmp_trip | clk_out duty at which cmp flips, less 50 %, in steps of 8.25 ps at 800 MHz. The complement's one-step skew puts it at +0.5, and the comparator's 2.5 ps allowance (0.2 % of duty, 0.3 step) gives 0.2 to 0.8 | 0.2 to 0.8 lsb | 0.398 | 0.66 | 0.375 | met | schematic, `trip` |
 | duty_window_margin | least over the five trials of the window, less the 3-cycle decision latency and the cycles the averagers need to settle within a quarter LSB of the trial's code step. The architecture requires the averagers to settle to a quarter step inside each decision window | 0 cycles or more | 2 | 0 | 3 | met | schematic, `averager` |
-| ring_top | fastest band at the top of the control window (1.20 V), extracted ring with every tap loaded by its converter or an equal dummy | 800 MHz or more | 1091 | 877 | 1383 | met | extracted ring, `ring` |
+| ring_top | fastest band at the top of the control window (1.20 V), extracted ring with every tap loaded by its converter or an equal dummy | 800 MHz or more | 1091 | 876.8 | 1382 | met | extracted ring, `ring` |
 
 ## Power
 
@@ -283,7 +283,7 @@ Runs: runs/drift-tt.log (commit 9be32bc, extracted ring, supply and temperature 
 
 ## Layout
 
-Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit b088e7c).
+Only the ring (vco) is drawn. Every other block is simulated as its schematic, with junction areas and estimated wire loads, and every bench simulates the extracted ring. The ring measures 305.22 x 174.45 µm (0.0532 mm²), read with klayout from the bounding box of the cell that layout/vco.py draws at this checkout. Sign-off of the ring gave DRC pass, LVS pass, extraction pass (runs/signoff-ring.log, commit ca1b2ba).
 
 ## Recorded runs outside CI
 
@@ -364,4 +364,4 @@ Rows not met yet, and parts not built, as listed in signoff/pending.
 | crossing_pfd | at ss, -20 C, 1.71 V and high passives the detector's overlap is 372.8 ps against 250 to 350 ps, after three recorded attempts (doc/notes/pfd-overlap-subtraction.md, pfd-overlap-attempt-2.md, pfd-overlap-attempt-3.md): the reset stage's inverter trips late on the slow resistor ramp there (402.5 ps against 316.9 ps at tt), which the copied reset loop cannot take out, and the resistor's own spread already uses 87 ps of the 100 ps window. The skew, input skew and stop skew hold at every crossing (runs/crossings-pfd.log, schematic) |
 | crossing_trim | the trim step follows temperature against process: at ss, -20 C and high passives 12.19 ps (range +176.9/-200.9 ps) with the carry into code 16 at 1.647 steps, at ff, 105 C, 1.71 V and low passives 7.08 ps (+115.1/-104.4 ps), against 7.5 to 9 ps, 115 to 140 ps and 1.5 steps (runs/trim-ss-cold.log, runs/trim-ff-hot-low.log, schematic; doc/notes/crossings-clkout-trim-temperature.md). The duty after trim stays inside 48 to 52% at both crossings, at 800 MHz (48.88 to 50.28% and 49.59 to 50.61%, mean +- 3 sigma of ten samples) and at 400 MHz (49.21 to 50.22% and 49.78 to 50.23%), so the step was not changed (runs/corrector-CROSSING-MHZ.log) |
 | vco_power | the drawn ring draws well over the architecture's 6 mW at 800 MHz at tt: about 7.9 mW before its replica was made a whole stage's copy for the bias path's noise, which added about 1.8 mW (the whole IP went from 9.81 to 11.62 mW at tt, runs/cycles-tt.log; doc/notes/vco-bias-filter.md), after its current was doubled so that its fastest band makes 800 MHz at ss after extraction (doc/notes/vco-band-reach.md); the whole IP stays far inside the 28 mW limit |
-| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes, and its longest run is over the 30 minutes allowed a run. The clean-clone CI run of commit b088e7c on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 265.6 CPU-minutes and 43.0 minutes, 255.1 CPU-minutes of it in 59 command runs, the longest the loop at 30.8 CPU-minutes (31.1 minutes); the detector's copied reset loop added 2.6 CPU-minutes to the loop and 0.6 to 1.8 a corner to settle and cycles against the run of 0074cdf (260.6 CPU-minutes, loop 28.2), and runs of the same decks differ by about a fifth on this machine (298.0 at 0398a61). Against the architecture's budgets a run: fit 6.5 to 9.9 min against 8, drift 7.8 to 10.0 against 8, cycles 8.6 to 10.7 against 8, loop 30.8 against 30, corrector 2.7 to 3.6 a sample against 3 (93.3 CPU-minutes for the thirty against the 90 asked, after two recorded attempts: the preset over the bands the search reads, and decision windows of 60 cycles with settled averagers; doc/notes/corrector-cost.md); settle 4.5 to 5.3 against 5 at ss; flow 4.6 and rtl 1.1 are inside theirs |
+| bench_runtime | the whole signoff run takes more than the 180 CPU-minutes that let a two-core CI finish inside its 120 minutes, and its longest run is over the 30 minutes allowed a run. The clean-clone CI run of commit ca1b2ba on CI's stock ngspice (FARM_NGSPICE=0, eight idle cores, empty HOME) took 282.8 CPU-minutes and 44.6 minutes, 272.7 CPU-minutes of it in 60 command runs, the longest the loop at 31.8 CPU-minutes (31.9 minutes); against the run of b088e7c (265.6 CPU-minutes) the new converter bench at ss, -20 C, 1.71 V added 6.7 CPU-minutes and the corrector's thirty samples took 104.3 CPU-minutes against 93.3, and runs of the same decks differ by about a fifth on this machine (298.0 at 0398a61, 260.6 at 0074cdf). Against the architecture's budgets a run: fit 6.8 to 10.5 min against 8, drift 7.6 to 9.6 against 8, cycles 8.1 to 10.1 against 8, loop 31.8 against 30, corrector 2.9 to 4.0 a sample against 3 (104.3 CPU-minutes for the thirty against the 90 asked, after two recorded attempts: the preset over the bands the search reads, and decision windows of 60 cycles with settled averagers; doc/notes/corrector-cost.md), converter 6.7 against 6, settle 4.6 to 5.4 against 5; flow 4.5 and rtl 1.8 are inside theirs |
