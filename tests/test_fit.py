@@ -51,7 +51,8 @@ def test_loop_loads_take_c2_and_c3_from_the_loaded_filter(monkeypatch, tmp_path)
     assert seen == {"corner": "ss", "vtune": 0.77, "conditions": {"temp": -20}, "band": 5}
 
 
-def test_crossing_runs_the_fit_at_its_conditions(monkeypatch, tmp_path):
+def first_deck(monkeypatch, argv):
+    """The corner and conditions of the first deck that fit runs for argv."""
     from alsring import fit, spice
     calls = []
 
@@ -60,21 +61,16 @@ def test_crossing_runs_the_fit_at_its_conditions(monkeypatch, tmp_path):
         raise spice.SpiceError("stopped after the first deck")
     monkeypatch.setattr(spice, "run", stop)
     with pytest.raises(spice.SpiceError):
-        fit.main(["--crossing", "ss-cold", "--dir", str(tmp_path)])
-    corner, kwargs = calls[0]
+        fit.main(argv)
+    return calls[0]
+
+
+def test_crossing_runs_the_fit_at_its_conditions(monkeypatch, tmp_path):
+    corner, kwargs = first_deck(monkeypatch, ["--crossing", "ss-cold", "--dir", str(tmp_path)])
     assert corner == "ss"
     assert (kwargs["vdd"], kwargs["temp"], kwargs["res"], kwargs["cap"]) == (1.71, -20, "high", "high")
 
 
 def test_supply_and_temperature_override_the_crossing(monkeypatch, tmp_path):
-    from alsring import fit, spice
-    calls = []
-
-    def stop(body, corner, cells, workdir, **kwargs):
-        calls.append((corner, kwargs))
-        raise spice.SpiceError("stopped after the first deck")
-    monkeypatch.setattr(spice, "run", stop)
-    with pytest.raises(spice.SpiceError):
-        fit.main(["--crossing", "ss-cold", "--vdd", "1.89", "--dir", str(tmp_path)])
-    corner, kwargs = calls[0]
+    corner, kwargs = first_deck(monkeypatch, ["--crossing", "ss-cold", "--vdd", "1.89", "--dir", str(tmp_path)])
     assert (corner, kwargs["vdd"], kwargs["temp"], kwargs["res"]) == ("ss", 1.89, -20, "high")
